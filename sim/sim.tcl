@@ -90,10 +90,18 @@ proc ::sim::header {cornername {title "pts deck"}} {
 }
 
 # Write deck into its own folder dir, run ngspice there with one thread, return its output.
-proc ::sim::run {deck dir {timeout_s 1200}} {
+# files: a dict of further netlists (name -> text) written beside deck.sp, for a session that
+# loads circuits with `source` (e.g. one circuit per corner); each must start with its title line.
+proc ::sim::run {deck dir {timeout_s 1200} {files {}}} {
     global env
     file mkdir $dir
     if {![regexp {set num_threads=1} $deck]} { error "sim: deck has no 'set num_threads=1'" }
+    dict for {name text} $files {
+        if {[file tail $name] ne $name || $name eq "deck.sp"} { error "sim: bad extra file name '$name'" }
+        set f [open [file join $dir $name] w]
+        puts $f $text
+        close $f
+    }
     set f [open [file join $dir deck.sp] w]
     puts $f $deck
     close $f

@@ -1,0 +1,111 @@
+# subtle-stacks: every view of the library, the study's reports, and the test run.
+#   make          every view under build/ and the study's reports under results/
+#   make views    copies build/lib, build/lef, build/verilog into the committed liberty/, lef/, verilog/
+#   make test     make, then the own tests, sign-off per stage and whole, and signoff/pending
+# Only `make views` writes liberty/, lef/ and verilog/ (design review O1).
+
+SHELL := bash
+.SHELLFLAGS := -eu -o pipefail -c
+.DELETE_ON_ERROR:
+.SUFFIXES:
+
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set: it names the folder that holds sky130A)
+endif
+export PDK_ROOT
+export OMP_NUM_THREADS := 1
+
+CORNERS := tt ss
+# The cell list: one line a cell in cells.tsv (cell, stage, pins, function).
+cells_of = $(shell awk -v s=$(1) '!/^\#/ && NF && (s == "all" || $$2 == s) {print $$1}' cells.tsv)
+CELLS := $(call cells_of,all)
+CELLS_core := $(call cells_of,core)
+
+MAGIC_LIB := $(wildcard magic/lib/*.tcl)
+SIM := sim/sim.tcl
+CHAR := char/char.tcl char/liberty.tcl char/grid.tcl $(SIM) cells.tsv signoff/pts.toml signoff/pts.limits.toml
+
+.PHONY: all schematics layouts extracted lib lef verilog views study test tests \
+        stage-core judge-core judge-all pending clean
+
+all: lib lef verilog study
+
+# --- netlists and layouts -------------------------------------------------------------
+build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh cells.tsv
+	bash xschem/netlist.sh $*
+
+build/gds/%.gds build/mag/%.mag build/lef/%.lef &: magic/cells/%.tcl $(MAGIC_LIB) magic/build.sh
+	bash magic/build.sh $*
+
+# signoff's own extraction is the netlist that its checks simulate; characterise that one.
+build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/pts.toml signoff/cells-all.toml
+	signoff extract signoff/pts.toml $* > build/extract-$*.txt 2>&1 || { cat build/extract-$*.txt; exit 1; }
+	test -s $@
+
+schematics: $(CELLS:%=build/schematic/%.spice)
+layouts: $(CELLS:%=build/gds/%.gds)
+extracted: $(CELLS:%=build/extracted/%.spice)
+lef: $(CELLS:%=build/lef/%.lef)
+
+# --- characterisation: one ngspice session per cell and corner ---------------------------
+define corner_rules
+build/char/$(1)/%.lib: build/extracted/%.spice $(CHAR)
+	tclsh char/char.tcl $$* $(1)
+
+build/lib/pts_$(1).lib: $(CELLS:%=build/char/$(1)/%.lib) $(CELLS:%=build/lef/%.lef) $(CHAR)
+	tclsh char/liberty.tcl $(1)
+endef
+$(foreach c,$(CORNERS),$(eval $(call corner_rules,$(c))))
+
+lib: $(CORNERS:%=build/lib/pts_%.lib)
+
+build/verilog/%.v: build/lib/pts_tt.lib char/verilog.tcl $(CHAR)
+	tclsh char/verilog.tcl $*
+
+verilog: $(CELLS:%=build/verilog/%.v)
+
+# The one target that writes the committed views.
+views: lib lef verilog
+	mkdir -p liberty lef verilog
+	cp build/lib/pts_*.lib liberty/
+	cp $(CELLS:%=build/lef/%.lef) lef/
+	cp $(CELLS:%=build/verilog/%.v) verilog/
+
+# --- the study -----------------------------------------------------------------------
+COC := results/coc_tt.csv results/coc_ss.csv results/coc.md
+$(COC) &: study/coc/sweep.tcl study/coc/choice.tcl $(SIM) signoff/pts.toml signoff/pts.limits.toml
+	tclsh study/coc/sweep.tcl
+
+study: $(COC)
+
+# --- tests and sign-off, in the brief's order; the first failure stops the run ----------
+# Stage runs judge the stage's cells on the drawn checks and logic before the next stage spends
+# its minutes; arcs, specification rows, faults and rebuilt views are judged once, in the whole run.
+STAGE_CHECKS := lock,drc,lvs,lef,original,logic,liberty
+
+tests:
+	tclsh tests/all.tcl
+
+stage-core: $(CELLS_core:%=build/extracted/%.spice) $(CELLS_core:%=build/verilog/%.v) lib
+judge-core: stage-core
+	signoff run signoff/pts.toml -D stage=core --only $(STAGE_CHECKS) | tee build/signoff-core.txt
+
+judge-all: all
+	signoff run signoff/pts.toml | tee build/signoff-all.txt
+
+pending:
+	@echo "signoff/pending: what is not met yet"
+	@grep -vE '^(#|$$)' signoff/pending
+
+# The stages run in the brief's order (design review O5); the own tests run last, on what was built,
+# and their line 'N passed, N failed' closes the run.
+test:
+	@bash .ci/stage.sh "stage 1: core cells built, characterised and judged" $(MAKE) --no-print-directory judge-core
+	@bash .ci/stage.sh "stage 2: sequential cells (none in this release yet)" true
+	@bash .ci/stage.sh "stage 3: more cells (none in this release yet)" true
+	@bash .ci/stage.sh "stage 4: study and whole sign-off" $(MAKE) --no-print-directory judge-all
+	@$(MAKE) --no-print-directory pending
+	@bash .ci/stage.sh "own tests" $(MAKE) --no-print-directory tests
+
+clean:
+	rm -rf build

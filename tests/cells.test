@@ -1,0 +1,44 @@
+# The cell list cells.tsv and signoff's per-stage cell lists name the same cells.
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+
+proc tsv_cells {path stage} {
+    set f [open $path]; set rows [split [read $f] \n]; close $f
+    set cells {}
+    foreach row $rows {
+        if {[regexp {^\s*(#|$)} $row]} continue
+        set cols [split $row \t]
+        if {[llength $cols] != 5} { error "cells.tsv: a row needs 5 tab-separated columns: $row" }
+        if {$stage eq "all" || [lindex $cols 1] eq $stage} { lappend cells [lindex $cols 0] }
+    }
+    return [lsort $cells]
+}
+
+proc toml_cells {path} {
+    set f [open $path]; set text [read $f]; close $f
+    set cells {}
+    foreach {- name} [regexp -all -inline -line {^name\s*=\s*"([^"]+)"} $text] { lappend cells $name }
+    foreach {- inc} [regexp -all -inline -line {^include\s*=\s*\[(.*)\]} $text] {
+        foreach {- p} [regexp -all -inline {"([^"]+)"} $inc] { lappend cells {*}[toml_cells $p] }
+    }
+    return [lsort $cells]
+}
+
+test cells-1.1 {stage core: cells.tsv and signoff/cells-core.toml agree} -body {
+    expr {[tsv_cells cells.tsv core] eq [toml_cells signoff/cells-core.toml]}
+} -result 1
+
+test cells-1.2 {the whole run judges every cell of cells.tsv} -body {
+    expr {[tsv_cells cells.tsv all] eq [toml_cells signoff/cells-all.toml]}
+} -result 1
+
+test cells-1.3 {a row with a missing column fails} -body {
+    set p build/tests/cells_bad.tsv
+    file mkdir [file dirname $p]
+    set f [open $p w]; puts $f "pts_x\tcore\tA\tY"; close $f
+    tsv_cells $p all
+} -returnCodes error -match glob -result {*5 tab-separated columns*}
+
+cleanupTests

@@ -1,0 +1,137 @@
+# Slice conventions
+
+Every cell of the library is a slice: a block of one height H whose devices sit on one finger pitch P. This file gives each number in um with the kit rule it comes from. The rule values are those of `magic/lib/rules.tcl` (SKY130 rule manual names, values as encoded in `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` and `$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc`). The slices sit outside areaid.standardc, so the periphery values apply: a gate is at least 0.42 um wide (difftap.2). `magic/lib/slice.tcl` derives every edge below from those rules and stops with an error when a stated number falls short; `tests/slice.test` holds this file, `slice.tcl`, the schematic and the layout script equal.
+
+## Device choice and standard size
+
+**Device pair: nfet_01v8_lvt with pfet_01v8**, both at L = 0.15 um. The rule, stated in
+`results/coc.md` and coded in `study/coc/choice.tcl`: a pair is out if at tt or ss it cannot make a
+logic level within 10% of a rail (0.03 V), judged from the on-current of one device over the
+off-current of the other at W = 0.42 um; the least ratio is 1.452. Of the pairs that stay in, the one
+with the larger slower-side on-current at tt is chosen. Both pairs with pfet_01v8_lvt are out at tt
+(its off-current, 0.768 nA, exceeds either nfet's on-current). nfet_01v8_lvt with pfet_01v8 stays in
+at both corners (ratios 137 and 5.56e3 at tt, 177 and 1.35e4 at ss) and its slower side carries
+0.307 nA against 0.0197 nA for nfet_01v8 with pfet_01v8. Figures: `tclsh study/coc/sweep.tcl`, the run
+named in `results/coc.md`.
+
+**Finger widths** (the plan, section 3). nfet_01v8_lvt has no W_INWE: its COC rises with W within its
+first model width bin (0.42 um to 1 um) at tt and ss, so a split nfet uses 0.42 um fingers. pfet_01v8
+has its COC maximum at W_INWE = 0.52 um at tt (1.464e6 /s against 1.333e6 /s at 0.42 um); a split pfet
+uses 0.52 um fingers. At ss its COC still rises up to the 0.55 um bin edge; decisions use tt. These
+are the preliminary maxima of `results/coc.md`; the full search with bin edges comes with the rule.
+
+**Strength ratio** (Logical Effort's P/N ratio, from the sweep at tt, VGS = VDS = 0.3 V, at each type's
+finger width, where the current of K fingers is K times that of one):
+
+| quantity | value |
+|---|---|
+| I(nfet_01v8_lvt, 0.42 um) / 0.42 um | 0.730 nA/um |
+| I(pfet_01v8, 0.52 um) / 0.52 um | 2.568 nA/um |
+| W_P / W_N for equal rise and fall | 0.730 / 2.568 = 0.284 |
+
+**Absolute size** (design review O4). A ring of equal stages gives Logical Effort no absolute size, so
+it is stated here, before the rule runs: the narrower device of the standard inverter splits into at
+least 2 fingers at its finger width, and W_N = 3.36 um = 8 x 0.42 um. W_P follows from the ratio and
+is then set to a whole number of pfet fingers, so that every sizing keeps each device's total width
+exactly (the plan's second review, case 2):
+
+| quantity | value |
+|---|---|
+| W_N | 3.36 um = 8 x 0.42 um (K_N = 8) |
+| W_P from the ratio | 0.284 x 3.36 um = 0.955 um |
+| K_P = max(2, round(0.955 / 0.52)) | 2 |
+| W_P | 2 x 0.52 um = 1.04 um |
+
+The narrower device is the pfet, 1.04 um, and it splits into 2 fingers: the constraint holds. The
+standard inverter is unsplit (one gate of 3.36 um, one of 1.04 um); the P-PTS sizing is 2 fingers of
+0.52 um, the N-PTS sizing 8 fingers of 0.42 um, with the same totals. `tests/size.test` recomputes
+these numbers from `results/coc_tt.csv` and holds them equal to this table, the schematic and the
+layout script.
+
+## Stated numbers
+
+| name | value | from |
+|---|---|---|
+| P | 0.46 um | finger pitch, contact column to contact column; see "Finger pitch P" |
+| H | 6.90 um | slice height, 15 P; see "Slice height H" |
+| strap | 0.48 um | met1 VDD and VSS strap width; at least 0.38 um (ptap licon row top 0.35 um + m1.4 0.03 um) |
+| wn_max | 3.36 um | widest unsplit nfet of the release (pts_inv_std, nfet_01v8_lvt) |
+| wp_max | 1.50 um | widest unsplit pfet the slice must hold; it holds 1.625 um |
+
+## Finger pitch P
+
+P = 0.46 um, the larger of two least values:
+
+- Contacted poly pitch for L = 0.15 um: L + 2 × licon.11 (0.055 um) + licon.1 (0.17 um) = 0.43 um. At 0.46 um a licon sits 0.07 um from each gate.
+- Side edge: the first contact column sits at x = P. Its diffusion reaches licon.1 / 2 + licon.5c = 0.085 + 0.06 = 0.145 um to the left, so the diffusion edge is P − 0.145 um from the side edge. Magic grows nsdm/psdm 0.125 um past it (nsd.5a); for the implants of two abutting slices to keep nsd.2 (0.38 um) apart, each must stay 0.19 um inside its edge: P − 0.145 ≥ 0.125 + 0.19, so P ≥ 0.46 um.
+
+Also met by 0.46 um: li1 columns 0.17 um wide leave 0.29 um (li.3: 0.17 um); gates 0.15 um long leave 0.31 um of poly space (poly.2: 0.21 um); met1 pins 0.23 um wide leave 0.23 um (m1.2: 0.14 um); the diffusion reaches 0.30 um past an outer gate (poly.7: 0.25 um). Contact columns lie on the li1 track grid x = i P.
+
+## Slice height H
+
+y is measured from the slice's bottom edge. Devices hang on the poly contact row: an nfet's diffusion top is at 4.01 um, a pfet's diffusion bottom at 4.625 um, whatever their widths.
+
+| edge | y (um) | from |
+|---|---|---|
+| VSS strap | 0 to 0.48 | strap |
+| ptap: psd, one row of licons, li1 rail | 0.18 to 0.35 | mirror of the ntap; height licon.1 (0.17 um), tap enclosure licon.7 (0.12 um) along the row |
+| nfet diffusion, W_N = 3.36 um | 0.65 to 4.01 | ptap top + poly.6 (0.30 um, gate to tap; above difftap.3, 0.27 um) + wn_max |
+| poly contact row (licon on poly) | 4.22 to 4.39 | greatest of: nfet source li1 top 4.05 (licon 0.04 um inside the diffusion, li.5 0.08 um past it) + li.3 0.17 um = 4.22; diffusion + licon.14 0.19 um = 4.20; gate + licon.15 0.10 um + npc.4 0.09 um = 4.20 |
+| nwell bottom | 4.445 | pfet diffusion − difftap.8 (0.18 um); 0.435 um above the nfet (difftap.9: 0.34 um) |
+| pfet diffusion bottom | 4.625 | row top + licon.9 + psd.5a (0.11 + 0.125 um) |
+| pfet diffusion top, at most | 6.25 | ntap bottom − poly.6 (0.30 um) |
+| ntap: nsd, one row of licons, li1 rail | 6.55 to 6.72 | H − difftap.10 (0.18 um of nwell above it, inside the slice) |
+| VDD strap | 6.42 to 6.90 | H − strap |
+
+The least H that holds wn_max and wp_max is 6.775 um. H = 6.90 um = 15 P leaves 1.625 um for an unsplit pfet. The widest unsplit pair of the release, 3.36 um nfet_01v8_lvt and 1.04 um pfet_01v8, fits, and so does a pfet up to 1.625 um. The nwell runs from 4.445 um to H.
+
+## Width and columns
+
+A slice whose widest device has K fingers is (K + 2) P wide: contact columns i = 0 … K at x = (i + 1) P, one free pitch at each side edge. pts_inv_std (K = 1) is 3 P = 1.38 um wide; its area is 1.38 × 6.90 = 9.522 um².
+
+## Devices
+
+A device of K fingers (K ≥ 1) is one diffusion strip W tall with K + 1 contact columns; gate i lies midway between columns i and i + 1. K = 1 is the unsplit device; K > 1 the split one, with the same procedure, `pts::paint_mos` in `magic/lib/paint.tcl`. Each column holds licons from 0.04 um (licon.5a) inside the diffusion's top to 0.04 um inside its bottom, under an li1 strip reaching 0.08 um (li.5) past them. Gates end in poly.8 endcaps (0.13 um).
+
+- Magic types: nfet_01v8_lvt is ndiff with an nmoslvt channel, pfet_01v8 is pdiff with a pmos channel; ndc and pdc are the diffusion contacts, pc the poly contact, psd and nsd the taps.
+- Magic writes the implants from the types: nsdm and psdm 0.125 um around diffusion and tap (nsd.5a, psd.5a), lvtn 0.18 um around each nmoslvt channel (lvtn.4b), npc 0.10 um around each poly licon (licon.15).
+- Even columns are sources: an nfet's run down in li1 to the VSS rail, a pfet's up to the VDD rail. Odd columns are drains: they meet one li1 bar in the poly contact row, from the first drain column to the last.
+- Every gate runs in poly to one poly bar in the contact row (licon.8 0.05 um around the licon row), which ends in the poly contact over column 0. No li1 crosses column 0 in that row.
+- Magic extracts one device per finger. Schematics draw K fingers as K devices or `m = K`, never with `nf` (ngspice evaluates `nf` differently).
+
+## Power and wells
+
+- VDD and VSS are met1 straps 0.48 um wide along the top and bottom edges, from side edge to side edge, so abutting slices continue them. Each has an mcon row (ct.1 0.17 um, ct.2 0.19 um) on its tap's li1 rail, inset ct.2 / 2 = 0.095 um from each side edge so that rows of abutting slices keep ct.2.
+- Wells are tied inside each slice: a ptap under VSS, an ntap in the nwell under VDD. Tap strips stop 0.315 um from each side edge, like the diffusions (see P).
+- The nwell reaches both side edges, so abutting slices merge their wells (nwell.2a would otherwise need 1.27 um).
+
+## Pins
+
+Pins are labelled on met1 in the top cell, as Magic ports in the order A Y VDD VSS.
+
+| pin | layer | x (um) | shape (um) |
+|---|---|---|---|
+| A | met1 | P = 0.46, over the poly contact (column 0) | strip 0.23 wide (ct.1 + 2 × m1.4), 3 P = 1.38 long, y 3.615 to 4.995, one mcon in the contact row |
+| Y | met1 | 2 P = 0.92, over the first drain column | as A |
+| VDD | met1 | 0 to the slice width | strap, y 6.42 to 6.90 |
+| VSS | met1 | 0 to the slice width | strap, y 0 to 0.48 |
+
+Inner routing uses li1, met1 and met2.
+
+## LEF
+
+`lef write` gives MACRO CELL with CLASS BLOCK, ORIGIN 0 0 and SIZE (K + 2) P BY H from the cell's FIXED_BBOX (pts_inv_std: 1.38 BY 6.90), pins A (INPUT, SIGNAL), Y (OUTPUT, SIGNAL), VDD (INOUT, POWER), VSS (INOUT, GROUND), and li1 and met1 that no pin covers as OBS. `signoff` judges it with `row = false` (a block, wells tied inside).
+
+## Commands
+
+From the project root:
+
+    xschem/netlist.sh pts_inv_std        # build/schematic/pts_inv_std.spice, .subckt pts_inv_std A Y VDD VSS
+    magic/build.sh pts_inv_std           # build/mag, build/gds, build/lef/pts_inv_std.*; log build/magic/pts_inv_std.log
+    magic/build.sh pts_inv_std_x2        # two slices abutting, for DRC of the abutment
+    cp build/lef/pts_inv_std.lef lef/    # until make views does it
+    signoff run signoff/pts.toml -D stage=core --only drc,lvs,pex,lef,original -v
+    signoff extract signoff/pts.toml pts_inv_std    # build/extracted/pts_inv_std.spice
+    tclsh tests/slice.test
+
+`magic/build.sh CELL` runs `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/cells/CELL.tcl` from the project root; the script finds the root from its own path.

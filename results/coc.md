@@ -1,0 +1,141 @@
+# COC sweep and device choice
+
+Made by `tclsh study/coc/sweep.tcl` at commit 6625c2d with uncommitted changes (ngspice session 95.6 s, whole script 96.0 s, one core). Tables: `results/coc_tt.csv`, `results/coc_ss.csv` (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
+
+## Method
+
+- Models: the kit's combined library (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt and ss), 25 °C, VDD = 0.3 V, options `gmin=1e-15` (signoff/pts.toml), one thread.
+- One ngspice session: each corner's circuit is loaded with `source` (the second after `remcirc`); W is changed with `alterparam` and `reset`, one `op` per W biases all four devices, on and off.
+- Devices: nfet_01v8, nfet_01v8_lvt, pfet_01v8 at L = 0.15 um; pfet_01v8_lvt at L = 0.35 um; nf = 1. W from 0.42 to 2 um in 0.02 um steps, then to 8 um in 0.1 um steps, plus each model width-bin edge at ±0.005 um and 3.36 um (151 widths per device).
+- Drain and source: ad = as = W × 0.29 um, pd = ps = 2 × (W + 0.29) um, the convention of the kit's xschem symbols for nf = 1.
+- I: the current of the voltage source on the drain (channel plus junction and gmin currents). On: |VGS| = |VDS| = 0.3 V; off: VGS = 0, |VDS| = 0.3 V; source and body at the rail.
+- C: cgg + capbd + capbs of the internal BSIM4 device (e.g. `@m.xon_nfet_01v8_lvt.msky130_fd_pr__nfet_01v8_lvt[cgg]`) at the on bias: gate capacitance plus both junctions. COC = I / C. `tests/coc_point.test` checks I and C at nfet_01v8_lvt, W = 0.42 um, tt against a separate deck and a charge measurement.
+
+## COC and current per um
+
+COC in 1/s, I/W in nA/um, at the on bias. W = 1 um lies on a model bin edge (see the steps below).
+
+| device | W (um) | tt COC | tt I/W | ss COC | ss I/W |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| nfet_01v8 | 0.42 | 2.77e4 | 0.0468 | 1.17e3 | 0.00221 |
+| nfet_01v8 | 0.48 | 3.66e4 | 0.0615 | 4.43e3 | 0.00828 |
+| nfet_01v8 | 1 | 5.47e4 | 0.0895 | 1.2e4 | 0.0219 |
+| nfet_01v8 | 2 | 9.58e4 | 0.155 | 2.74e4 | 0.0494 |
+| nfet_01v8 | 3.36 | 1.19e5 | 0.192 | 3.95e4 | 0.0708 |
+| nfet_01v8 | 8 | 6.92e4 | 0.11 | 3.52e4 | 0.0627 |
+| nfet_01v8_lvt | 0.42 | 5.05e5 | 0.73 | 5.57e4 | 0.0874 |
+| nfet_01v8_lvt | 0.48 | 5.17e5 | 0.744 | 6.51e4 | 0.102 |
+| nfet_01v8_lvt | 1 | 5.55e5 | 0.784 | 1.12e5 | 0.174 |
+| nfet_01v8_lvt | 2 | 7.68e5 | 1.1 | 1.77e5 | 0.277 |
+| nfet_01v8_lvt | 3.36 | 8.72e5 | 1.25 | 2.21e5 | 0.346 |
+| nfet_01v8_lvt | 8 | 1.26e6 | 1.82 | 3.26e5 | 0.513 |
+| pfet_01v8 | 0.42 | 1.33e6 | 2.36 | 3.01e5 | 0.544 |
+| pfet_01v8 | 0.48 | 1.45e6 | 2.54 | 3.94e5 | 0.711 |
+| pfet_01v8 | 1 | 1.1e6 | 1.86 | 3.61e5 | 0.626 |
+| pfet_01v8 | 2 | 7.71e5 | 1.25 | 2.21e5 | 0.365 |
+| pfet_01v8 | 3.36 | 6.2e5 | 0.981 | 1.68e5 | 0.273 |
+| pfet_01v8 | 8 | 4.55e5 | 0.708 | 1.1e5 | 0.176 |
+| pfet_01v8_lvt | 0.42 | 1.92e8 | 453 | 2.56e7 | 55.4 |
+| pfet_01v8_lvt | 0.48 | 1.76e8 | 397 | 2.35e7 | 49.6 |
+| pfet_01v8_lvt | 1 | 1.49e8 | 312 | 2.32e7 | 45.9 |
+| pfet_01v8_lvt | 2 | 1.42e8 | 293 | 2.5e7 | 48.7 |
+| pfet_01v8_lvt | 3.36 | 1.29e8 | 258 | 2.26e7 | 43.4 |
+| pfet_01v8_lvt | 8 | 8.96e7 | 168 | 1.28e7 | 23.7 |
+
+## Steps at the model width-bin edges
+
+COC 0.005 um below and above each edge, and the step between them. The continuous models are binned in W (edges from the kit's models_fet.spice at each device's L); steps are model artefacts.
+
+| device | edge (um) | tt COC below | tt above | tt step | ss COC below | ss above | ss step |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| nfet_01v8 | 0.55 | 4.07e4 | 4.14e4 | +1.9% | 1e4 | 1.44e4 | +43.8% |
+| nfet_01v8 | 1 | 5.48e4 | 5.51e4 | +0.6% | 1.21e4 | 1.07e4 | -11.5% |
+| nfet_01v8 | 3 | 1.13e5 | 1.13e5 | +0.1% | 3.58e4 | 3.57e4 | -0.4% |
+| nfet_01v8 | 5 | 1.31e5 | 1.3e5 | -0.2% | 5.16e4 | 5.23e4 | +1.4% |
+| nfet_01v8 | 7 | 6.89e4 | 6.88e4 | -0.2% | 3.51e4 | 3.48e4 | -0.9% |
+| nfet_01v8_lvt | 1 | 5.55e5 | 5.57e5 | +0.4% | 1.11e5 | 1.1e5 | -1.5% |
+| nfet_01v8_lvt | 3 | 8.42e5 | 8.43e5 | +0.1% | 2.06e5 | 2.05e5 | -0.4% |
+| nfet_01v8_lvt | 5 | 9.41e5 | 9.42e5 | +0.1% | 2.71e5 | 2.71e5 | -0.1% |
+| nfet_01v8_lvt | 7 | 1.26e6 | 1.26e6 | +0.1% | 3.22e5 | 3.23e5 | +0.2% |
+| pfet_01v8 | 0.55 | 1.46e6 | 1.46e6 | -0.0% | 4.46e5 | 4.53e5 | +1.7% |
+| pfet_01v8 | 1 | 1.1e6 | 1.09e6 | -0.6% | 3.63e5 | 3.61e5 | -0.5% |
+| pfet_01v8 | 3 | 6.76e5 | 6.74e5 | -0.2% | 1.83e5 | 1.84e5 | +0.5% |
+| pfet_01v8 | 5 | 4.89e5 | 4.89e5 | -0.1% | 1.32e5 | 1.32e5 | -0.1% |
+| pfet_01v8 | 7 | 4.62e5 | 4.62e5 | -0.0% | 1.12e5 | 1.12e5 | -0.2% |
+| pfet_01v8_lvt | 0.55 | 1.61e8 | 1.6e8 | -0.7% | 2.15e7 | 1.93e7 | -10.1% |
+| pfet_01v8_lvt | 1 | 1.5e8 | 1.49e8 | -0.1% | 2.32e7 | 2.31e7 | -0.2% |
+| pfet_01v8_lvt | 3 | 1.39e8 | 1.39e8 | -0.1% | 2.52e7 | 2.56e7 | +1.5% |
+| pfet_01v8_lvt | 5 | 9.69e7 | 9.68e7 | -0.1% | 1.45e7 | 1.44e7 | -0.7% |
+| pfet_01v8_lvt | 7 | 8.93e7 | 8.92e7 | -0.0% | 1.27e7 | 1.26e7 | -0.3% |
+
+## On and off currents at the minimum width (W = 0.42 um)
+
+| device | tt ion (nA) | tt ioff (nA) | tt on/off | ss ion (nA) | ss ioff (nA) | ss on/off |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: |
+| nfet_01v8 | 0.0197 | 5e-6 | 3.93e3 | 0.000928 | 8.68e-7 | 1.07e3 |
+| nfet_01v8_lvt | 0.307 | 0.000178 | 1.72e3 | 0.0367 | 1.69e-5 | 2.17e3 |
+| pfet_01v8 | 0.99 | 0.00224 | 443 | 0.228 | 0.000207 | 1.1e3 |
+| pfet_01v8_lvt | 190 | 0.768 | 248 | 23.3 | 0.0224 | 1.04e3 |
+
+## Which pairs make a logic level
+
+Threshold. In subthreshold, I = I0·exp((VGS − Vth)/(n·VT))·(1 − exp(−VDS/VT)). With the output low, the on pull-down sees VDS = V (the level) and the off pull-up VDS = VDD − V; taken from the table at VDS = VDD, their currents scale by (1 − e^(−V/VT)) and (1 − e^(−(VDD−V)/VT)) over (1 − e^(−VDD/VT)). The level is where the two are equal. It lies within ΔV = 0.1·VDD = 0.03 V of its rail when
+
+    Ion(on device) / Ioff(off device) ≥ (1 − e^(−(VDD − ΔV)/VT)) / (1 − e^(−ΔV/VT)) = 1.452
+
+with VT = kT/q = 25.69 mV at 25 °C (the same at both corners). DIBL of either device is left out; the minimum inverter's DC levels below check the prediction. The low level uses Ion(N)/Ioff(P), the high level Ion(P)/Ioff(N), both at W = 0.42 um. Levels in mV from the rail: "law" is the level the law gives with these currents, "DC" the minimum inverter's operating point (input at VDD for the low level, at 0 for the high level).
+
+| pair | corner | Ion(N)/Ioff(P) | Ion(P)/Ioff(N) | low: law | low: DC | high: law | high: DC | rule | DC |
+| --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | --- | --- |
+| nfet_01v8 / pfet_01v8 | tt | 8.8 | 1.98e5 | 3.1 | 6.9 | 0.0 | 0.0 | in | in |
+| nfet_01v8 / pfet_01v8 | ss | 4.47 | 2.63e5 | 6.5 | 14.7 | 0.0 | 0.0 | in | in |
+| nfet_01v8 / pfet_01v8_lvt | tt | 0.0256 | 3.8e7 | 299.3 | 297.0 | 0.0 | 0.0 | out | out |
+| nfet_01v8 / pfet_01v8_lvt | ss | 0.0415 | 2.68e7 | 298.9 | 295.3 | 0.0 | 0.0 | out | out |
+| nfet_01v8_lvt / pfet_01v8 | tt | 137 | 5.56e3 | 0.2 | 0.4 | 0.0 | 0.0 | in | in |
+| nfet_01v8_lvt / pfet_01v8 | ss | 177 | 1.35e4 | 0.1 | 0.3 | 0.0 | 0.0 | in | in |
+| nfet_01v8_lvt / pfet_01v8_lvt | tt | 0.399 | 1.07e6 | 286.9 | 238.9 | 0.0 | 0.0 | out | out |
+| nfet_01v8_lvt / pfet_01v8_lvt | ss | 1.64 | 1.38e6 | 24.2 | 47.9 | 0.0 | 0.0 | in | out |
+
+The rule and the DC run agree on every pair at both corners.
+
+## Device choice
+
+Rule (study/coc/choice.tcl, `coc::choose_pair`): a pair is out if at either corner it cannot make a logic level within 10% of a rail, whatever its COC (both ratios above must reach 1.452). Among the pairs that stay in, the one with the larger slower-side current (the smaller of its two on-currents at W = 0.42 um) at tt is chosen. COC decides the finger widths later, not the pair.
+
+| pair | in at tt and ss | slower side at tt (nA) | slower side at ss (nA) |
+| --- | --- | ---: | ---: |
+| nfet_01v8 / pfet_01v8 | in | 0.0197 | 0.000928 |
+| nfet_01v8 / pfet_01v8_lvt | out | 0.0197 | 0.000928 |
+| nfet_01v8_lvt / pfet_01v8 | in | 0.307 | 0.0367 |
+| nfet_01v8_lvt / pfet_01v8_lvt | out | 0.307 | 0.0367 |
+
+Chosen: **nfet_01v8_lvt** with **pfet_01v8** (slower side 0.307 nA at tt). Deciding at ss gives the same pair.
+
+## Preliminary W_INWE
+
+The local COC maximum nearest the minimum width within the device's first model width bin (W below the first edge); "none" when COC does not fall within that bin. A fall across a bin edge does not count. The full search with bin edges and the Region boundary is the next step.
+
+| device | first bin (um) | W_INWE tt (um) | COC_INWE tt | W_INWE ss (um) | COC_INWE ss |
+| --- | --- | ---: | ---: | ---: | ---: |
+| nfet_01v8 | 0.42 – 0.55 | none | – | none | – |
+| nfet_01v8_lvt | 0.42 – 1 | none | – | none | – |
+| pfet_01v8 | 0.42 – 0.55 | 0.52 | 1460000.0 | none | – |
+| pfet_01v8_lvt | 0.42 – 0.55 | 0.42 | 192000000.0 | 0.42 | 25600000.0 |
+
+## For the standard inverter's size (tt)
+
+- I(nfet_01v8_lvt, W = 3.36 um) = 4.21 nA , COC 8.72e5 /s
+- I(pfet_01v8, W = 0.52 um) = 1.34 nA (its W_INWE), COC 1.46e6 /s
+- I(pfet_01v8, W = 0.42 um) = 0.99 nA , COC 1.33e6 /s
+
+## Default against stated gmin (tt, W = 0.42 um)
+
+The same session, one point with `option gmin=1e-12` (ngspice's default) against the configuration's `gmin=1e-15`.
+
+| device | ion, 1e-12 S (nA) | ion, stated (nA) | ioff, 1e-12 S (pA) | ioff, stated (pA) | ioff ratio |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| nfet_01v8 | 0.02 | 0.0197 | 0.305 | 0.005 | 60.9 |
+| nfet_01v8_lvt | 0.307 | 0.307 | 0.478 | 0.178 | 2.68 |
+| pfet_01v8 | 0.99 | 0.99 | 2.54 | 2.24 | 1.13 |
+| pfet_01v8_lvt | 190 | 190 | 768 | 768 | 1 |
+
