@@ -101,9 +101,10 @@ pending:
 # and their line 'N passed, N failed' closes the run.
 test:
 	@bash .ci/stage.sh "stage 1: core cells built, characterised and judged" $(MAKE) --no-print-directory judge-core
-	@bash .ci/stage.sh "stage 2: sequential cells (none in this release yet)" true
-	@bash .ci/stage.sh "stage 3: more cells (none in this release yet)" true
-	@bash .ci/stage.sh "stage 4: study and whole sign-off" $(MAKE) --no-print-directory judge-all
+	@bash .ci/stage.sh "stage 2: sequential cells" echo "no sequential cell is built yet: their brief:cell rows stand in signoff/pending"
+	@bash .ci/stage.sh "stage 3: more cells" echo "no cell of stage 3 is built yet: their brief:cell rows stand in signoff/pending"
+	@bash .ci/stage.sh "study: COC sweep and device choice" $(MAKE) --no-print-directory -B study
+	@bash .ci/stage.sh "stage 4: whole sign-off" $(MAKE) --no-print-directory judge-all
 	@$(MAKE) --no-print-directory pending
 	@bash .ci/stage.sh "own tests" $(MAKE) --no-print-directory tests
 
