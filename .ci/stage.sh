@@ -3,7 +3,7 @@
 set -u
 name=$1; shift
 mkdir -p build
-cores=$(nproc)
+cores=$(env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
 echo "=== $name"
 start=$(date +%s)
 "$@"; rc=$?

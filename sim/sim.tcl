@@ -89,7 +89,10 @@ proc ::sim::header {cornername {title "pts deck"}} {
         ".param vdd=[dict get $c vdd]"] \n]
 }
 
-# Write deck into its own folder dir, run ngspice there with one thread, return its output.
+# Write deck into its own folder dir, run ngspice there with one thread, return its output:
+# what it wrote to stdout (dir/ngspice.out, where echo, print and meas write), then what it wrote to
+# stderr (dir/ngspice.err, warnings and errors). The two are kept apart because ngspice buffers
+# stdout and not stderr: in one file a warning lands in the middle of a measure's line.
 # files: a dict of further netlists (name -> text) written beside deck.sp, for a session that
 # loads circuits with `source` (e.g. one circuit per corner); each must start with its title line.
 proc ::sim::run {deck dir {timeout_s 1200} {files {}}} {
@@ -108,9 +111,10 @@ proc ::sim::run {deck dir {timeout_s 1200} {files {}}} {
     set env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $dir
-    set rc [catch {exec timeout $timeout_s ngspice -b deck.sp >& ngspice.out} msg]
+    set rc [catch {exec timeout $timeout_s ngspice -b deck.sp > ngspice.out 2> ngspice.err} msg]
     cd $here
     set out [read_text [file join $dir ngspice.out]]
+    append out \n [read_text [file join $dir ngspice.err]]
     if {$rc} { error "sim: ngspice failed in $dir: $msg" }
     foreach pat {{^Error} {error:} {could not find a valid modelname} {simulation\(s\) aborted} {Timestep too small}} {
         if {[regexp -line -nocase -- $pat $out line]} { error "sim: ngspice in $dir said: $line" }
@@ -118,13 +122,14 @@ proc ::sim::run {deck dir {timeout_s 1200} {files {}}} {
     return $out
 }
 
-# Every "name = number" line of an output as a dict; a named measure that failed is an error.
+# Every "name = number" line of an output as a dict (also a .meas line that goes on with at=, targ=,
+# trig= or, for integ and avg, from=); a named measure that failed is an error.
 proc ::sim::measures {out {want {}}} {
     set d [dict create]
     foreach line [split $out \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v] && [string is double -strict $v]} {
             dict set d $k $v
-        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s+(at|targ|trig)} $line -> k v] && [string is double -strict $v]} {
+        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s+(at|targ|trig|from)} $line -> k v] && [string is double -strict $v]} {
             dict set d $k $v
         }
     }

@@ -228,26 +228,58 @@ proc ::coc::choose_pair {tables corners {decide tt} {frac 0.1}} {
 
 # --- preliminary W_INWE -------------------------------------------------------------------------
 
-# The local maximum of COC nearest the minimum width within the device's first model width bin
-# (W below its first edge): scanning up from the smallest W, the first point whose successor in the
-# same bin has a lower COC. A fall across the bin edge does not count. "none" when COC does not fall
-# within the bin. EDGES overrides the device's bin edges (a list of upper edges in um).
-proc ::coc::w_inwe {table device {edges ""}} {
+proc ::coc::edges_of {device edges} {
     variable bin_edges
-    if {$edges eq ""} {
-        if {![dict exists $bin_edges $device]} { error "coc: no bin edges known for $device" }
-        set edges [dict get $bin_edges $device]
-    }
+    if {$edges ne ""} { return [lsort -real $edges] }
+    if {![dict exists $bin_edges $device]} { error "coc: no bin edges known for $device" }
+    return [lsort -real [dict get $bin_edges $device]]
+}
+
+# The model width bin of W: 0 for the first bin, 1 above the first edge, ... A W exactly on an edge
+# belongs to the bin below it, as ngspice selects it (the sweep's W = 1 um points show it).
+proc ::coc::bin_of {w edges} {
+    set b 0
+    foreach e $edges { if {$w > $e} { incr b } }
+    return $b
+}
+
+# The local maximum of COC nearest the minimum width within the device's first model width bin:
+# scanning up from the smallest W, the first point whose successor in the same bin has a lower COC.
+# A fall across the bin edge does not count. "none" when COC does not fall within the first bin.
+# EDGES overrides the device's bin edges (a list of upper edges in um).
+proc ::coc::w_inwe {table device {edges ""}} {
+    set edges [edges_of $device $edges]
     if {![dict exists $table $device]} { error "coc: the table has no device $device" }
-    set first [lindex [lsort -real $edges] 0]
     set ws {}
-    foreach w [dict keys [dict get $table $device]] { if {$w < $first} { lappend ws $w } }
+    foreach w [dict keys [dict get $table $device]] { if {[bin_of $w $edges] == 0} { lappend ws $w } }
     set ws [lsort -real $ws]
-    if {[llength $ws] < 2} { error "coc: fewer than two widths of $device below its first bin edge $first um" }
+    if {[llength $ws] < 2} { error "coc: fewer than two widths of $device in its first model width bin" }
     for {set i 0} {$i < [llength $ws] - 1} {incr i} {
         set a [dict get $table $device [lindex $ws $i] coc_per_s]
         set b [dict get $table $device [lindex $ws [expr {$i + 1}]] coc_per_s]
         if {$b < $a} { return [lindex $ws $i] }
     }
     return none
+}
+
+# Every W where COC has a local maximum with both neighbours in its own bin, or at the minimum width
+# with a lower successor in the first bin: a list of {W bin}.
+proc ::coc::local_maxima {table device {edges ""}} {
+    set edges [edges_of $device $edges]
+    if {![dict exists $table $device]} { error "coc: the table has no device $device" }
+    set ws [dict keys [dict get $table $device]]
+    set out {}
+    for {set i 0} {$i < [llength $ws] - 1} {incr i} {
+        set w [lindex $ws $i]
+        set b [bin_of $w $edges]
+        set c [dict get $table $device $w coc_per_s]
+        set wn [lindex $ws [expr {$i + 1}]]
+        if {[bin_of $wn $edges] != $b || [dict get $table $device $wn coc_per_s] >= $c} { continue }
+        if {$i > 0} {
+            set wp [lindex $ws [expr {$i - 1}]]
+            if {[bin_of $wp $edges] != $b || [dict get $table $device $wp coc_per_s] > $c} { continue }
+        }
+        lappend out [list $w $b]
+    }
+    return $out
 }

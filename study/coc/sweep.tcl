@@ -3,10 +3,13 @@
 #
 # One ngspice session (build/coc/) loads each corner's circuit in turn (build/coc/tt.cir, ss.cir,
 # with `source` and `remcirc`) and, for every W, changes the width with alterparam and reset and
-# makes one operating point that biases all four candidates at once:
+# makes two operating points, each biasing all four candidates at once (the gate sources altered):
 #   on:  |VGS| = |VDS| = VDD (0.3 V), source and body at the rail;  off: VGS = 0, |VDS| = VDD.
-#   I (ion_a, ioff_a) is the current of the voltage source on the drain, C (c_f) is
-#   cgg + capbd + capbs of the model's internal BSIM4 device at the on bias.
+#   I (ion_a, ioff_a) is the current of the voltage source on the drain, C (c_f) is the gate plus
+#   junction capacitance of the model's internal BSIM4 device at the on bias:
+#   cgg + cgso + cgdo + cgbo + capbd + capbs. ngspice's BSIM4 cgg is the intrinsic gate capacitance
+#   only; the overlap capacitances cgso, cgdo, cgbo are reported apart (at W = 0.42 um they are more
+#   than half the gate's). tests/coc_point.test's charge measurement sees the sum.
 #   ad = as = W * 0.29 um, pd = ps = 2 * (W + 0.29) um (the kit's xschem symbols, nf = 1).
 # The same session holds a minimum inverter of every N/P pair (input at 0 and at VDD), the DC
 # cross-check of the device choice, and, at tt, one point with ngspice's default gmin (O3).
@@ -22,7 +25,12 @@ set corners {tt ss}
 set command "tclsh study/coc/sweep.tcl"
 set rundir [file join $root build coc]
 set outdir [file join $root results]
+# Everything is written here first and moved into results/ only when the whole run has succeeded,
+# so that a failed run leaves the committed tables and report as they were.
+set stage [file join $rundir out]
 set default_gmin 1e-12
+# The capacitances summed into C: the gate's (intrinsic and overlap) and the two junctions'.
+set cparts {cgg cgso cgdo cgbo capbd capbs}
 
 # --- the run's name: the commit, and whether the tree differs from it -----------------------------
 proc git_state {root} {
@@ -90,53 +98,61 @@ dict for {dev info} $coc::devices {
 }
 
 # --- the circuits, one per corner ---------------------------------------------------------------
+# One instance per device, at W = wsweep: source and body at its rail, drain at the other rail through
+# a voltage source that reads its current, gate on a source shared by the devices of its type (gn, gp)
+# that the control block sets to the on or the off bias. A minimum inverter of every pair, all on
+# one input source (vin). Few instances keep each reset short: reset re-expands every instance.
 proc geometry {w l} {
     return "L=$l W=$w nf=1 ad=\{$w*0.29\} as=\{$w*0.29\} pd=\{2*($w+0.29)\} ps=\{2*($w+0.29)\}"
 }
 proc circuit {corner} {
     set lines [list [sim::header $corner "coc sweep, corner $corner"] \
-        ".param wsweep=$::coc::wmin" "Vdd vdd 0 \{vdd\}"]
+        ".param wsweep=$::coc::wmin" "Vdd vdd 0 \{vdd\}" \
+        "* gates of the swept devices: on bias here, the control block alters them for the off bias" \
+        "Vgn gn 0 \{vdd\}" "Vgp gp 0 0" "Vin in 0 0"]
     dict for {dev info} $::coc::devices {
         set g [geometry wsweep [dict get $info l]]
         if {[dict get $info type] eq "n"} {
-            lappend lines "* $dev: on (gate at VDD) and off (gate at 0), drain at VDD, source and body at 0" \
-                "Vdon_$dev don_$dev 0 \{vdd\}" \
-                "Xon_$dev don_$dev vdd 0 0 sky130_fd_pr__$dev $g" \
-                "Vdoff_$dev doff_$dev 0 \{vdd\}" \
-                "Xoff_$dev doff_$dev 0 0 0 sky130_fd_pr__$dev $g"
+            lappend lines "* $dev: drain at VDD, source and body at 0" \
+                "Vd_$dev d_$dev 0 \{vdd\}" "X_$dev d_$dev gn 0 0 sky130_fd_pr__$dev $g"
         } else {
-            lappend lines "* $dev: on (gate at 0) and off (gate at VDD), drain at 0, source and body at VDD" \
-                "Vdon_$dev don_$dev 0 0" \
-                "Xon_$dev don_$dev 0 vdd vdd sky130_fd_pr__$dev $g" \
-                "Vdoff_$dev doff_$dev 0 0" \
-                "Xoff_$dev doff_$dev vdd vdd vdd sky130_fd_pr__$dev $g"
+            lappend lines "* $dev: drain at 0, source and body at VDD" \
+                "Vd_$dev d_$dev 0 0" "X_$dev d_$dev gp vdd vdd sky130_fd_pr__$dev $g"
         }
     }
     foreach n $::coc::nmos {
         foreach p $::coc::pmos {
-            set gn [geometry $::coc::wmin [dict get $::coc::devices $n l]]
-            set gp [geometry $::coc::wmin [dict get $::coc::devices $p l]]
-            lappend lines "* minimum inverter $n / $p with its input at 0 and at VDD"
-            foreach in {0 1} gate {0 vdd} {
-                lappend lines "Xi${in}n_${n}_$p o${in}_${n}_$p $gate 0 0 sky130_fd_pr__$n $gn" \
-                              "Xi${in}p_${n}_$p o${in}_${n}_$p $gate vdd vdd sky130_fd_pr__$p $gp"
-            }
+            lappend lines "* minimum inverter $n / $p" \
+                "Xin_${n}_$p o_${n}_$p in 0 0 sky130_fd_pr__$n [geometry $::coc::wmin [dict get $::coc::devices $n l]]" \
+                "Xip_${n}_$p o_${n}_$p in vdd vdd sky130_fd_pr__$p [geometry $::coc::wmin [dict get $::coc::devices $p l]]"
         }
     }
     lappend lines ".end"
     return [join $lines \n]
 }
 
-# The echo lines of one operating point: PREFIX.DEVICE.QUANTITY.SUFFIX = value, read back with
-# sim::measures (an ngspice variable such as $wv must end its word, so the width is the suffix).
-proc echo_point {prefix {suffix ""}} {
+# Echo lines, PREFIX.DEVICE.QUANTITY.SUFFIX = value, read back with sim::measures (an ngspice
+# variable such as $wv must end its word, so the width is the suffix). WHAT: on or off.
+proc echo_point {what prefix {suffix ""}} {
     set lines {}
     dict for {dev info} $::coc::devices {
-        set m "@m.xon_$dev.msky130_fd_pr__$dev"
-        lappend lines "echo \"$prefix.$dev.ion$suffix = \$&i(vdon_$dev)\"" \
-                      "echo \"$prefix.$dev.ioff$suffix = \$&i(vdoff_$dev)\""
-        foreach q {cgg capbd capbs} { lappend lines "echo \"$prefix.$dev.$q$suffix = \$&$m\[$q\]\"" }
+        if {$what eq "off"} {
+            lappend lines "echo \"$prefix.$dev.ioff$suffix = \$&i(vd_$dev)\""
+            continue
+        }
+        lappend lines "echo \"$prefix.$dev.ion$suffix = \$&i(vd_$dev)\""
+        set m "@m.x_$dev.msky130_fd_pr__$dev"
+        foreach q $::cparts { lappend lines "echo \"$prefix.$dev.$q$suffix = \$&$m\[$q\]\"" }
     }
+    return $lines
+}
+
+# One width: the on bias (currents and capacitances), then the off bias (currents).
+proc point_lines {corner vdd suffix} {
+    set lines [list "alter vgn dc = $vdd" "alter vgp dc = 0" "op"]
+    lappend lines {*}[echo_point on $corner $suffix]
+    lappend lines "alter vgn dc = 0" "alter vgp dc = $vdd" "op"
+    lappend lines {*}[echo_point off $corner $suffix]
     return $lines
 }
 
@@ -144,24 +160,27 @@ proc control {corners ws default_gmin} {
     set lines {"* coc sweep: one session, each corner's circuit in turn" ".control" "set num_threads=1"}
     set first 1
     foreach c $corners {
+        set vdd [dict get [sim::corner $c] vdd]
         if {!$first} { lappend lines "remcirc" }
         set first 0
-        # the minimum inverters' DC levels first (they do not depend on wsweep)
-        lappend lines "source $c.cir" "op"
+        # the minimum inverters' DC levels, input at 0 then at VDD (they do not depend on wsweep)
+        lappend lines "source $c.cir" "alter vin dc = 0" "op"
         foreach n $::coc::nmos {
-            foreach p $::coc::pmos {
-                foreach in {0 1} { lappend lines "echo \"$c.inv.$n.$p.in$in = \$&v(o${in}_${n}_$p)\"" }
-            }
+            foreach p $::coc::pmos { lappend lines "echo \"$c.inv.$n.$p.in0 = \$&v(o_${n}_$p)\"" }
         }
-        lappend lines "destroy all" "foreach wv $ws" "  alterparam wsweep = \$wv" "  reset" "  op"
-        foreach l [echo_point $c ".w\$wv"] { lappend lines "  $l" }
+        lappend lines "alter vin dc = $vdd" "op"
+        foreach n $::coc::nmos {
+            foreach p $::coc::pmos { lappend lines "echo \"$c.inv.$n.$p.in1 = \$&v(o_${n}_$p)\"" }
+        }
         # each op leaves a plot; dropping it keeps later points as fast as the first
+        lappend lines "destroy all" "foreach wv $ws" "  alterparam wsweep = \$wv" "  reset"
+        foreach l [point_lines $c $vdd ".w\$wv"] { lappend lines "  $l" }
         lappend lines "  destroy all" "end"
         if {$c eq "tt"} {
             # one point with ngspice's default gmin, then back to the configuration's (O3)
-            lappend lines "alterparam wsweep = $::coc::wmin" "reset" "option gmin=$default_gmin" "op"
-            lappend lines {*}[echo_point $c ".gmin_default"]
-            lappend lines "option [sim::spice_options]"
+            lappend lines "alterparam wsweep = $::coc::wmin" "reset" "option gmin=$default_gmin"
+            lappend lines {*}[point_lines $c $vdd ".gmin_default"]
+            lappend lines "option [sim::spice_options]" "destroy all"
         }
     }
     lappend lines "quit" ".endc" ".end"
@@ -172,9 +191,15 @@ set files [dict create]
 foreach c $corners { dict set files $c.cir [circuit $c] }
 set deck [control $corners $ws $default_gmin]
 
+# glibc's malloc spends most of a second model load consolidating freed chunks; without fast bins and
+# the thread cache the session's two loads take about 25 s instead of 45 s, with identical output.
+set tunables_before [expr {[info exists env(GLIBC_TUNABLES)] ? $env(GLIBC_TUNABLES) : ""}]
+set env(GLIBC_TUNABLES) glibc.malloc.mxfast=0:glibc.malloc.tcache_count=0
 set t0 [clock milliseconds]
-set out [sim::run $deck $rundir 600 $files]
+set rc [catch {sim::run $deck $rundir 600 $files} out]
 set t_ngspice [expr {([clock milliseconds] - $t0) / 1000.0}]
+if {$tunables_before eq ""} { unset env(GLIBC_TUNABLES) } else { set env(GLIBC_TUNABLES) $tunables_before }
+if {$rc} { error $out }
 set m [sim::measures $out]
 
 proc get {m key} {
@@ -193,17 +218,20 @@ proc point {m corner dev suffix} {
     set k $corner.$dev
     set ion [current $m $k.ion$suffix $type]
     set ioff [current $m $k.ioff$suffix $type]
-    set c [expr {[get $m $k.cgg$suffix] + [get $m $k.capbd$suffix] + [get $m $k.capbs$suffix]}]
-    return [dict create ion $ion ioff $ioff c $c]
+    set parts [dict create]
+    foreach q $::cparts { dict set parts $q [get $m $k.$q$suffix] }
+    set c [tcl::mathop::+ {*}[dict values $parts]]
+    return [dict create ion $ion ioff $ioff c $c parts $parts]
 }
 
 # --- the tables ---------------------------------------------------------------------------------
-file mkdir $outdir
+file delete -force $stage
+file mkdir $stage
 foreach c $corners {
     set cond [sim::corner $c]
-    set f [open [file join $outdir coc_$c.csv] w]
+    set f [open [file join $stage coc_$c.csv] w]
     puts $f "# generated by `$command` (run named in results/coc.md); corner $c, VDD [dict get $cond vdd] V,\
-        [dict get $cond temp] C; ion at |VGS| = |VDS| = VDD, ioff at VGS = 0; c = cgg + capbd + capbs at the on bias"
+        [dict get $cond temp] C; ion at |VGS| = |VDS| = VDD, ioff at VGS = 0; c = [join $cparts { + }] at the on bias"
     puts $f [join $coc::columns ,]
     dict for {dev info} $coc::devices {
         foreach w $ws {
@@ -218,7 +246,7 @@ foreach c $corners {
 }
 
 # Read back what was written, through the reader every later step uses.
-set tables [coc::read_tables $outdir $corners]
+set tables [coc::read_tables $stage $corners]
 set conds [dict create]
 foreach c $corners {
     set cond [sim::corner $c]
@@ -231,6 +259,8 @@ set choice [coc::choose_pair $tables $conds tt]
 set chosen [dict get $choice pair]
 set choice_ss [coc::choose_pair $tables $conds ss]
 
+# The minimum inverters' levels (distance from the rail) against the same 10% limit, per corner;
+# every (pair, corner) where the current rule and the DC run disagree is listed.
 set dc [dict create]
 set disagree {}
 dict for {pair info} [dict get $choice pairs] {
@@ -240,11 +270,12 @@ dict for {pair info} [dict get $choice pairs] {
         set low [get $m $c.inv.$n.$p.in1]
         set high [expr {[dict get $conds $c vdd] - [get $m $c.inv.$n.$p.in0]}]
         set lim [expr {0.1 * [dict get $conds $c vdd]}]
-        dict set dc $pair $c [dict create low $low high $high ok [expr {$low <= $lim && $high <= $lim}]]
-        if {!($low <= $lim && $high <= $lim)} { set dc_ok 0 }
+        set ok [expr {$low <= $lim && $high <= $lim}]
+        dict set dc $pair $c [dict create low $low high $high ok $ok]
+        if {!$ok} { set dc_ok 0 }
+        if {$ok != [dict get $info check $c ok]} { lappend disagree [list $pair $c] }
     }
     dict set dc $pair ok $dc_ok
-    if {$dc_ok != [dict get $info ok]} { lappend disagree $pair }
 }
 if {![dict get $dc $chosen ok]} { error "sweep: the chosen pair $chosen fails the inverter DC cross-check" }
 
@@ -274,7 +305,8 @@ lappend md "## Method" ""
 lappend md "- Models: the kit's combined library (`\$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`,\
     sections tt and ss), 25 °C, VDD = $vdd V, options `[sim::spice_options]` (signoff/pts.toml), one thread."
 lappend md "- One ngspice session: each corner's circuit is loaded with `source` (the second after `remcirc`);\
-    W is changed with `alterparam` and `reset`, one `op` per W biases all four devices, on and off."
+    W is changed with `alterparam` and `reset`; at each W one `op` biases all four devices on, a second\
+    (gate sources altered) off."
 lappend md "- Devices: nfet_01v8, nfet_01v8_lvt, pfet_01v8 at L = 0.15 um; pfet_01v8_lvt at L = 0.35 um; nf = 1.\
     W from 0.42 to 2 um in 0.02 um steps, then to 8 um in 0.1 um steps, plus each model width-bin edge\
     at ±0.005 um and 3.36 um ([llength $ws] widths per device)."
@@ -282,10 +314,27 @@ lappend md "- Drain and source: ad = as = W × 0.29 um, pd = ps = 2 × (W + 0.29
     xschem symbols for nf = 1."
 lappend md "- I: the current of the voltage source on the drain (channel plus junction and gmin currents).\
     On: |VGS| = |VDS| = 0.3 V; off: VGS = 0, |VDS| = 0.3 V; source and body at the rail."
-lappend md "- C: cgg + capbd + capbs of the internal BSIM4 device (e.g.\
-    `@m.xon_nfet_01v8_lvt.msky130_fd_pr__nfet_01v8_lvt\[cgg\]`) at the on bias: gate capacitance plus both\
-    junctions. COC = I / C. `tests/coc_point.test` checks I and C at nfet_01v8_lvt, W = 0.42 um, tt against\
-    a separate deck and a charge measurement."
+lappend md "- C: the gate plus junction capacitance of the internal BSIM4 device at the on bias,\
+    [join $cparts { + }] (e.g. `@m.x_nfet_01v8_lvt.msky130_fd_pr__nfet_01v8_lvt\[cgg\]`). COC = I / C.\
+    ngspice's BSIM4 `cgg` is the intrinsic gate capacitance only: the overlap capacitances `cgso`, `cgdo`,\
+    `cgbo` are reported apart, and at the minimum width they are more than half of the gate's (table\
+    below). `tests/coc_point.test` checks I and C at nfet_01v8_lvt, W = 0.42 um, tt against a separate\
+    deck and a charge measurement; the charge on the gate is cgg plus the overlaps."
+lappend md ""
+lappend md "Parts of C at tt (fF), and COC with C taken as cgg + capbd + capbs only (overlaps left out):" ""
+lappend md [table_row {device {W (um)} cgg {cgso + cgdo + cgbo} {capbd + capbs} C COC {COC without overlaps}}]
+lappend md [table_row {--- ---: ---: ---: ---: ---: ---: ---:}]
+dict for {dev info} $coc::devices {
+    foreach w [list $coc::wmin 8] {
+        set p [point $m tt $dev .w$w]
+        set q [dict get $p parts]
+        set ov [expr {[dict get $q cgso] + [dict get $q cgdo] + [dict get $q cgbo]}]
+        set cj [expr {[dict get $q capbd] + [dict get $q capbs]}]
+        lappend md [table_row [list $dev $w [sig [expr {[dict get $q cgg] * 1e15}]] [sig [expr {$ov * 1e15}]] \
+            [sig [expr {$cj * 1e15}]] [sig [expr {[dict get $p c] * 1e15}]] [sig [expr {[dict get $p ion] / [dict get $p c]}]] \
+            [sig [expr {[dict get $p ion] / ([dict get $q cgg] + $cj)}]]]]
+    }
+}
 lappend md ""
 
 set show {0.42 0.48 1 2 3.36 8}
@@ -325,6 +374,22 @@ dict for {dev info} $coc::devices {
     }
 }
 lappend md ""
+
+set on_edge {}
+foreach x $steps {
+    lassign $x dev e c st
+    if {abs($st) < 5} { continue }
+    set t [dict get $tables $c]
+    set a [dict get [coc::row $t $dev [format %.3f [expr {$e - 0.005}]]] coc_per_s]
+    set b [dict get [coc::row $t $dev [format %.3f [expr {$e + 0.005}]]] coc_per_s]
+    if {![dict exists $t $dev [expr {double($e)}]]} { continue }
+    set at [dict get [coc::row $t $dev $e] coc_per_s]
+    lappend on_edge "$dev at $c, W = $e um: [sig $at] against [sig $a] below and [sig $b] above\
+        (bin [expr {abs($at - $a) < abs($at - $b) ? "below" : "above"}])"
+}
+if {[llength $on_edge]} {
+    lappend md "A W exactly on an edge, where the step is over 5%: [join $on_edge {; }]." ""
+}
 
 lappend md "## On and off currents at the minimum width (W = 0.42 um)" ""
 lappend md [table_row {device {tt ion (nA)} {tt ioff (nA)} {tt on/off} {ss ion (nA)} {ss ioff (nA)} {ss on/off}}]
@@ -369,9 +434,22 @@ dict for {pair info} [dict get $choice pairs] {
 }
 lappend md ""
 if {[llength $disagree]} {
-    lappend md "The rule and the DC run disagree on: [join [lmap p $disagree {join $p { / }}] {; }]." ""
+    lappend md "The rule and the DC run disagree on: [join [lmap x $disagree {string cat [join [lindex $x 0] { / }] { at } [lindex $x 1]}] {; }]\
+        (the rule keeps, the DC run does not, where the law's level is under 30 mV and the DC level over it)." ""
 } else {
     lappend md "The rule and the DC run agree on every pair at both corners." ""
+}
+set ratios {}
+dict for {pair info} [dict get $choice pairs] {
+    foreach c $corners {
+        set lw [dict get $info check $c level_low]
+        if {$lw > 1e-3 && $lw < 0.1} { lappend ratios [expr {[dict get $dc $pair $c low] / $lw}] }
+    }
+}
+if {[llength $ratios]} {
+    lappend md "Where the low level is between 1 and 100 mV, the DC level is [format %.1f [tcl::mathfunc::min {*}$ratios]]\
+        to [format %.1f [tcl::mathfunc::max {*}$ratios]] times the law's: the on device's current falls faster than\
+        (1 − e^(−V/VT)) at small VDS (DIBL raises its threshold), so the law's threshold is optimistic near it." ""
 }
 
 lappend md "## Device choice" ""
@@ -392,17 +470,32 @@ lappend md "Chosen: **[lindex $chosen 0]** with **[lindex $chosen 1]** (slower s
 
 lappend md "## Preliminary W_INWE" ""
 lappend md "The local COC maximum nearest the minimum width within the device's first model width bin\
-    (W below the first edge); \"none\" when COC does not fall within that bin. A fall across a bin edge does\
-    not count. The full search with bin edges and the Region boundary is the next step." ""
+    (W up to the first edge; ngspice evaluates a W exactly on an edge in the bin below); \"none\" when COC\
+    does not fall within that bin. A fall across a bin edge does not count. The full search with bin edges\
+    and the Region boundary is the next step." ""
 lappend md [table_row {device {first bin (um)} {W_INWE tt (um)} {COC_INWE tt} {W_INWE ss (um)} {COC_INWE ss}}]
 lappend md [table_row {--- --- ---: ---: ---: ---:}]
 dict for {dev info} $coc::devices {
     set cells [list $dev "0.42 – [lindex [dict get $coc::bin_edges $dev] 0]"]
     foreach c $corners {
         set wi [dict get $inwe $c $dev]
-        lappend cells $wi [expr {$wi eq "none" ? "–" : [sig [dict get [coc::row [dict get $tables $c] $dev $wi] coc_per_s]]}]
+        if {$wi eq "none"} {
+            lappend cells none –
+        } else {
+            lappend cells $wi [sig [dict get [coc::row [dict get $tables $c] $dev $wi] coc_per_s]]
+        }
     }
     lappend md [table_row $cells]
+}
+lappend md ""
+
+lappend md "Every local COC maximum with both neighbours in its own bin (W in um, bin 0 the first):" ""
+foreach c $corners {
+    dict for {dev info} $coc::devices {
+        set mx [coc::local_maxima [dict get $tables $c] $dev]
+        set txt [expr {[llength $mx] ? [join [lmap x $mx {string cat [lindex $x 0] " (bin " [lindex $x 1] ")"}] {, }] : "none"}]
+        lappend md "- $c, $dev: $txt"
+    }
 }
 lappend md ""
 
@@ -416,7 +509,7 @@ lappend lines_lead [list pfet_01v8 0.42]
 foreach x $lines_lead {
     lassign $x dev w note
     set r [coc::row $tt $dev $w]
-    lappend md "- I($dev, W = $w um) = [na [dict get $r ion_a]] nA $note, COC [sig [dict get $r coc_per_s]] /s"
+    lappend md "- I($dev, W = $w um) = [na [dict get $r ion_a]] nA[expr {$note eq "" ? "" : " $note"}], COC [sig [dict get $r coc_per_s]] /s"
 }
 if {$wi_p eq "none"} { lappend md "- pfet_01v8 has no W_INWE at tt within its first bin." }
 lappend md ""
@@ -437,10 +530,14 @@ lappend md ""
 
 set total [format %.1f [expr {([clock milliseconds] - $t_start) / 1000.0}]]
 set text [string map [list @TOTAL@ $total] [join $md \n]]
-set f [open [file join $outdir coc.md] w]
+set f [open [file join $stage coc.md] w]
 puts $f $text
 close $f
+file mkdir $outdir
+foreach name [list {*}[lmap c $corners {string cat coc_ $c .csv}] coc.md] {
+    file rename -force [file join $stage $name] [file join $outdir $name]
+}
 
 puts "coc: chosen pair [join $chosen { / }]; W_INWE tt: [dict get $inwe tt]; ss: [dict get $inwe ss]"
-if {[llength $disagree]} { puts "coc: rule and DC run disagree on [join $disagree {; }]" }
+if {[llength $disagree]} { puts "coc: rule and DC run disagree on [join $disagree {; }] (listed in results/coc.md)" }
 puts "coc: ngspice ${t_ngspice} s, whole ${total} s; wrote results/coc_tt.csv results/coc_ss.csv results/coc.md"

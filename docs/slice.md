@@ -16,7 +16,7 @@ named in `results/coc.md`.
 
 **Finger widths** (the plan, section 3). nfet_01v8_lvt has no W_INWE: its COC rises with W within its
 first model width bin (0.42 um to 1 um) at tt and ss, so a split nfet uses 0.42 um fingers. pfet_01v8
-has its COC maximum at W_INWE = 0.52 um at tt (1.464e6 /s against 1.333e6 /s at 0.42 um); a split pfet
+has its COC maximum at W_INWE = 0.52 um at tt (1.351e6 /s against 1.231e6 /s at 0.42 um); a split pfet
 uses 0.52 um fingers. At ss its COC still rises up to the 0.55 um bin edge; decisions use tt. These
 are the preliminary maxima of `results/coc.md`; the full search with bin edges comes with the rule.
 
@@ -39,7 +39,7 @@ exactly (the plan's second review, case 2):
 |---|---|
 | W_N | 3.36 um = 8 x 0.42 um (K_N = 8) |
 | W_P from the ratio | 0.284 x 3.36 um = 0.955 um |
-| K_P = max(2, round(0.955 / 0.52)) | 2 |
+| K_P = round(0.955 / 0.52) | 2 |
 | W_P | 2 x 0.52 um = 1.04 um |
 
 The narrower device is the pfet, 1.04 um, and it splits into 2 fingers: the constraint holds. The

@@ -1,15 +1,28 @@
 # COC sweep and device choice
 
-Made by `tclsh study/coc/sweep.tcl` at commit 6625c2d with uncommitted changes (ngspice session 95.6 s, whole script 96.0 s, one core). Tables: `results/coc_tt.csv`, `results/coc_ss.csv` (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
+Made by `tclsh study/coc/sweep.tcl` at commit 5c110ad with uncommitted changes (ngspice session 51.8 s, whole script 52.3 s, one core). Tables: `results/coc_tt.csv`, `results/coc_ss.csv` (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
 
 ## Method
 
 - Models: the kit's combined library (`$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice`, sections tt and ss), 25 °C, VDD = 0.3 V, options `gmin=1e-15` (signoff/pts.toml), one thread.
-- One ngspice session: each corner's circuit is loaded with `source` (the second after `remcirc`); W is changed with `alterparam` and `reset`, one `op` per W biases all four devices, on and off.
+- One ngspice session: each corner's circuit is loaded with `source` (the second after `remcirc`); W is changed with `alterparam` and `reset`; at each W one `op` biases all four devices on, a second (gate sources altered) off.
 - Devices: nfet_01v8, nfet_01v8_lvt, pfet_01v8 at L = 0.15 um; pfet_01v8_lvt at L = 0.35 um; nf = 1. W from 0.42 to 2 um in 0.02 um steps, then to 8 um in 0.1 um steps, plus each model width-bin edge at ±0.005 um and 3.36 um (151 widths per device).
 - Drain and source: ad = as = W × 0.29 um, pd = ps = 2 × (W + 0.29) um, the convention of the kit's xschem symbols for nf = 1.
 - I: the current of the voltage source on the drain (channel plus junction and gmin currents). On: |VGS| = |VDS| = 0.3 V; off: VGS = 0, |VDS| = 0.3 V; source and body at the rail.
-- C: cgg + capbd + capbs of the internal BSIM4 device (e.g. `@m.xon_nfet_01v8_lvt.msky130_fd_pr__nfet_01v8_lvt[cgg]`) at the on bias: gate capacitance plus both junctions. COC = I / C. `tests/coc_point.test` checks I and C at nfet_01v8_lvt, W = 0.42 um, tt against a separate deck and a charge measurement.
+- C: the gate plus junction capacitance of the internal BSIM4 device at the on bias, cgg + cgso + cgdo + cgbo + capbd + capbs (e.g. `@m.x_nfet_01v8_lvt.msky130_fd_pr__nfet_01v8_lvt[cgg]`). COC = I / C. ngspice's BSIM4 `cgg` is the intrinsic gate capacitance only: the overlap capacitances `cgso`, `cgdo`, `cgbo` are reported apart, and at the minimum width they are more than half of the gate's (table below). `tests/coc_point.test` checks I and C at nfet_01v8_lvt, W = 0.42 um, tt against a separate deck and a charge measurement; the charge on the gate is cgg plus the overlaps.
+
+Parts of C at tt (fF), and COC with C taken as cgg + capbd + capbs only (overlaps left out):
+
+| device | W (um) | cgg | cgso + cgdo + cgbo | capbd + capbs | C | COC | COC without overlaps |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| nfet_01v8 | 0.42 | 0.152 | 0.207 | 0.559 | 0.917 | 2.15e4 | 2.77e4 |
+| nfet_01v8 | 8 | 2.87 | 3.94 | 9.87 | 16.7 | 5.28e4 | 6.92e4 |
+| nfet_01v8_lvt | 0.42 | 0.148 | 0.192 | 0.459 | 0.799 | 3.84e5 | 5.05e5 |
+| nfet_01v8_lvt | 8 | 3.26 | 4.14 | 8.31 | 15.7 | 9.29e5 | 1.26e6 |
+| pfet_01v8 | 0.42 | 0.2 | 0.0616 | 0.543 | 0.804 | 1.23e6 | 1.33e6 |
+| pfet_01v8 | 8 | 4.09 | 1.17 | 8.36 | 13.6 | 4.16e5 | 4.55e5 |
+| pfet_01v8_lvt | 0.42 | 0.457 | 0.0168 | 0.537 | 1.01 | 1.88e8 | 1.92e8 |
+| pfet_01v8_lvt | 8 | 6.6 | 0.32 | 8.38 | 15.3 | 8.77e7 | 8.96e7 |
 
 ## COC and current per um
 
@@ -17,30 +30,30 @@ COC in 1/s, I/W in nA/um, at the on bias. W = 1 um lies on a model bin edge (see
 
 | device | W (um) | tt COC | tt I/W | ss COC | ss I/W |
 | --- | ---: | ---: | ---: | ---: | ---: |
-| nfet_01v8 | 0.42 | 2.77e4 | 0.0468 | 1.17e3 | 0.00221 |
-| nfet_01v8 | 0.48 | 3.66e4 | 0.0615 | 4.43e3 | 0.00828 |
-| nfet_01v8 | 1 | 5.47e4 | 0.0895 | 1.2e4 | 0.0219 |
-| nfet_01v8 | 2 | 9.58e4 | 0.155 | 2.74e4 | 0.0494 |
-| nfet_01v8 | 3.36 | 1.19e5 | 0.192 | 3.95e4 | 0.0708 |
-| nfet_01v8 | 8 | 6.92e4 | 0.11 | 3.52e4 | 0.0627 |
-| nfet_01v8_lvt | 0.42 | 5.05e5 | 0.73 | 5.57e4 | 0.0874 |
-| nfet_01v8_lvt | 0.48 | 5.17e5 | 0.744 | 6.51e4 | 0.102 |
-| nfet_01v8_lvt | 1 | 5.55e5 | 0.784 | 1.12e5 | 0.174 |
-| nfet_01v8_lvt | 2 | 7.68e5 | 1.1 | 1.77e5 | 0.277 |
-| nfet_01v8_lvt | 3.36 | 8.72e5 | 1.25 | 2.21e5 | 0.346 |
-| nfet_01v8_lvt | 8 | 1.26e6 | 1.82 | 3.26e5 | 0.513 |
-| pfet_01v8 | 0.42 | 1.33e6 | 2.36 | 3.01e5 | 0.544 |
-| pfet_01v8 | 0.48 | 1.45e6 | 2.54 | 3.94e5 | 0.711 |
-| pfet_01v8 | 1 | 1.1e6 | 1.86 | 3.61e5 | 0.626 |
-| pfet_01v8 | 2 | 7.71e5 | 1.25 | 2.21e5 | 0.365 |
-| pfet_01v8 | 3.36 | 6.2e5 | 0.981 | 1.68e5 | 0.273 |
-| pfet_01v8 | 8 | 4.55e5 | 0.708 | 1.1e5 | 0.176 |
-| pfet_01v8_lvt | 0.42 | 1.92e8 | 453 | 2.56e7 | 55.4 |
-| pfet_01v8_lvt | 0.48 | 1.76e8 | 397 | 2.35e7 | 49.6 |
-| pfet_01v8_lvt | 1 | 1.49e8 | 312 | 2.32e7 | 45.9 |
-| pfet_01v8_lvt | 2 | 1.42e8 | 293 | 2.5e7 | 48.7 |
-| pfet_01v8_lvt | 3.36 | 1.29e8 | 258 | 2.26e7 | 43.4 |
-| pfet_01v8_lvt | 8 | 8.96e7 | 168 | 1.28e7 | 23.7 |
+| nfet_01v8 | 0.42 | 2.15e4 | 0.0468 | 936 | 0.00221 |
+| nfet_01v8 | 0.48 | 2.83e4 | 0.0615 | 3.53e3 | 0.00828 |
+| nfet_01v8 | 1 | 4.21e4 | 0.0895 | 9.54e3 | 0.0219 |
+| nfet_01v8 | 2 | 7.35e4 | 0.155 | 2.17e4 | 0.0494 |
+| nfet_01v8 | 3.36 | 9.12e4 | 0.192 | 3.12e4 | 0.0708 |
+| nfet_01v8 | 8 | 5.28e4 | 0.11 | 2.78e4 | 0.0627 |
+| nfet_01v8_lvt | 0.42 | 3.84e5 | 0.73 | 4.35e4 | 0.0874 |
+| nfet_01v8_lvt | 0.48 | 3.91e5 | 0.744 | 5.06e4 | 0.102 |
+| nfet_01v8_lvt | 1 | 4.11e5 | 0.784 | 8.56e4 | 0.174 |
+| nfet_01v8_lvt | 2 | 5.67e5 | 1.1 | 1.35e5 | 0.277 |
+| nfet_01v8_lvt | 3.36 | 6.42e5 | 1.25 | 1.68e5 | 0.346 |
+| nfet_01v8_lvt | 8 | 9.29e5 | 1.82 | 2.48e5 | 0.513 |
+| pfet_01v8 | 0.42 | 1.23e6 | 2.36 | 2.79e5 | 0.544 |
+| pfet_01v8 | 0.48 | 1.33e6 | 2.54 | 3.65e5 | 0.711 |
+| pfet_01v8 | 1 | 1.01e6 | 1.86 | 3.34e5 | 0.626 |
+| pfet_01v8 | 2 | 7.07e5 | 1.25 | 2.03e5 | 0.365 |
+| pfet_01v8 | 3.36 | 5.68e5 | 0.981 | 1.55e5 | 0.273 |
+| pfet_01v8 | 8 | 4.16e5 | 0.708 | 1.01e5 | 0.176 |
+| pfet_01v8_lvt | 0.42 | 1.88e8 | 453 | 2.51e7 | 55.4 |
+| pfet_01v8_lvt | 0.48 | 1.73e8 | 397 | 2.31e7 | 49.6 |
+| pfet_01v8_lvt | 1 | 1.47e8 | 312 | 2.28e7 | 45.9 |
+| pfet_01v8_lvt | 2 | 1.39e8 | 293 | 2.45e7 | 48.7 |
+| pfet_01v8_lvt | 3.36 | 1.26e8 | 258 | 2.21e7 | 43.4 |
+| pfet_01v8_lvt | 8 | 8.77e7 | 168 | 1.25e7 | 23.7 |
 
 ## Steps at the model width-bin edges
 
@@ -48,25 +61,27 @@ COC 0.005 um below and above each edge, and the step between them. The continuou
 
 | device | edge (um) | tt COC below | tt above | tt step | ss COC below | ss above | ss step |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| nfet_01v8 | 0.55 | 4.07e4 | 4.14e4 | +1.9% | 1e4 | 1.44e4 | +43.8% |
-| nfet_01v8 | 1 | 5.48e4 | 5.51e4 | +0.6% | 1.21e4 | 1.07e4 | -11.5% |
-| nfet_01v8 | 3 | 1.13e5 | 1.13e5 | +0.1% | 3.58e4 | 3.57e4 | -0.4% |
-| nfet_01v8 | 5 | 1.31e5 | 1.3e5 | -0.2% | 5.16e4 | 5.23e4 | +1.4% |
-| nfet_01v8 | 7 | 6.89e4 | 6.88e4 | -0.2% | 3.51e4 | 3.48e4 | -0.9% |
-| nfet_01v8_lvt | 1 | 5.55e5 | 5.57e5 | +0.4% | 1.11e5 | 1.1e5 | -1.5% |
-| nfet_01v8_lvt | 3 | 8.42e5 | 8.43e5 | +0.1% | 2.06e5 | 2.05e5 | -0.4% |
-| nfet_01v8_lvt | 5 | 9.41e5 | 9.42e5 | +0.1% | 2.71e5 | 2.71e5 | -0.1% |
-| nfet_01v8_lvt | 7 | 1.26e6 | 1.26e6 | +0.1% | 3.22e5 | 3.23e5 | +0.2% |
-| pfet_01v8 | 0.55 | 1.46e6 | 1.46e6 | -0.0% | 4.46e5 | 4.53e5 | +1.7% |
-| pfet_01v8 | 1 | 1.1e6 | 1.09e6 | -0.6% | 3.63e5 | 3.61e5 | -0.5% |
-| pfet_01v8 | 3 | 6.76e5 | 6.74e5 | -0.2% | 1.83e5 | 1.84e5 | +0.5% |
-| pfet_01v8 | 5 | 4.89e5 | 4.89e5 | -0.1% | 1.32e5 | 1.32e5 | -0.1% |
-| pfet_01v8 | 7 | 4.62e5 | 4.62e5 | -0.0% | 1.12e5 | 1.12e5 | -0.2% |
-| pfet_01v8_lvt | 0.55 | 1.61e8 | 1.6e8 | -0.7% | 2.15e7 | 1.93e7 | -10.1% |
-| pfet_01v8_lvt | 1 | 1.5e8 | 1.49e8 | -0.1% | 2.32e7 | 2.31e7 | -0.2% |
-| pfet_01v8_lvt | 3 | 1.39e8 | 1.39e8 | -0.1% | 2.52e7 | 2.56e7 | +1.5% |
-| pfet_01v8_lvt | 5 | 9.69e7 | 9.68e7 | -0.1% | 1.45e7 | 1.44e7 | -0.7% |
-| pfet_01v8_lvt | 7 | 8.93e7 | 8.92e7 | -0.0% | 1.27e7 | 1.26e7 | -0.3% |
+| nfet_01v8 | 0.55 | 3.14e4 | 3.2e4 | +1.9% | 7.96e3 | 1.14e4 | +43.7% |
+| nfet_01v8 | 1 | 4.21e4 | 4.23e4 | +0.6% | 9.58e3 | 8.47e3 | -11.5% |
+| nfet_01v8 | 3 | 8.66e4 | 8.67e4 | +0.1% | 2.83e4 | 2.82e4 | -0.4% |
+| nfet_01v8 | 5 | 1e5 | 9.99e4 | -0.2% | 4.08e4 | 4.14e4 | +1.5% |
+| nfet_01v8 | 7 | 5.26e4 | 5.26e4 | -0.1% | 2.77e4 | 2.75e4 | -0.9% |
+| nfet_01v8_lvt | 1 | 4.11e5 | 4.12e5 | +0.4% | 8.54e4 | 8.4e4 | -1.6% |
+| nfet_01v8_lvt | 3 | 6.21e5 | 6.22e5 | +0.1% | 1.57e5 | 1.56e5 | -0.4% |
+| nfet_01v8_lvt | 5 | 6.91e5 | 6.92e5 | +0.1% | 2.06e5 | 2.06e5 | -0.1% |
+| nfet_01v8_lvt | 7 | 9.25e5 | 9.26e5 | +0.1% | 2.44e5 | 2.45e5 | +0.3% |
+| pfet_01v8 | 0.55 | 1.35e6 | 1.35e6 | -0.0% | 4.13e5 | 4.2e5 | +1.7% |
+| pfet_01v8 | 1 | 1.01e6 | 1.01e6 | -0.6% | 3.35e5 | 3.33e5 | -0.5% |
+| pfet_01v8 | 3 | 6.18e5 | 6.17e5 | -0.2% | 1.68e5 | 1.69e5 | +0.5% |
+| pfet_01v8 | 5 | 4.47e5 | 4.47e5 | -0.1% | 1.21e5 | 1.21e5 | -0.1% |
+| pfet_01v8 | 7 | 4.22e5 | 4.22e5 | -0.0% | 1.03e5 | 1.03e5 | -0.2% |
+| pfet_01v8_lvt | 0.55 | 1.58e8 | 1.57e8 | -0.7% | 2.11e7 | 1.89e7 | -10.1% |
+| pfet_01v8_lvt | 1 | 1.47e8 | 1.47e8 | -0.1% | 2.28e7 | 2.27e7 | -0.2% |
+| pfet_01v8_lvt | 3 | 1.36e8 | 1.36e8 | -0.1% | 2.47e7 | 2.51e7 | +1.5% |
+| pfet_01v8_lvt | 5 | 9.49e7 | 9.48e7 | -0.1% | 1.42e7 | 1.41e7 | -0.7% |
+| pfet_01v8_lvt | 7 | 8.74e7 | 8.74e7 | -0.0% | 1.24e7 | 1.24e7 | -0.3% |
+
+A W exactly on an edge, where the step is over 5%: nfet_01v8 at ss, W = 1 um: 9.54e3 against 9.58e3 below and 8.47e3 above (bin below).
 
 ## On and off currents at the minimum width (W = 0.42 um)
 
@@ -96,7 +111,9 @@ with VT = kT/q = 25.69 mV at 25 °C (the same at both corners). DIBL of either d
 | nfet_01v8_lvt / pfet_01v8_lvt | tt | 0.399 | 1.07e6 | 286.9 | 238.9 | 0.0 | 0.0 | out | out |
 | nfet_01v8_lvt / pfet_01v8_lvt | ss | 1.64 | 1.38e6 | 24.2 | 47.9 | 0.0 | 0.0 | in | out |
 
-The rule and the DC run agree on every pair at both corners.
+The rule and the DC run disagree on: nfet_01v8_lvt / pfet_01v8_lvt at ss (the rule keeps, the DC run does not, where the law's level is under 30 mV and the DC level over it).
+
+Where the low level is between 1 and 100 mV, the DC level is 2.0 to 2.3 times the law's: the on device's current falls faster than (1 − e^(−V/VT)) at small VDS (DIBL raises its threshold), so the law's threshold is optimistic near it.
 
 ## Device choice
 
@@ -113,20 +130,31 @@ Chosen: **nfet_01v8_lvt** with **pfet_01v8** (slower side 0.307 nA at tt). Decid
 
 ## Preliminary W_INWE
 
-The local COC maximum nearest the minimum width within the device's first model width bin (W below the first edge); "none" when COC does not fall within that bin. A fall across a bin edge does not count. The full search with bin edges and the Region boundary is the next step.
+The local COC maximum nearest the minimum width within the device's first model width bin (W up to the first edge; ngspice evaluates a W exactly on an edge in the bin below); "none" when COC does not fall within that bin. A fall across a bin edge does not count. The full search with bin edges and the Region boundary is the next step.
 
 | device | first bin (um) | W_INWE tt (um) | COC_INWE tt | W_INWE ss (um) | COC_INWE ss |
 | --- | --- | ---: | ---: | ---: | ---: |
 | nfet_01v8 | 0.42 – 0.55 | none | – | none | – |
 | nfet_01v8_lvt | 0.42 – 1 | none | – | none | – |
-| pfet_01v8 | 0.42 – 0.55 | 0.52 | 1460000.0 | none | – |
-| pfet_01v8_lvt | 0.42 – 0.55 | 0.42 | 192000000.0 | 0.42 | 25600000.0 |
+| pfet_01v8 | 0.42 – 0.55 | 0.52 | 1.35e6 | none | – |
+| pfet_01v8_lvt | 0.42 – 0.55 | 0.42 | 1.88e8 | 0.42 | 2.51e7 |
+
+Every local COC maximum with both neighbours in its own bin (W in um, bin 0 the first):
+
+- tt, nfet_01v8: 0.86 (bin 1)
+- tt, nfet_01v8_lvt: none
+- tt, pfet_01v8: 0.52 (bin 0), 0.56 (bin 1)
+- tt, pfet_01v8_lvt: 0.42 (bin 0)
+- ss, nfet_01v8: 0.64 (bin 1)
+- ss, nfet_01v8_lvt: none
+- ss, pfet_01v8: 0.62 (bin 1)
+- ss, pfet_01v8_lvt: 0.42 (bin 0)
 
 ## For the standard inverter's size (tt)
 
-- I(nfet_01v8_lvt, W = 3.36 um) = 4.21 nA , COC 8.72e5 /s
-- I(pfet_01v8, W = 0.52 um) = 1.34 nA (its W_INWE), COC 1.46e6 /s
-- I(pfet_01v8, W = 0.42 um) = 0.99 nA , COC 1.33e6 /s
+- I(nfet_01v8_lvt, W = 3.36 um) = 4.21 nA, COC 6.42e5 /s
+- I(pfet_01v8, W = 0.52 um) = 1.34 nA (its W_INWE), COC 1.35e6 /s
+- I(pfet_01v8, W = 0.42 um) = 0.99 nA, COC 1.23e6 /s
 
 ## Default against stated gmin (tt, W = 0.42 um)
 
