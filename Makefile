@@ -26,7 +26,7 @@ SIM := sim/sim.tcl
 CHAR := char/char.tcl char/liberty.tcl char/grid.tcl $(SIM) cells.tsv signoff/pts.toml signoff/pts.limits.toml
 
 .PHONY: all schematics layouts extracted lib lef verilog views study test tests \
-        stage-core judge-core judge-all pending clean
+        drawn-core char-core judge-core judge-all pending clean
 
 all: lib lef verilog study
 
@@ -86,8 +86,9 @@ STAGE_CHECKS := lock,drc,lvs,lef,original,logic,liberty
 tests:
 	tclsh tests/all.tcl
 
-stage-core: $(CELLS_core:%=build/extracted/%.spice) $(CELLS_core:%=build/verilog/%.v) lib
-judge-core: stage-core
+drawn-core: $(CELLS_core:%=build/extracted/%.spice) $(CELLS_core:%=build/lef/%.lef)
+char-core: drawn-core lib $(CELLS_core:%=build/verilog/%.v)
+judge-core: drawn-core char-core
 	signoff run signoff/pts.toml -D stage=core --only $(STAGE_CHECKS) | tee build/signoff-core.txt
 
 judge-all: all
@@ -100,7 +101,9 @@ pending:
 # The stages run in the brief's order (design review O5); the own tests run last, on what was built,
 # and their line 'N passed, N failed' closes the run.
 test:
-	@bash .ci/stage.sh "stage 1: core cells built, characterised and judged" $(MAKE) --no-print-directory judge-core
+	@bash .ci/stage.sh "stage 1: core cells: netlists, layouts, LEF, extraction" $(MAKE) --no-print-directory drawn-core
+	@bash .ci/stage.sh "stage 1: core cells: characterisation at tt and ss, Verilog" $(MAKE) --no-print-directory char-core
+	@bash .ci/stage.sh "stage 1: core cells: signoff -D stage=core" $(MAKE) --no-print-directory judge-core
 	@bash .ci/stage.sh "stage 2: sequential cells" echo "no sequential cell is built yet: their brief:cell rows stand in signoff/pending"
 	@bash .ci/stage.sh "stage 3: more cells" echo "no cell of stage 3 is built yet: their brief:cell rows stand in signoff/pending"
 	@bash .ci/stage.sh "study: COC sweep and device choice" $(MAKE) --no-print-directory -B study

@@ -21,7 +21,7 @@ proc dry {target} {
 
 test views-1.1 {no target but views names a committed view folder in its recipes} -body {
     set bad {}
-    foreach t {all schematics layouts extracted lib lef verilog study stage-core} {
+    foreach t {all schematics layouts extracted lib lef verilog study drawn-core char-core} {
         foreach h [view_writes [dry $t]] { lappend bad "$t: $h" }
     }
     set bad
