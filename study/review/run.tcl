@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# The short runs for the cases of issue 6 (second review of the plan).
+# The short runs for the five cases of the plan's second review.
 # Usage, from the project's root: tclsh study/review/run.tcl CASE   (CASE = case1 ... case5)
 # Each simulated part is one deck: sim::header for the corner, then the circuit body of
 # study/review/caseN_*.cir, run by sim::run in build/review/CASE/PART. Prints "name = value".

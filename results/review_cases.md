@@ -1,4 +1,4 @@
-# Second review of the plan: five cases (issue 6)
+# Second review of the plan: five cases
 
 Commit 6625c2d with uncommitted changes. Every run: `tclsh study/review/run.tcl caseN` from the project's root. It writes its deck and its ngspice output under `build/review/caseN/PART/` with the configuration's `[spice]` options (gmin = 1e-15 S), one thread, corner tt (0.3 V, 25 °C). Circuits: `study/review/caseN_*.cir`. L = 0.15 um for every device; ad = as = W × 0.29 um, pd = ps = 2 × (W + 0.29) um per device.
 
