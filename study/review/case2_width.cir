@@ -17,16 +17,16 @@ cn104 dn104 0 10f
 cn2x  dn2x  0 10f
 cn084 dn084 0 10f
 
-* pfet_01v8: one 1.13 um, two 0.48 um fingers, one 0.96 um
-xp113 dp113 gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.13 ad={1.13*0.29} as={1.13*0.29} pd={2*(1.13+0.29)} ps={2*(1.13+0.29)}
-xp2a  dp2x  gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.48 ad={0.48*0.29} as={0.48*0.29} pd={2*(0.48+0.29)} ps={2*(0.48+0.29)}
-xp2b  dp2x  gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.48 ad={0.48*0.29} as={0.48*0.29} pd={2*(0.48+0.29)} ps={2*(0.48+0.29)}
-xp096 dp096 gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.96 ad={0.96*0.29} as={0.96*0.29} pd={2*(0.96+0.29)} ps={2*(0.96+0.29)}
-cp113 dp113 0 10f
+* pfet_01v8: one 0.955 um (Logical Effort's W_P before rounding), two 0.52 um fingers, one 1.04 um
+xp0955 dp0955 gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.955 ad={0.955*0.29} as={0.955*0.29} pd={2*(0.955+0.29)} ps={2*(0.955+0.29)}
+xp2a  dp2x  gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.52 ad={0.52*0.29} as={0.52*0.29} pd={2*(0.52+0.29)} ps={2*(0.52+0.29)}
+xp2b  dp2x  gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=0.52 ad={0.52*0.29} as={0.52*0.29} pd={2*(0.52+0.29)} ps={2*(0.52+0.29)}
+xp104 dp104 gp vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.04 ad={1.04*0.29} as={1.04*0.29} pd={2*(1.04+0.29)} ps={2*(1.04+0.29)}
+cp0955 dp0955 0 10f
 cp2x  dp2x  0 10f
-cp096 dp096 0 10f
+cp104 dp104 0 10f
 
-.ic v(dn064)={vdd} v(dn104)={vdd} v(dn2x)={vdd} v(dn084)={vdd} v(dp113)=0 v(dp2x)=0 v(dp096)=0
+.ic v(dn064)={vdd} v(dn104)={vdd} v(dn2x)={vdd} v(dn084)={vdd} v(dp0955)=0 v(dp2x)=0 v(dp104)=0
 
 .control
 set num_threads=1
@@ -36,8 +36,8 @@ meas tran t_n064 trig v(gn) val=0.15 rise=1 targ v(dn064) val=0.15 fall=1
 meas tran t_n104 trig v(gn) val=0.15 rise=1 targ v(dn104) val=0.15 fall=1
 meas tran t_n2x042 trig v(gn) val=0.15 rise=1 targ v(dn2x) val=0.15 fall=1
 meas tran t_n084 trig v(gn) val=0.15 rise=1 targ v(dn084) val=0.15 fall=1
-meas tran t_p113 trig v(gp) val=0.15 fall=1 targ v(dp113) val=0.15 rise=1
-meas tran t_p2x048 trig v(gp) val=0.15 fall=1 targ v(dp2x) val=0.15 rise=1
-meas tran t_p096 trig v(gp) val=0.15 fall=1 targ v(dp096) val=0.15 rise=1
+meas tran t_p0955 trig v(gp) val=0.15 fall=1 targ v(dp0955) val=0.15 rise=1
+meas tran t_p2x052 trig v(gp) val=0.15 fall=1 targ v(dp2x) val=0.15 rise=1
+meas tran t_p104 trig v(gp) val=0.15 fall=1 targ v(dp104) val=0.15 rise=1
 .endc
 .end
