@@ -1,6 +1,6 @@
 # Second review of the plan: five cases
 
-Commit 6625c2d with uncommitted changes. Every run: `tclsh study/review/run.tcl caseN` from the project's root. It writes its deck and its ngspice output under `build/review/caseN/PART/` with the configuration's `[spice]` options (gmin = 1e-15 S), one thread, corner tt (0.3 V, 25 °C). Circuits: `study/review/caseN_*.cir`. L = 0.15 um for every device; ad = as = W × 0.29 um, pd = ps = 2 × (W + 0.29) um per device.
+Runs at commit 8642d7f, on a clean clone. Every run: `tclsh study/review/run.tcl caseN` from the project's root. It writes its deck and its ngspice output under `build/review/caseN/PART/` with the configuration's `[spice]` options (gmin = 1e-15 S), one thread, corner tt (0.3 V, 25 °C). Circuits: `study/review/caseN_*.cir`. L = 0.15 um for every device; ad = as = W × 0.29 um, pd = ps = 2 × (W + 0.29) um per device.
 
 ## Case 1: the chains time their clock ring, not their flops
 
@@ -8,23 +8,23 @@ A calculation (`tclsh study/review/run.tcl case1`). It reads t_d from case 4's r
 
 | figure | value |
 |---|---|
-| stage delay t_d of the standard inverter, tt (case 4) | 1122 ns |
-| 19-stage ring period, 2 × 19 × t_d | 42.6 us |
-| time between clock edges (half a ring period) | 21.3 us = 19 t_d |
-| chain tap period, 32 ring periods (twisted ring of 32 dual-edge flops) | 1365 us, for any flop that shifts |
+| stage delay t_d of the standard inverter, tt (case 4) | 1126 ns |
+| 19-stage ring period, 2 × 19 × t_d | 42.8 us |
+| time between clock edges (half a ring period) | 21.4 us = 19 t_d |
+| chain tap period, 32 ring periods (twisted ring of 32 dual-edge flops) | 1369 us, for any flop that shifts |
 | clock-to-Q + setup at which the flop makes errors | > 19 t_d |
 | clock-to-Q + setup at which a 50 % slower flop makes errors | > 12.7 t_d |
-| stand-in latch with mux (case 3): clock-to-Q 3.63 us + setup at 10 % growth 2.69 us | 6.31 us = 5.63 t_d |
-| the same × 1.5 | 8.44 t_d, no errors |
-| slowdown of the stand-in before the chain shows any error | 3.38 × |
+| stand-in latch with mux (case 3): clock-to-Q 3.63 us + setup at 10 % growth 2.69 us | 6.31 us = 5.61 t_d |
+| the same × 1.5 | 8.41 t_d, no errors |
+| slowdown of the stand-in before the chain shows any error | 3.39 × |
 
-The chain reports two things: its tap frequency, which is f_ring / 32 for every flop that shifts, and an error count. A flop slower than 19 t_d shows only as errors > 0, which is a fail and no delay. A flop 50 % slower than one at 5.63 t_d still shifts, with the same tap frequency and 0 errors, so nothing in the chain sees it. chain_opt against chain_std compares the two clock rings. The 32 flops' clock-pin load slows the ring, so the chain's period also depends on clock-pin capacitance, never on clock-to-Q.
+The chain reports two things: its tap frequency, which is f_ring / 32 for every flop that shifts, and an error count. A flop slower than 19 t_d shows only as errors > 0, which is a fail and no delay. A flop 50 % slower than one at 5.61 t_d still shifts, with the same tap frequency and 0 errors, so nothing in the chain sees it. chain_opt against chain_std compares the two clock rings. The 32 flops' clock-pin load slows the ring, so the chain's period also depends on clock-pin capacitance, never on clock-to-Q.
 
-**Verdict: holds for the plan.** The chains measure their ring frequency. A flop's delay appears only when it exceeds 19 t_d, and then only as a fail. The stand-in gives 5.63 t_d, 3.4 times short of that. An external clock per chain, swept for the highest frequency without errors, would measure the flops.
+**Verdict: holds for the plan.** The chains measure their ring frequency. A flop's delay appears only when it exceeds 19 t_d, and then only as a fail. The stand-in gives 5.61 t_d, 3.4 times short of that. An external clock per chain, swept for the highest frequency without errors, would measure the flops.
 
 ## Case 2: rounding the finger count mixes width with splitting
 
-`tclsh study/review/run.tcl case2`, 9.0 s. Each device alone on its own 10 fF node. An nfet_01v8_lvt discharges its node from 0.3 V; a pfet_01v8 charges it from 0 V. The gate is stepped at 1 ns with a 0.1 ns ramp. Time is taken from the gate's 50 % point to the load's 50 % point (0.15 V). Fingers are separate devices.
+`tclsh study/review/run.tcl case2`, 11.6 s. Each device alone on its own 10 fF node. An nfet_01v8_lvt discharges its node from 0.3 V; a pfet_01v8 charges it from 0 V. The gate is stepped at 1 ns with a 0.1 ns ramp. Time is taken from the gate's 50 % point to the load's 50 % point (0.15 V). Fingers are separate devices.
 
 | device | form | total W | time to 0.15 V |
 |---|---|---|---|
@@ -32,9 +32,9 @@ The chain reports two things: its tap frequency, which is f_ring / 32 for every 
 | nfet_01v8_lvt | one, W_opt 1.04 um | 1.04 um | 2.299 us |
 | nfet_01v8_lvt | two fingers of 0.42 um | 0.84 um | 3.009 us |
 | nfet_01v8_lvt | one, 0.84 um | 0.84 um | 2.876 us |
-| pfet_01v8 | one, W_opt 1.13 um | 1.13 um | 0.984 us |
-| pfet_01v8 | two fingers of 0.48 um | 0.96 um | 0.728 us |
-| pfet_01v8 | one, 0.96 um | 0.96 um | 1.018 us |
+| pfet_01v8 | one, W_opt 0.955 um | 0.955 um | 1.019 us |
+| pfet_01v8 | two fingers of 0.52 um | 1.04 um | 0.674 us |
+| pfet_01v8 | one, 1.04 um | 1.04 um | 1.004 us |
 
 Split (b) against W_opt (a) = width (c against a) × splitting at equal width (b against c):
 
@@ -42,11 +42,11 @@ Split (b) against W_opt (a) = width (c against a) × splitting at equal width (b
 |---|---|---|---|---|
 | nfet_01v8_lvt, W_opt 0.64 um → 2 × 0.42 um | 0.806 (−19.4 %) | 0.770 (−23.0 %) | 1.046 (+4.6 %) | 121 %, −21 % |
 | nfet_01v8_lvt, W_opt 1.04 um → 2 × 0.42 um | 1.309 (+30.9 %) | 1.251 (+25.1 %) | 1.046 (+4.6 %) | 83 %, 17 % |
-| pfet_01v8, W_opt 1.13 um → 2 × 0.48 um | 0.740 (−26.0 %) | 1.035 (+3.5 %) | 0.715 (−28.5 %) | −11 %, 111 % |
+| pfet_01v8, W_opt 0.955 um → 2 × 0.52 um | 0.662 (−33.8 %) | 0.986 (−1.4 %) | 0.672 (−32.8 %) | 4 %, 96 % |
 
-For nfet_01v8_lvt, all of the 0.64 um case's 19.4 % gain comes from width, and splitting at equal width is 4.6 % slower. Most of the 1.04 um case's 30.9 % loss also comes from width. For pfet_01v8, splitting gives nearly all of the effect. The pfet_01v8 widths 0.48 um, 0.96 um and 1.13 um lie in three different model width bins (edges at 0.55 um and 1 um), so this run cannot separate a bin step from splitting.
+For nfet_01v8_lvt, all of the 0.64 um case's 19.4 % gain comes from width, and splitting at equal width is 4.6 % slower. Most of the 1.04 um case's 30.9 % loss also comes from width. For pfet_01v8, splitting gives nearly all of the effect. The pfet_01v8 widths 0.52 um, 0.955 um and 1.04 um lie in three different model width bins (edges at 0.55 um and 1 um), so this run cannot separate a bin step from splitting.
 
-**Verdict: holds for the plan.** The plan, section 3, keeps each device's total width, but K = round(W_opt / W_INWE) fingers of W_INWE does not: 0.64 um becomes 0.84 um and 1.04 um becomes 0.84 um. A split-versus-unsplit row (the plan, section 5, step 4) against the unsplit W_opt measures width as well as splitting. The provisional standard sizes are exact multiples (3.36 um = 8 × 0.42 um, 0.96 um = 2 × 0.48 um), so the ring sizings' forced splits keep their width. The rule's rows and the OPT sizing do not. The split rows need a third form, one device of K × W_INWE.
+**Verdict: holds for the plan.** The plan, section 3, keeps each device's total width, but K = round(W_opt / W_INWE) fingers of W_INWE does not: 0.64 um becomes 0.84 um and 1.04 um becomes 0.84 um. A split-versus-unsplit row (the plan, section 5, step 4) against the unsplit W_opt measures width as well as splitting. The standard sizes of `docs/slice.md` are exact multiples (3.36 um = 8 × 0.42 um, 1.04 um = 2 × 0.52 um), so the ring sizings' forced splits keep their width. The rule's rows and the OPT sizing do not. The split rows need a third form, one device of K × W_INWE.
 
 ## Case 3: dual-edge setup and hold judged by capture alone
 
@@ -59,7 +59,7 @@ Cannot be simulated as the cell, because the dual-edge flop is not built yet. St
 - Capture means q > 0.15 V at the end of the run, 39.3 us after the edge.
 - One ngspice session, alterparam and reset: a sweep of 15 points, then two bisections of 12 steps each.
 
-`tclsh study/review/run.tcl case3`, 77.6 s.
+`tclsh study/review/run.tcl case3`, 76.9 s.
 
 | tdc (data 50 % to clk 50 %) | clock-to-Q | / early value |
 |---|---|---|
@@ -88,20 +88,20 @@ The check accepts the 10 % growth point, 2.686 us. It also accepts every value d
 
 ## Case 4: nothing carries the 0.3 V tap off the die
 
-`tclsh study/review/run.tcl case4`: a ring run of 11.6 s and a pad run of 10.7 s. The stage delay comes from a 3-stage ring of the standard inverter. Each inverter is one nfet_01v8_lvt of 3.36 um and one pfet_01v8 of 0.96 um, loaded by the next gate. The 19-stage period is scaled as 2 × 19 × t_d: this counts the NAND2 enable as one inverter and leaves out the divider's load. Pad run: a single device drives 10 pF with its gate fully on. The 1.8 V reader is the devices of the kit's sky130_fd_sc_hd__inv_1 (nfet_01v8 0.65 um, pfet_01v8_hvt 1 um) at 1.8 V with 0.3 V on its input.
+`tclsh study/review/run.tcl case4`: a ring run of 11.7 s and a pad run of 11.0 s. The stage delay comes from a 3-stage ring of the standard inverter. Each inverter is one nfet_01v8_lvt of 3.36 um and one pfet_01v8 of 1.04 um, loaded by the next gate. The 19-stage period is scaled as 2 × 19 × t_d: this counts the NAND2 enable as one inverter and leaves out the divider's load. Pad run: a single device drives 10 pF with its gate fully on. The 1.8 V reader is the devices of the kit's sky130_fd_sc_hd__inv_1 (nfet_01v8 0.65 um, pfet_01v8_hvt 1 um) at 1.8 V with 0.3 V on its input.
 
 | figure | calculation | simulation |
 |---|---|---|
-| t_d, standard inverter (tpHL 1.108 us, tpLH 1.136 us) | | 1.122 us |
-| 3-stage ring period | | 6.73 us |
-| 19-stage ring period, 38 t_d | | 42.6 us (scaled) |
-| half a tap period, 8 ring periods | | 341 us |
+| t_d, standard inverter (tpHL 1.115 us, tpLH 1.136 us) | | 1.126 us |
+| 3-stage ring period | | 6.76 us |
+| 19-stage ring period, 38 t_d | | 42.8 us (scaled) |
+| half a tap period, 8 ring periods | | 342 us |
 | nfet_01v8_lvt 3.36 um, 10 pF from 0.3 V to 0.15 V | 10 pF × 0.15 V / (8 × 0.31 nA) = 605 us | 416 us (1.22 × half tap period) |
-| pfet_01v8 0.96 um, 10 pF from 0 V to 0.15 V | 10 pF × 0.15 V / (0.96 / 0.42 × 0.99 nA) = 663 us | 948 us (2.78 × half tap period) |
+| pfet_01v8 1.04 um, 10 pF from 0 V to 0.15 V | 10 pF × 0.15 V / (1.04 / 0.42 × 0.99 nA) = 612 us | 930 us (2.72 × half tap period) |
 | 1.8 V input: VIL, VIH | 0.3 × 1.8 V = 0.54 V, 0.7 × 1.8 V = 1.26 V | |
 | sky130_fd_sc_hd__inv_1 output at 1.8 V, input 0.3 V | | 1.8 V less 1.5 uV (reads low) |
 
-With the standard inverter's devices, the 10 pF pad does not reach mid-rail within half a tap period on either edge: 1.22 × on the fall and 2.78 × on the rise. Even a full 0.3 V high is 0.24 V under VIL of a 1.8 V CMOS input, so that input reads it as low.
+With the standard inverter's devices, the 10 pF pad does not reach mid-rail within half a tap period on either edge: 1.22 × on the fall and 2.72 × on the rise. Even a full 0.3 V high is 0.24 V under VIL of a 1.8 V CMOS input, so that input reads it as low.
 
 **Verdict: holds for the plan.** The plan has no output path: no level shifter to 1.8 V, no pad driver sized for 10 pF, and no off-die reader specified. The tap swing row judges an on-die node only.
 
@@ -129,8 +129,8 @@ Under the plan, section 2, `make test` judges the central, sequential and furthe
 | run | wall time |
 |---|---|
 | case1 (calculation) | under 1 s |
-| case2 width | 9.0 s |
-| case3 latch | 77.6 s |
-| case4 ring | 11.6 s |
-| case4 pad | 10.7 s |
+| case2 width | 11.6 s |
+| case3 latch | 76.9 s |
+| case4 ring | 11.7 s |
+| case4 pad | 11.0 s |
 | case5 (arithmetic) | under 1 s |
