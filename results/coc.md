@@ -1,6 +1,6 @@
 # COC sweep and device choice
 
-Made by `tclsh study/coc/sweep.tcl` at commit 5c110ad with uncommitted changes (ngspice session 51.8 s, whole script 52.3 s, one core). Tables: `results/coc_tt.csv`, `results/coc_ss.csv` (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
+Made by `tclsh study/coc/sweep.tcl` at commit acebe9d (ngspice session 54.6 s, whole script 55.0 s, one core). Tables: `results/coc_tt.csv`, `results/coc_ss.csv` (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
 
 ## Method
 
