@@ -76,4 +76,13 @@ test sim-3.4 {measures are read as numbers} -body {
     dict get [sim::measures "tpd = 1.5e-07\ntr  =  2e-7 targ= 3e-7 trig= 1e-7\n" {tpd tr}] tr
 } -result 2e-7
 
+test sim-3.5 {a deck that ngspice refuses fails the run} -body {
+    sim::run "* x\nv1 a 0 1\nx1 a 0 nosuchcell\n.control\nset num_threads=1\nop\n.endc\n.end\n" [file join $tmp run1]
+} -returnCodes error -match glob -result {sim: ngspice*}
+
+test sim-3.6 {a divider of 1 kohm and 3 kohm from 0.3 V reads 0.225 V (a calculation)} -body {
+    set out [sim::run "* x\nv1 a 0 0.3\nr1 a b 1k\nr2 b 0 3k\n.control\nset num_threads=1\nop\necho \"vb = \$&v(b)\"\n.endc\n.end\n" [file join $tmp run2]]
+    expr {abs([dict get [sim::measures $out {vb}] vb] - 0.225) < 1e-9}
+} -result 1
+
 cleanupTests
