@@ -37,6 +37,11 @@ build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh cells.tsv
 build/gds/%.gds build/mag/%.mag build/lef/%.lef &: magic/cells/%.tcl $(MAGIC_LIB) magic/build.sh
 	bash magic/build.sh $*
 
+# The abutment array places the slice as built and reads its pins from the slice's LEF.
+build/gds/pts_inv_std_x2.gds build/mag/pts_inv_std_x2.mag build/lef/pts_inv_std_x2.lef: build/mag/pts_inv_std.mag build/lef/pts_inv_std.lef
+# Its netlist holds the slice's subcircuit, netlisted from the slice's schematic.
+build/schematic/pts_inv_std_x2.spice: xschem/pts_inv_std.sch xschem/pts_inv_std.sym
+
 # signoff's own extraction is the netlist that its checks simulate; characterise that one.
 build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/pts.toml signoff/cells-all.toml
 	signoff extract signoff/pts.toml $* > build/extract-$*.txt 2>&1 || { cat build/extract-$*.txt; exit 1; }

@@ -206,6 +206,11 @@ proc ::char::deck {cell corner info ports netlist} {
     foreach p [concat $ins $outs $power $ground] {
         if {$p ni $ports} { error "char: $cell has no port $p in its netlist" }
     }
+    # ngspice takes a node and a vector of one name, in any case, for one: a measure y1 replaces the
+    # voltage of a port Y1. The deck's own vectors therefore start with m_, which no port may.
+    foreach p $ports {
+        if {[string match -nocase m_* $p]} { error "char: port $p of $cell starts with m_, the prefix of the deck's own vectors" }
+    }
     set half [num [expr {$vdd / 2.0}]]
     set lo [num [expr {0.2 * $vdd}]]
     set hi [num [expr {0.8 * $vdd}]]
@@ -239,7 +244,7 @@ proc ::char::deck {cell corner info ports netlist} {
             set v [expr {[dict get $s $p] ? $vdd : 0}]
             lappend d "alterparam ${p}_0=$v" "alterparam ${p}_1=$v"
         }
-        lappend d "reset" "op" "let pleak = -i(v$power) * $vdd" "echo \"leak $k \$&pleak\""
+        lappend d "reset" "op" "let m_pleak = -i(v$power) * $vdd" "echo \"leak $k \$&m_pleak\""
         dict set plan leak $k $s
         incr k
     }
@@ -268,38 +273,38 @@ proc ::char::deck {cell corner info ports netlist} {
             lappend d "* calibration: fastest ramp, largest load, long windows"
             lappend d "alterparam tr=$trmin" "alterparam cl=$cmax" "alterparam t1=[num [expr {$tcal / 100}]]" "alterparam t2=$tcal" "reset"
             lappend d "tran [num [expr {$tcal / 2000}]] [num [expr {2.01 * $tcal}]] 0 [num [expr {$tcal / 2000}]]"
-            lappend d "meas tran cd1 [lindex $m1 0]" "meas tran cs1 [lindex $m1 1]"
-            lappend d "meas tran cd2 trig v($p) val=$half fall=1 td=$tcal targ v($o) val=$half $e2=1 td=$tcal"
-            lappend d "meas tran cs2 trig v($o) val=[expr {$e2 eq "rise" ? $lo : $hi}] $e2=1 td=$tcal targ v($o) val=[expr {$e2 eq "rise" ? $hi : $lo}] $e2=1 td=$tcal"
-            lappend d "let cal = (cd1+cs1 gt cd2+cs2) ? cd1+cs1 : cd2+cs2"
-            lappend d "echo \"cal $a \$&cd1 \$&cs1 \$&cd2 \$&cs2\""
-            lappend d "set cal$a = \"\$&cal\"" "destroy all"
-            lappend d "let il = 0"
+            lappend d "meas tran m_cd1 [lindex $m1 0]" "meas tran m_cs1 [lindex $m1 1]"
+            lappend d "meas tran m_cd2 trig v($p) val=$half fall=1 td=$tcal targ v($o) val=$half $e2=1 td=$tcal"
+            lappend d "meas tran m_cs2 trig v($o) val=[expr {$e2 eq "rise" ? $lo : $hi}] $e2=1 td=$tcal targ v($o) val=[expr {$e2 eq "rise" ? $hi : $lo}] $e2=1 td=$tcal"
+            lappend d "let m_cal = (m_cd1+m_cs1 gt m_cd2+m_cs2) ? m_cd1+m_cs1 : m_cd2+m_cs2"
+            lappend d "echo \"cal $a \$&m_cd1 \$&m_cs1 \$&m_cd2 \$&m_cs2\""
+            lappend d "set cal$a = \"\$&m_cal\"" "destroy all"
+            lappend d "let m_il = 0"
             lappend d "foreach cl $loads"
-            lappend d "  let it = 0"
+            lappend d "  let m_it = 0"
             lappend d "  foreach tr $trans"
-            lappend d "    let s = \$cal$a * (\$cl + $cmin) / ($cmax + $cmin)"
-            lappend d "    let t1 = s / 10"
-            lappend d "    let t2 = t1 + \$tr / 0.6 + $settle * s"
-            lappend d "    let t3 = t2 + \$tr / 0.6 + $settle * s"
-            lappend d "    let tmax = s / $steps"
-            lappend d "    alterparam cl=\$cl" "    alterparam tr=\$tr" "    alterparam t1=\$&t1" "    alterparam t2=\$&t2" "    reset"
-            lappend d "    let tstop = t3 + 2 * tmax"
-            lappend d "    tran \$&tmax \$&tstop 0 \$&tmax"
-            lappend d "    meas tran d1 [lindex $m1 0]" "    meas tran s1 [lindex $m1 1]"
-            lappend d "    meas tran d2 trig v($p) val=$half fall=1 td=\$&t2 targ v($o) val=$half $e2=1 td=\$&t2"
-            lappend d "    meas tran s2 trig v($o) val=[expr {$e2 eq "rise" ? $lo : $hi}] $e2=1 td=\$&t2 targ v($o) val=[expr {$e2 eq "rise" ? $hi : $lo}] $e2=1 td=\$&t2"
-            lappend d "    meas tran e1 integ i(v$power) from=\$&t1 to=\$&t2"
-            lappend d "    meas tran e2 integ i(v$power) from=\$&t2 to=\$&t3"
-            lappend d "    meas tran q1 integ i(vin_$p) from=\$&t1 to=\$&t2"
-            lappend d "    meas tran q2 integ i(vin_$p) from=\$&t2 to=\$&t3"
-            lappend d "    meas tran y1 find v($o) at=\$&t2"
-            lappend d "    meas tran y2 find v($o) at=\$&t3"
-            lappend d "    echo \"pt $a \$&it \$&il \$&d1 \$&s1 \$&d2 \$&s2 \$&e1 \$&e2 \$&q1 \$&q2 \$&y1 \$&y2 \$&t1 \$&t2 \$&t3\""
+            lappend d "    let m_s = \$cal$a * (\$cl + $cmin) / ($cmax + $cmin)"
+            lappend d "    let m_t1 = m_s / 10"
+            lappend d "    let m_t2 = m_t1 + \$tr / 0.6 + $settle * m_s"
+            lappend d "    let m_t3 = m_t2 + \$tr / 0.6 + $settle * m_s"
+            lappend d "    let m_tmax = m_s / $steps"
+            lappend d "    alterparam cl=\$cl" "    alterparam tr=\$tr" "    alterparam t1=\$&m_t1" "    alterparam t2=\$&m_t2" "    reset"
+            lappend d "    let m_tstop = m_t3 + 2 * m_tmax"
+            lappend d "    tran \$&m_tmax \$&m_tstop 0 \$&m_tmax"
+            lappend d "    meas tran m_d1 [lindex $m1 0]" "    meas tran m_s1 [lindex $m1 1]"
+            lappend d "    meas tran m_d2 trig v($p) val=$half fall=1 td=\$&m_t2 targ v($o) val=$half $e2=1 td=\$&m_t2"
+            lappend d "    meas tran m_s2 trig v($o) val=[expr {$e2 eq "rise" ? $lo : $hi}] $e2=1 td=\$&m_t2 targ v($o) val=[expr {$e2 eq "rise" ? $hi : $lo}] $e2=1 td=\$&m_t2"
+            lappend d "    meas tran m_e1 integ i(v$power) from=\$&m_t1 to=\$&m_t2"
+            lappend d "    meas tran m_e2 integ i(v$power) from=\$&m_t2 to=\$&m_t3"
+            lappend d "    meas tran m_q1 integ i(vin_$p) from=\$&m_t1 to=\$&m_t2"
+            lappend d "    meas tran m_q2 integ i(vin_$p) from=\$&m_t2 to=\$&m_t3"
+            lappend d "    meas tran m_y1 find v($o) at=\$&m_t2"
+            lappend d "    meas tran m_y2 find v($o) at=\$&m_t3"
+            lappend d "    echo \"pt $a \$&m_it \$&m_il \$&m_d1 \$&m_s1 \$&m_d2 \$&m_s2 \$&m_e1 \$&m_e2 \$&m_q1 \$&m_q2 \$&m_y1 \$&m_y2 \$&m_t1 \$&m_t2 \$&m_t3\""
             lappend d "    destroy all"
-            lappend d "    let it = it + 1"
+            lappend d "    let m_it = m_it + 1"
             lappend d "  end"
-            lappend d "  let il = il + 1"
+            lappend d "  let m_il = m_il + 1"
             lappend d "end"
             dict set plan arcs $a [dict create pin $p out $o state $s sense $sense]
         }

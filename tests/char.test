@@ -60,7 +60,7 @@ test char-1.5 {one session: alterparam and reset in loops, one tran per grid poi
 
 test char-1.6 {the largest step follows the expected delay, not a fixed nanosecond} -body {
     set d [dict get [inv_deck tt] deck]
-    list [regexp -line {^    let tmax = s / 200$} $d] [regexp -line {^    tran \$&tmax \$&tstop 0 \$&tmax$} $d]
+    list [regexp -line {^    let m_tmax = m_s / 200$} $d] [regexp -line {^    tran \$&m_tmax \$&m_tstop 0 \$&m_tmax$} $d]
 } -result {1 1}
 
 test char-1.7 {the straight ramp lasts the transition over 0.6 (20% to 80%)} -body {
@@ -86,6 +86,23 @@ test char-1.11 {a netlist without the cell fails} -body {
 test char-1.12 {a corner without a grid fails} -body {
     char::grid ff
 } -returnCodes error -match glob -result {*no index grid*}
+
+# Two outputs Y0, Y1: ngspice would take a measure named y1 for the port Y1's voltage.
+set x2 [dict create stage core inputs {A0 A1} outputs {Y0 Y1} functions {Y0 !A0 Y1 !A1}]
+set x2_ports {A0 A1 Y0 Y1 VDD VSS}
+
+test char-1.13 {every vector the deck makes starts with m_, so none is a port of pts_inv_std_x2} -body {
+    set d [dict get [char::deck pts_inv_std_x2 tt $x2 $x2_ports x.spice] deck]
+    set bad {}
+    foreach {- n} [regexp -all -inline -line {^\s*(?:let|meas tran) (\S+)} $d] {
+        if {![string match m_* $n] || [lsearch -nocase $x2_ports $n] >= 0} { lappend bad $n }
+    }
+    list [regexp -all -line {^\s*meas tran m_y1 find v\(Y[01]\)} $d] $bad
+} -result {4 {}}
+
+test char-1.14 {a port that starts with m_ fails} -body {
+    char::deck x tt [dict create inputs A outputs m_y functions {m_y !A}] {A m_y VDD VSS} x.spice
+} -returnCodes error -match glob -result {*port m_y of x starts with m_*}
 
 # --- the cell list and the arcs ---
 
@@ -128,6 +145,16 @@ test char-2.8 {a function naming no input fails} -body {
 test char-2.9 {a garbled function fails} -body {
     char::arcs [dict create inputs A outputs Y functions {Y (A&}]
 } -returnCodes error -match glob -result {*garbled function*}
+
+test char-2.10 {a cell-list line with two outputs gives each its function and its arcs} -body {
+    set i [dict get [char::cells [write c3.tsv "pts_inv_std_x2\tcore\tA0,A1\tY0,Y1\tY0=!A0,Y1=!A1\n"]] pts_inv_std_x2]
+    list [dict get $i inputs] [dict get $i outputs] [dict get $i functions] \
+        [lmap a [char::arcs $i] { list [dict get $a pin] [dict get $a out] [dict get $a sense] [llength [dict get $a sides]] }]
+} -result {{A0 A1} {Y0 Y1} {Y0 !A0 Y1 !A1} {{A0 Y0 negative_unate 2} {A1 Y1 negative_unate 2}}}
+
+test char-2.11 {a two-output line whose second function has no '=' fails} -body {
+    char::cells [write c4.tsv "pts_inv_std_x2\tcore\tA0,A1\tY0,Y1\tY0=!A0,Y1!A1\n"]
+} -returnCodes error -match glob -result {*garbled function 'Y1!A1'*}
 
 # --- the slowest side state ---
 

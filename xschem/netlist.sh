@@ -25,8 +25,8 @@ if [ "$got" != "$want" ]; then
     echo "netlist.sh: $cell ports are '$got', cells.tsv wants '$want'" >&2
     rm -f "$out.tmp"; exit 1
 fi
-# The sch_path line holds this machine's path; a header naming the command takes its place.
+# The sch_path and sym_path lines hold this machine's paths; a header naming the command takes their place.
 { echo "* $cell: written by xschem/netlist.sh $cell from xschem/$cell.sch"
-  grep -v '^\*\* sch_path:' "$out.tmp"; } > "$out"
+  grep -v -e '^\*\* sch_path:' -e '^\*\* sym_path:' "$out.tmp"; } > "$out"
 rm -f "$out.tmp"
 echo "$out"

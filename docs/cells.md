@@ -7,6 +7,7 @@ What each slice is, what judges it, and the rules it is built to. A cell that is
 | cell | what | judged by | state |
 |---|---|---|---|
 | `pts_inv_std` | inverter, standard sizing: one gate each, W_N = 3.36 um, W_P from the strength ratio (`docs/slice.md`) | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | built |
+| `pts_inv_std_x2` | abutment array: two `pts_inv_std` side by side, 2.76 um wide; ports A0 A1 Y0 Y1 VDD VSS, Y0 = !A0, Y1 = !A1 (`docs/slice.md`, "Abutment array") | drc of the shared edge, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | built |
 | `pts_inv_ppts`, `_npts`, `_pnpts`, `_opt` | the same total widths split on P, on N, on both, and as the rule decides | as above, and the own finger check | not built |
 | `pts_nand2_en` | ring enable; its two inputs sized unequally so that swapping them changes the arcs | logic, arcs | not built |
 | `pts_tff` | toggle flop with reset, the divider's stage | logic, arcs | not built |

@@ -122,13 +122,18 @@ Inner routing uses li1, met1 and met2.
 
 `lef write` gives MACRO CELL with CLASS BLOCK, ORIGIN 0 0 and SIZE (K + 2) P BY H from the cell's FIXED_BBOX (pts_inv_std: 1.38 BY 6.90), pins A (INPUT, SIGNAL), Y (OUTPUT, SIGNAL), VDD (INOUT, POWER), VSS (INOUT, GROUND), and li1 and met1 that no pin covers as OBS. `signoff` judges it with `row = false` (a block, wells tied inside).
 
+## Abutment array
+
+`pts_inv_std_x2` is the listed abutment array of the plan (section 4): two pts_inv_std slices side by side, 2 × 1.38 = 2.76 um wide, 19.044 um², one cell of the core stage with every view. `magic/cells/pts_inv_std_x2.tcl` places build/mag/pts_inv_std.mag twice (the GDS holds two references to it) and labels the array's ports on met1 in its top cell, in the order A0 A1 Y0 Y1 VDD VSS: slice i's A and Y pins become Ai and Yi (Y0 = !A0, Y1 = !A1); the straps run on across the shared edge, so one VDD and one VSS label each span 0 to 2.76 um. signoff's abutment check covers row cells only; as a listed cell the array takes drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in every run, so DRC judges the shared edge at x = 1.38 um (straps, mcon rows, nwell, taps, implants) and LVS matches the pair's 4 devices.
+
 ## Commands
 
 From the project root:
 
     xschem/netlist.sh pts_inv_std        # build/schematic/pts_inv_std.spice, .subckt pts_inv_std A Y VDD VSS
     magic/build.sh pts_inv_std           # build/mag, build/gds, build/lef/pts_inv_std.*; log build/magic/pts_inv_std.log
-    magic/build.sh pts_inv_std_x2        # two slices abutting, for DRC of the abutment
+    magic/build.sh pts_inv_std_x2        # after pts_inv_std: the abutment array's mag, gds and lef
+    xschem/netlist.sh pts_inv_std_x2     # .subckt pts_inv_std_x2 A0 A1 Y0 Y1 VDD VSS, holding .subckt pts_inv_std
     cp build/lef/pts_inv_std.lef lef/    # until make views does it
     signoff run signoff/pts.toml -D stage=core --only drc,lvs,pex,lef,original -v
     signoff extract signoff/pts.toml pts_inv_std    # build/extracted/pts_inv_std.spice
