@@ -4,14 +4,13 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 
+source char/char.tcl
+
+# The cells of one stage ("all" for every stage), read by the characteriser's own cell-list reader.
 proc tsv_cells {path stage} {
-    set f [open $path]; set rows [split [read $f] \n]; close $f
     set cells {}
-    foreach row $rows {
-        if {[regexp {^\s*(#|$)} $row]} continue
-        set cols [split $row \t]
-        if {[llength $cols] != 5} { error "cells.tsv: a row needs 5 tab-separated columns: $row" }
-        if {$stage eq "all" || [lindex $cols 1] eq $stage} { lappend cells [lindex $cols 0] }
+    dict for {cell info} [::char::cells $path] {
+        if {$stage eq "all" || [dict get $info stage] eq $stage} { lappend cells $cell }
     }
     return [lsort $cells]
 }
@@ -39,6 +38,6 @@ test cells-1.3 {a row with a missing column fails} -body {
     file mkdir [file dirname $p]
     set f [open $p w]; puts $f "pts_x\tcore\tA\tY"; close $f
     tsv_cells $p all
-} -returnCodes error -match glob -result {*5 tab-separated columns*}
+} -returnCodes error -match glob -result {*want 5 tab-separated columns*}
 
 cleanupTests
