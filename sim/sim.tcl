@@ -138,3 +138,18 @@ proc ::sim::measures {out {want {}}} {
     }
     return $d
 }
+
+# One kit device as a subcircuit line, with the diffusion of the kit's xschem symbols at nf = 1:
+# each side 0.29 um deep. W and L in um, as numbers or as parameter expressions.
+proc ::sim::device {name drain gate source body model width length} {
+    set extent 0.29
+    foreach {what value} [list drain $drain gate $gate source $source body $body model $model] {
+        if {![regexp {^[A-Za-z0-9_.]+$} $value]} { error "sim: device $name has a garbled $what '$value'" }
+    }
+    foreach {what value} [list W $width L $length] {
+        if {[string is double -strict $value] && $value <= 0} { error "sim: device $name has $what $value" }
+        if {$value eq ""} { error "sim: device $name has no $what" }
+    }
+    return "X$name $drain $gate $source $body sky130_fd_pr__$model L=$length W=$width nf=1\
+ad=\{$width*$extent\} as=\{$width*$extent\} pd=\{2*($width+$extent)\} ps=\{2*($width+$extent)\}"
+}

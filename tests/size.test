@@ -1,5 +1,5 @@
 # The standard inverter's size (design review O4; the plan's second review, case 2): recomputed
-# from the committed COC table at tt and held equal to docs/slice.md, the schematic and the layout.
+# from the committed COC table at tt and held equal to doc/slice.md, the schematic and the layout.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -9,7 +9,7 @@ source magic/lib/sizes.tcl
 set tmp build/tests/size
 file mkdir $tmp
 
-# The stated size in docs/slice.md: rows "| W_N | 3.36 um = 8 x 0.42 um ..." and "| W_P | 2 x 0.52 um = 1.04 um |".
+# The stated size in doc/slice.md: rows "| W_N | 3.36 um = 8 x 0.42 um ..." and "| W_P | 2 x 0.52 um = 1.04 um |".
 proc doc_size {path} {
     set f [open $path]; set text [read $f]; close $f
     if {![regexp -line {^\| W_N \| ([0-9.]+) um = (\d+) x ([0-9.]+) um} $text -> wn kn wfn]} { error "size: no W_N row in $path" }
@@ -40,30 +40,30 @@ proc table_with {a b} {
     return [::coc::read_table $p]
 }
 
-test size-1.1 {the committed tt table gives the size that docs/slice.md states} -body {
+test size-1.1 {the committed tt table gives the size that doc/slice.md states} -body {
     set s [rule::standard_size [coc::read_table results/coc_tt.csv] nfet_01v8_lvt pfet_01v8 8]
-    set d [doc_size docs/slice.md]
+    set d [doc_size doc/slice.md]
     set bad {}
     foreach k {W_n K_n wf_n W_p K_p wf_p} { if {![same [dict get $s $k] [dict get $d $k]]} { lappend bad "$k [dict get $s $k] [dict get $d $k]" } }
     set bad
 } -result {}
 
 test size-1.2 {the schematic of pts_inv_std has one gate of W_N and one of W_P} -body {
-    set d [doc_size docs/slice.md]
+    set d [doc_size doc/slice.md]
     set devs [::pts::sizes::schematic_devices xschem/pts_inv_std.sch]
     list [::pts::sizes::compare [list model nfet_01v8_lvt K 1 W [dict get $d W_n] L 0.15] $devs] \
          [::pts::sizes::compare [list model pfet_01v8 K 1 W [dict get $d W_p] L 0.15] $devs]
 } -result {{} {}}
 
 test size-1.3 {the layout script of pts_inv_std has the same sizes} -body {
-    set d [doc_size docs/slice.md]
+    set d [doc_size doc/slice.md]
     set s [::pts::sizes::script_sizes magic/cells/pts_inv_std.tcl]
     list [same [dict get $s nmos W] [dict get $d W_n]] [same [dict get $s pmos W] [dict get $d W_p]] \
          [dict get $s nmos K] [dict get $s pmos K]
 } -result {1 1 1 1}
 
 test size-1.4 {split totals equal the unsplit widths exactly} -body {
-    set d [doc_size docs/slice.md]
+    set d [doc_size doc/slice.md]
     list [same [expr {[dict get $d K_n] * [dict get $d wf_n]}] [dict get $d W_n]] \
          [same [expr {[dict get $d K_p] * [dict get $d wf_p]}] [dict get $d W_p]]
 } -result {1 1}
@@ -110,7 +110,7 @@ test size-3.2 {a missing table fails} -body {
     coc::read_table [file join $tmp none.csv]
 } -returnCodes error -match glob -result {*no table*}
 
-test size-3.3 {a docs/slice.md without the W_P row fails} -body {
+test size-3.3 {a doc/slice.md without the W_P row fails} -body {
     set p [file join $tmp slice.md]
     set f [open $p w]; puts $f "| W_N | 3.36 um = 8 x 0.42 um (K_N = 8) |"; close $f
     doc_size $p

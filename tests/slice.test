@@ -1,4 +1,4 @@
-# tests/slice.test: docs/slice.md, magic/lib and the first slice agree.
+# tests/slice.test: doc/slice.md, magic/lib and the first slice agree.
 # Run from the project root: tclsh tests/slice.test
 package require tcltest
 namespace import ::tcltest::*
@@ -6,7 +6,7 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root magic lib slice.tcl]
 source [file join $root magic lib sizes.tcl]
-set doc [file join $root docs slice.md]
+set doc [file join $root doc slice.md]
 set cases [file join $root tests cases slice]
 set cell pts_inv_std
 
@@ -19,22 +19,22 @@ proc with_slice {name value body} {
     return -code $code $result
 }
 
-# --- docs/slice.md against magic/lib/slice.tcl --------------------------------------
+# --- doc/slice.md against magic/lib/slice.tcl --------------------------------------
 
 foreach name {H P strap wn_max wp_max} {
-    test doc-$name "docs/slice.md states $name as slice.tcl does" -body {
+    test doc-$name "doc/slice.md states $name as slice.tcl does" -body {
         set d [::pts::sizes::doc_numbers $doc]
         expr {abs([dict get $d $name] - [set ::pts::slice::$name]) < 1e-9}
     } -result 1
 }
 
-test doc-room "the pfet room stated in docs/slice.md is the one slice.tcl derives" -body {
+test doc-room "the pfet room stated in doc/slice.md is the one slice.tcl derives" -body {
     set text [::pts::sizes::read_file $doc]
     regexp {leaves ([0-9.]+) um for an unsplit pfet} $text -> room
     expr {abs($room - [dict get [::pts::slice::rows] wp_room]) < 1e-9}
 } -result 1
 
-test doc-hmin "the least H stated in docs/slice.md is the one slice.tcl derives" -body {
+test doc-hmin "the least H stated in doc/slice.md is the one slice.tcl derives" -body {
     regexp {The least H that holds wn_max and wp_max is ([0-9.]+) um} [::pts::sizes::read_file $doc] -> hmin
     expr {abs($hmin - [::pts::slice::height_min]) < 1e-9}
 } -result 1
@@ -93,7 +93,7 @@ test check-strap-under "a strap of 0.375 um fails" -body {
     with_slice strap 0.375 { ::pts::slice::check 0.15 }
 } -returnCodes error -match glob -result "*does not enclose the tap's mcon row"
 
-test rows-pinned "the rows of docs/slice.md" -body {
+test rows-pinned "the rows of doc/slice.md" -body {
     set r [::pts::slice::rows]
     lmap k {ptap_bot ptap_top nbot_min ntop row_bot row_top nwell_bot pbot ptop_max ntap_bot ntap_top} { dict get $r $k }
 } -result {0.18 0.35 0.65 4.01 4.22 4.39 4.445 4.625 6.25 6.55 6.72}
@@ -118,7 +118,7 @@ foreach which {nmos pmos} {
     } -result ""
 }
 
-test sizes-wn-max "$cell's nfet is the widest unsplit one that docs/slice.md states" -body {
+test sizes-wn-max "$cell's nfet is the widest unsplit one that doc/slice.md states" -body {
     set n [dict get [::pts::sizes::script_sizes $script] nmos]
     set d [::pts::sizes::doc_numbers $doc]
     list [dict get $n K] [expr {abs([dict get $n W] - [dict get $d wn_max]) < 1e-9}]

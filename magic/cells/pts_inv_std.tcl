@@ -6,7 +6,7 @@
 
 # Sizes, the one place: K fingers each W wide, gate length L, all in um. The schematic
 # xschem/pts_inv_std.sch carries the same; tests/slice.test holds the two equal.
-# W of the pfet is provisional (docs/slice.md, "Device choice and standard size").
+# W of the pfet is provisional (doc/slice.md, "Device choice and standard size").
 set nmos {model nfet_01v8_lvt K 1 W 3.36 L 0.15}
 set pmos {model pfet_01v8     K 1 W 1.04 L 0.15}
 

@@ -1,5 +1,5 @@
 # sizes.tcl: read the numbers that three sources must share: the stated slice numbers of
-# docs/slice.md, the device sizes of a cell's layout script (magic/cells/CELL.tcl) and
+# doc/slice.md, the device sizes of a cell's layout script (magic/cells/CELL.tcl) and
 # those of its schematic (xschem/CELL.sch). Plain Tcl; a missing or garbled input is an
 # error, never an empty answer. Used by tests/slice.test.
 
@@ -13,7 +13,7 @@ proc ::pts::sizes::read_file {path} {
     return $t
 }
 
-# The "Stated numbers" table of docs/slice.md: rows "| NAME | VALUE um | ... |" as a dict
+# The "Stated numbers" table of doc/slice.md: rows "| NAME | VALUE um | ... |" as a dict
 # NAME -> VALUE. Names wanted must all be there, each once, with a number in um.
 proc ::pts::sizes::doc_numbers {path {wanted {H P strap wn_max wp_max}}} {
     set in 0

@@ -1,4 +1,4 @@
-# slice.tcl: the slice conventions of docs/slice.md as numbers, in um.
+# slice.tcl: the slice conventions of doc/slice.md as numbers, in um.
 # Stated values (H, P, the strap width, the widest unsplit devices) are checked against the
 # least values that the kit's rules allow; every other edge is derived here from rules.tcl.
 # Plain Tcl: sourced by Magic and by tclsh (tests/slice.test) alike.
@@ -6,7 +6,7 @@
 source [file join [file dirname [info script]] rules.tcl]
 
 namespace eval ::pts::slice {
-    # Stated in docs/slice.md; tests/slice.test holds the two equal.
+    # Stated in doc/slice.md; tests/slice.test holds the two equal.
     variable P      0.46   ;# finger pitch: contact column to contact column
     variable H      6.90   ;# slice height, VSS strap bottom edge to VDD strap top edge
     variable strap  0.48   ;# met1 VDD and VSS strap width

@@ -1,5 +1,5 @@
 # The standard inverter's size: Logical Effort's P/N ratio from the COC sweep at tt, the absolute
-# size stated in docs/slice.md (design review O4), and whole fingers on both devices so that every
+# size stated in doc/slice.md (design review O4), and whole fingers on both devices so that every
 # sizing keeps each device's total width exactly (the plan's second review, case 2).
 package provide pts_standard 1.0
 source [file join [file dirname [info script]] .. coc choice.tcl]

@@ -13,7 +13,7 @@ rule per transistor.
 |---|---|
 | supply | 0.3 V |
 | corners | tt and ss, 25 °C (the locked specification, `signoff/pts.limits.toml`) |
-| devices | nfet_01v8_lvt and pfet_01v8, L = 0.15 um (chosen from the COC sweep: `docs/slice.md`, `results/coc.md`) |
+| devices | nfet_01v8_lvt and pfet_01v8, L = 0.15 um (chosen from the COC sweep: `doc/slice.md`, `results/coc.md`) |
 | simulator | ngspice, one thread a run, gmin = 1e-15 S (`[spice] options` in `signoff/pts.toml`) |
 
 ## Commands
@@ -61,5 +61,5 @@ Every package the plan names is served on this machine; none was replaced.
 | `liberty/`, `lef/`, `verilog/` | generated views, committed, each naming its generator |
 | `signoff/` | `pts.toml`, the locked `pts.limits.toml`, the per-stage cell lists, `pending` |
 | `results/` | short reports; every figure names the run that made it |
-| `docs/` | slice conventions (`slice.md`), the review table (`review.md`) |
+| `doc/` | slice conventions (`slice.md`), the review table (`review.md`) |
 | `tests/` | tcltest suites (`tclsh tests/all.tcl`); `cases/` inputs the project writes, `fixtures/` files from elsewhere |

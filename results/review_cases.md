@@ -46,7 +46,7 @@ Split (b) against W_opt (a) = width (c against a) × splitting at equal width (b
 
 For nfet_01v8_lvt, all of the 0.64 um case's 19.4 % gain comes from width, and splitting at equal width is 4.6 % slower. Most of the 1.04 um case's 30.9 % loss also comes from width. For pfet_01v8, splitting gives nearly all of the effect. The pfet_01v8 widths 0.52 um, 0.955 um and 1.04 um lie in three different model width bins (edges at 0.55 um and 1 um), so this run cannot separate a bin step from splitting.
 
-**Verdict: holds for the plan.** The plan, section 3, keeps each device's total width, but K = round(W_opt / W_INWE) fingers of W_INWE does not: 0.64 um becomes 0.84 um and 1.04 um becomes 0.84 um. A split-versus-unsplit row (the plan, section 5, step 4) against the unsplit W_opt measures width as well as splitting. The standard sizes of `docs/slice.md` are exact multiples (3.36 um = 8 × 0.42 um, 1.04 um = 2 × 0.52 um), so the ring sizings' forced splits keep their width. The rule's rows and the OPT sizing do not. The split rows need a third form, one device of K × W_INWE.
+**Verdict: holds for the plan.** The plan, section 3, keeps each device's total width, but K = round(W_opt / W_INWE) fingers of W_INWE does not: 0.64 um becomes 0.84 um and 1.04 um becomes 0.84 um. A split-versus-unsplit row (the plan, section 5, step 4) against the unsplit W_opt measures width as well as splitting. The standard sizes of `doc/slice.md` are exact multiples (3.36 um = 8 × 0.42 um, 1.04 um = 2 × 0.52 um), so the ring sizings' forced splits keep their width. The rule's rows and the OPT sizing do not. The split rows need a third form, one device of K × W_INWE.
 
 ## Case 3: dual-edge setup and hold judged by capture alone
 

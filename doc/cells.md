@@ -2,12 +2,12 @@
 
 What each slice is, what judges it, and the rules it is built to. A cell that is not built yet has a
 `brief:cell:` row in `signoff/pending`; a rule added after the plan's second review (see
-`docs/review.md`, part 2) has a `misses:review:` row there until the part that carries it is built.
+`doc/review.md`, part 2) has a `misses:review:` row there until the part that carries it is built.
 
 | cell | what | judged by | state |
 |---|---|---|---|
-| `pts_inv_std` | inverter, standard sizing: one gate each, W_N = 3.36 um, W_P from the strength ratio (`docs/slice.md`) | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | built |
-| `pts_inv_std_x2` | abutment array: two `pts_inv_std` side by side, 2.76 um wide; ports A0 A1 Y0 Y1 VDD VSS, Y0 = !A0, Y1 = !A1 (`docs/slice.md`, "Abutment array") | drc of the shared edge, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | built |
+| `pts_inv_std` | inverter, standard sizing: one gate each, W_N = 3.36 um, W_P from the strength ratio (`doc/slice.md`) | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | built |
+| `pts_inv_std_x2` | abutment array: two `pts_inv_std` side by side, 2.76 um wide; ports A0 A1 Y0 Y1 VDD VSS, Y0 = !A0, Y1 = !A1 (`doc/slice.md`, "Abutment array") | drc of the shared edge, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | built |
 | `pts_inv_ppts`, `_npts`, `_pnpts`, `_opt` | the same total widths split on P, on N, on both, and as the rule decides | as above, and the own finger check | not built |
 | `pts_nand2_en` | ring enable; its two inputs sized unequally so that swapping them changes the arcs | logic, arcs | not built |
 | `pts_tff` | toggle flop with reset, the divider's stage | logic, arcs | not built |
@@ -27,7 +27,7 @@ width W_f has the total width K x W_f, and its unsplit counterpart is one gate o
 standard sizing and in the split-versus-unsplit study alike. Rounding K = round(W_opt / W_f) therefore
 moves the standard size to K x W_f before any comparison; the rule's table (`results/decisions.tsv`)
 gives W_opt, K and K x W_f side by side. The standard inverter already keeps this: 3.36 um = 8 x 0.42 um
-(nfet_01v8_lvt) and W_P = K_P x W_f,P (`docs/slice.md`).
+(nfet_01v8_lvt) and W_P = K_P x W_f,P (`doc/slice.md`).
 
 **A sequential figure that times the flops** (review 2, case 1). A chain clocked only by its own ring
 shifts at the ring frequency over 32, whatever its flops' delay, so it cannot show whether splitting
