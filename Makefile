@@ -1,9 +1,3 @@
-# subtle-stacks: every view of the library, the study's reports, and the test run.
-#   make          every view under build/ and the study's reports under results/
-#   make views    copies build/lib, build/lef, build/verilog into the committed liberty/, lef/, verilog/
-#   make test     make, then the own tests, sign-off per stage and whole, and signoff/pending
-# Only `make views` writes liberty/, lef/ and verilog/ (design review O1).
-
 SHELL := bash
 .SHELLFLAGS := -eu -o pipefail -c
 .DELETE_ON_ERROR:
@@ -16,33 +10,43 @@ export PDK_ROOT
 export OMP_NUM_THREADS := 1
 
 CORNERS := tt ss
-# The cell list: one line a cell in cells.tsv (cell, stage, pins, function).
-cells_of = $(shell awk -v s=$(1) '!/^\#/ && NF && (s == "all" || $$2 == s) {print $$1}' cells.tsv)
+
+# CELL LIST
+
+# $(shell) hides a failed command, so the reader's exit status and an empty list are checked here.
+cells_of = $(strip $(shell tclsh sim/cells.tcl list $(1))$(if $(filter-out 0,$(.SHELLSTATUS)),$(error sim/cells.tcl list $(1) failed)))
 CELLS := $(call cells_of,all)
 CELLS_core := $(call cells_of,core)
+ifeq ($(CELLS),)
+$(error sim/cells.tcl lists no cell)
+endif
+ifeq ($(CELLS_core),)
+$(error sim/cells.tcl lists no core cell)
+endif
 
 MAGIC_LIB := $(wildcard magic/lib/*.tcl)
 SIM := sim/sim.tcl
-CHAR := char/char.tcl char/liberty.tcl char/grid.tcl $(SIM) cells.tsv signoff/pts.toml signoff/pts.limits.toml
+CELL_LIST := cells.tsv sim/cells.tcl
+CHAR := char/char.tcl char/liberty.tcl char/grid.tcl $(SIM) $(CELL_LIST) signoff/pts.toml signoff/pts.limits.toml
 
 .PHONY: all schematics layouts extracted lib lef verilog views study test tests \
         drawn-core char-core judge-core judge-all pending clean
 
 all: lib lef verilog study
 
-# --- netlists and layouts -------------------------------------------------------------
-build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh cells.tsv
+# NETLISTS AND LAYOUTS
+
+build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh $(CELL_LIST)
 	bash xschem/netlist.sh $*
 
 build/gds/%.gds build/mag/%.mag build/lef/%.lef &: magic/cells/%.tcl $(MAGIC_LIB) magic/build.sh
 	bash magic/build.sh $*
 
-# The abutment array places the slice as built and reads its pins from the slice's LEF.
+# abutment array: the built slice and its LEF
 build/gds/pts_inv_std_x2.gds build/mag/pts_inv_std_x2.mag build/lef/pts_inv_std_x2.lef: build/mag/pts_inv_std.mag build/lef/pts_inv_std.lef
-# Its netlist holds the slice's subcircuit, netlisted from the slice's schematic.
 build/schematic/pts_inv_std_x2.spice: xschem/pts_inv_std.sch xschem/pts_inv_std.sym
 
-# signoff's own extraction is the netlist that its checks simulate; characterise that one.
+# Cells are characterised on signoff's own extraction, because that is the netlist its checks simulate.
 build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/pts.toml signoff/cells-all.toml
 	signoff extract signoff/pts.toml $* > build/extract-$*.txt 2>&1 || { cat build/extract-$*.txt; exit 1; }
 	test -s $@
@@ -52,7 +56,9 @@ layouts: $(CELLS:%=build/gds/%.gds)
 extracted: $(CELLS:%=build/extracted/%.spice)
 lef: $(CELLS:%=build/lef/%.lef)
 
-# --- characterisation: one ngspice session per cell and corner ---------------------------
+# CHARACTERISATION
+
+# one ngspice session per cell and corner
 define corner_rules
 build/char/$(1)/%.lib: build/extracted/%.spice $(CHAR)
 	tclsh char/char.tcl $$* $(1)
@@ -69,23 +75,25 @@ build/verilog/%.v: build/lib/pts_tt.lib char/verilog.tcl $(CHAR)
 
 verilog: $(CELLS:%=build/verilog/%.v)
 
-# The one target that writes the committed views.
+# the one target that writes the committed views
 views: lib lef verilog
 	mkdir -p liberty lef verilog
 	cp build/lib/pts_*.lib liberty/
 	cp $(CELLS:%=build/lef/%.lef) lef/
 	cp $(CELLS:%=build/verilog/%.v) verilog/
 
-# --- the study -----------------------------------------------------------------------
+# STUDY
+
 COC := results/coc_tt.csv results/coc_ss.csv results/coc.md
-$(COC) &: study/coc/sweep.tcl study/coc/choice.tcl $(SIM) signoff/pts.toml signoff/pts.limits.toml
+$(COC) &: study/coc/sweep.tcl study/coc/choice.tcl study/rule/standard.tcl $(SIM) signoff/pts.toml signoff/pts.limits.toml
 	tclsh study/coc/sweep.tcl
 
 study: $(COC)
 
-# --- tests and sign-off, in the brief's order; the first failure stops the run ----------
-# Stage runs judge the stage's cells on the drawn checks and logic before the next stage spends
-# its minutes; arcs, specification rows, faults and rebuilt views are judged once, in the whole run.
+# TESTS AND SIGN-OFF
+
+# A stage run judges its cells on the drawn checks and logic before the next stage spends its
+# minutes. Arcs, specification rows, faults and rebuilt views are judged once, in the whole run.
 STAGE_CHECKS := lock,drc,lvs,lef,original,logic,liberty
 
 tests:
@@ -103,8 +111,7 @@ pending:
 	@echo "signoff/pending: what is not met yet"
 	@grep -vE '^(#|$$)' signoff/pending
 
-# The stages run in the brief's order (design review O5); the own tests run last, on what was built,
-# and their line 'N passed, N failed' closes the run.
+# stages in order, the own tests last on what was built
 test:
 	@bash .ci/stage.sh "stage 1: core cells: netlists, layouts, LEF, extraction" $(MAKE) --no-print-directory drawn-core
 	@bash .ci/stage.sh "stage 1: core cells: characterisation at tt and ss, Verilog" $(MAKE) --no-print-directory char-core

@@ -1,109 +1,104 @@
-# verilog: the behavioural Verilog model of a cell, with specify delays from the tt Liberty.
-#
-#   tclsh char/verilog.tcl CELL      (from the project's root)
-#
-# Writes build/verilog/CELL.v from build/lib/pts_tt.lib and cells.tsv. Each specify delay is the
-# cell_rise and cell_fall entry at index_1 number 2 and index_2 number 2 (liberty::verilog_point,
-# counted from 0 there): at tt, a 500 ns input transition, the grid value nearest the fall transition
-# of a like inverter at fan-out 1 (0.54 us), and a 15 fF load, fan-out 3 of pts_inv_std (A: 5.27 fF).
-# Neither index is at the edge of its table. Power pins under `ifdef USE_POWER_PINS, as in the kit's sky130_fd_sc_hd models.
-package provide pts_verilog 1.0
-
 namespace eval ::verilog {
     variable here [file dirname [file normalize [info script]]]
     variable root [file normalize [file join $here ..]]
 }
-if {[info procs ::liberty::parse] eq ""} { source [file join $::verilog::here liberty.tcl] }
-if {[info procs ::char::cells] eq ""} { source [file join $::verilog::here char.tcl] }
+source [file join $::verilog::root sim sim.tcl]
+source [file join $::verilog::root sim cells.tcl]
+source [file join $::verilog::here liberty.tcl]
 
-# The specify delays of cell in a parsed library: a list of {pin out rise fall}, the strings of the
-# Liberty entries at point {i j}. An output with no arc, or an arc without both tables, is an error.
-proc ::verilog::delays {lib cell point} {
-    lassign $point pi pj
-    set cells [liberty::children $lib cell $cell]
-    if {[llength $cells] != 1} { error "verilog: the library has [llength $cells] cell groups $cell" }
-    set r {}
-    foreach pin [liberty::children [lindex $cells 0] pin] {
+# Specify delays of a cell in a parsed library: a list of {pin out rise fall}, the Liberty entries at
+# the point {row column} as written there.
+proc ::verilog::delays {library cell point} {
+    lassign $point row column
+    set groups [liberty::children $library cell $cell]
+    if {[llength $groups] != 1} { error "verilog: the library has [llength $groups] cell groups $cell" }
+    set result {}
+    foreach pin [liberty::children [lindex $groups 0] pin] {
         if {[liberty::attr $pin direction] ne "output"} continue
-        set out [lindex [dict get $pin args] 0]
+        set output [lindex [dict get $pin args] 0]
         set timings [liberty::children $pin timing]
-        if {![llength $timings]} { error "verilog: $cell/$out has no timing arc in the library" }
-        foreach t $timings {
-            set rel [liberty::attr $t related_pin]
-            set v {}
-            foreach tab {cell_rise cell_fall} {
-                set g [liberty::children $t $tab]
-                if {[llength $g] != 1} { error "verilog: $cell arc $rel to $out has no $tab table" }
-                set rows [liberty::values [lindex $g 0]]
-                if {$pi >= [llength $rows] || $pj >= [llength [lindex $rows $pi]]} { error "verilog: $cell $tab of $rel to $out has no entry $pi $pj" }
-                lappend v [lindex $rows $pi $pj]
+        if {![llength $timings]} { error "verilog: $cell/$output has no timing arc in the library" }
+        foreach timing $timings {
+            set related [liberty::attr $timing related_pin]
+            set entries {}
+            foreach name {cell_rise cell_fall} {
+                set tables [liberty::children $timing $name]
+                if {[llength $tables] != 1} { error "verilog: $cell arc $related to $output has no $name table" }
+                set rows [liberty::values [lindex $tables 0]]
+                if {$row >= [llength $rows] || $column >= [llength [lindex $rows $row]]} {
+                    error "verilog: $cell $name of $related to $output has no entry $row $column"
+                }
+                lappend entries [lindex $rows $row $column]
             }
-            lappend r [list $rel $out {*}$v]
+            lappend result [list $related $output {*}$entries]
         }
     }
-    if {![llength $r]} { error "verilog: $cell has no output pin in the library" }
-    return $r
+    if {![llength $result]} { error "verilog: $cell has no output pin in the library" }
+    return $result
 }
 
-# A Liberty function (! & | ^ parentheses) as a Verilog expression.
-proc ::verilog::expression {f} {
-    if {![regexp {^[A-Za-z0-9_!&|^() \t]+$} $f]} { error "verilog: function '$f' has an operator outside ! & | ^ ( )" }
-    return [string map {! ~} $f]
+proc ::verilog::expression {function} {
+    if {![regexp {^[A-Za-z0-9_!&|^() \t]+$} $function]} { error "verilog: function '$function' has an operator outside ! & | ^ ( )" }
+    return [string map {! ~} $function]
 }
 
 proc ::verilog::module {cell info delays command point} {
-    lassign $point pi pj
-    set ins [dict get $info inputs]
-    set outs [dict get $info outputs]
-    set l {}
-    lappend l "// $cell: behavioural model ([join [lmap o $outs {string cat $o = [dict get $info functions $o]}] {, }])."
-    lappend l "// Generated by: $command (from build/lib/pts_tt.lib and cells.tsv)."
-    lappend l "// Specify delays (ns): cell_rise and cell_fall of the tt Liberty at index_1 number [expr {$pi + 1}], index_2 number [expr {$pj + 1}]."
-    lappend l "`timescale 1ns / 1ps"
-    lappend l "`celldefine"
-    lappend l "module $cell ("
-    lappend l "    [join [concat $ins $outs] ",\n    "]"
-    lappend l "`ifdef USE_POWER_PINS"
-    lappend l "    ,"
-    lappend l "    VDD,"
-    lappend l "    VSS"
-    lappend l "`endif"
-    lappend l ");"
-    foreach p $ins { lappend l "    input  $p;" }
-    foreach o $outs { lappend l "    output $o;" }
-    lappend l "`ifdef USE_POWER_PINS"
-    lappend l "    inout  VDD;"
-    lappend l "    inout  VSS;"
-    lappend l "`endif"
-    foreach o $outs {
-        lappend l "    wire   ${o}_fn;"
-        lappend l "    assign ${o}_fn = [expression [dict get $info functions $o]];"
-        lappend l "    buf    buf_$o ($o, ${o}_fn);"
+    lassign $point row column
+    set inputs [dict get $info inputs]
+    set outputs [dict get $info outputs]
+    set functions [lmap output $outputs { string cat $output = [dict get $info functions $output] }]
+    set lines {}
+
+    # header
+    lappend lines "// $cell: behavioural model ([join $functions {, }])."
+    lappend lines "// Generated by: $command (from build/lib/pts_tt.lib and cells.tsv)."
+    lappend lines "// Specify delays (ns): cell_rise and cell_fall of the tt Liberty at index_1 number [expr {$row + 1}], index_2 number [expr {$column + 1}]."
+    lappend lines "`timescale 1ns / 1ps"
+    lappend lines "`celldefine"
+
+    # ports, with power pins as in the kit's sky130_fd_sc_hd models
+    lappend lines "module $cell ("
+    lappend lines "    [join [concat $inputs $outputs] ",\n    "]"
+    lappend lines "`ifdef USE_POWER_PINS" "    ," "    VDD," "    VSS" "`endif"
+    lappend lines ");"
+    foreach pin $inputs { lappend lines "    input  $pin;" }
+    foreach output $outputs { lappend lines "    output $output;" }
+    lappend lines "`ifdef USE_POWER_PINS" "    inout  VDD;" "    inout  VSS;" "`endif"
+
+    # function
+    foreach output $outputs {
+        lappend lines "    wire   ${output}_fn;"
+        lappend lines "    assign ${output}_fn = [expression [dict get $info functions $output]];"
+        lappend lines "    buf    buf_$output ($output, ${output}_fn);"
     }
-    lappend l "    specify"
-    foreach d $delays {
-        lassign $d p o rise fall
-        if {$p ni $ins || $o ni $outs} { error "verilog: arc $p to $o names a pin that $cell lacks" }
-        lappend l "        ($p => $o) = ($rise, $fall);"
+
+    # timing
+    lappend lines "    specify"
+    foreach entry $delays {
+        lassign $entry pin output rise fall
+        if {$pin ni $inputs || $output ni $outputs} { error "verilog: arc $pin to $output names a pin that $cell lacks" }
+        lappend lines "        ($pin => $output) = ($rise, $fall);"
     }
-    lappend l "    endspecify"
-    lappend l "endmodule"
-    lappend l "`endcelldefine"
-    return "[join $l \n]\n"
+    lappend lines "    endspecify"
+    lappend lines "endmodule"
+    lappend lines "`endcelldefine"
+    return "[join $lines \n]\n"
 }
 
-proc ::verilog::main {argv} {
+# COMMAND LINE
+
+proc ::verilog::main {arguments} {
     variable root
-    if {[llength $argv] != 1} { error "usage: tclsh char/verilog.tcl CELL" }
-    set cell [lindex $argv 0]
-    set info [char::cell $cell]
-    set lib [liberty::parse [sim::read_text [file join $root build lib pts_tt.lib]]]
+    if {[llength $arguments] != 1} { error "usage: tclsh char/verilog.tcl CELL" }
+    set cell [lindex $arguments 0]
+    set info [cells::cell $cell]
+    set library [liberty::parse [sim::read_text [file join $root build lib pts_tt.lib]]]
     set point $liberty::verilog_point
-    set text [module $cell $info [delays $lib $cell $point] "tclsh char/verilog.tcl $cell" $point]
-    char::write [file join $root build verilog $cell.v] $text
+    set text [module $cell $info [delays $library $cell $point] "tclsh char/verilog.tcl $cell" $point]
+    liberty::write_file [file join $root build verilog $cell.v] $text
     puts "verilog: wrote build/verilog/$cell.v"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    if {[catch {::verilog::main $argv} msg]} { puts stderr $msg; exit 1 }
+    if {[catch {::verilog::main $argv} message]} { puts stderr $message; exit 1 }
 }

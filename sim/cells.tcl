@@ -51,6 +51,7 @@ proc ::cells::cell {cell {path ""}} {
 }
 
 proc ::cells::of_stage {stage {path ""}} {
+    if {$stage ni {all core seq more}} { error "cells: stage '$stage' is not all, core, seq or more" }
     set result {}
     dict for {cell info} [read_list $path] {
         if {$stage eq "all" || [dict get $info stage] eq $stage} { lappend result $cell }
@@ -75,7 +76,6 @@ proc ::cells::main {arguments} {
         list {
             if {[llength $arguments] > 2} { error "usage: tclsh sim/cells.tcl ?-file PATH? list ?STAGE?" }
             set stage [expr {[llength $arguments] == 2 ? [lindex $arguments 1] : "all"}]
-            if {$stage ni {all core seq more}} { error "cells: stage '$stage' is not all, core, seq or more" }
             puts [join [of_stage $stage $path] \n]
         }
         ports {

@@ -1,8 +1,3 @@
-# sim: the one place that writes ngspice decks, runs them and reads their measurements.
-# Every run is single-threaded, in its own folder, with the configuration's [spice] options
-# (signoff/pts.toml) and the corners of the locked specification (signoff/pts.limits.toml).
-package provide pts_sim 1.0
-
 namespace eval ::sim {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable config [file join $root signoff pts.toml]
@@ -11,14 +6,15 @@ namespace eval ::sim {
 
 proc ::sim::read_text {path} {
     if {![file readable $path]} { error "sim: cannot read $path" }
-    set f [open $path r]
-    set t [read $f]
-    close $f
-    return $t
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
 }
 
-# The options line of the [spice] table, e.g. "gmin=1e-15". A file without it is an error,
-# so that no deck runs with ngspice's default gmin (design review O3).
+# CONFIGURATION
+
+# options line of the [spice] table
 proc ::sim::spice_options {{path ""}} {
     variable config
     if {$path eq ""} { set path $config }
@@ -26,7 +22,7 @@ proc ::sim::spice_options {{path ""}} {
     set found ""
     foreach line [split [read_text $path] \n] {
         set line [string trim $line]
-        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> t]} { set table $t; continue }
+        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> name]} { set table $name; continue }
         if {$table eq "spice" && [regexp {^options\s*=\s*(.*)$} $line -> value]} {
             if {![regexp {^"([^"]*)"\s*(#.*)?$} $value -> found]} {
                 error "sim: garbled \[spice\] options line in $path: $line"
@@ -37,110 +33,167 @@ proc ::sim::spice_options {{path ""}} {
     if {![regexp {(^|\s)gmin=([0-9.eE+-]+)(\s|$)} $found -> - gmin] || ![string is double -strict $gmin]} {
         error "sim: \[spice\] options in $path state no gmin: $found"
     }
-    if {$gmin > 1e-15} { error "sim: gmin $gmin S in $path is above 1e-15 S (design review O3)" }
+    if {$gmin > 1e-15} { error "sim: gmin $gmin S in $path is above 1e-15 S" }
     return $found
 }
 
-# One corner of the locked specification as a dict: name process vdd temp.
+# one corner of the locked specification: name process vdd temp
 proc ::sim::corner {name {path ""}} {
     variable limits
     if {$path eq ""} { set path $limits }
     set corners {}
-    set in 0
-    set cur {}
+    set inside 0
+    set current {}
     foreach line [split [read_text $path] \n] {
         set line [string trim $line]
-        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> t]} {
-            if {$in} { lappend corners $cur }
-            set in [expr {$t eq "corner"}]
-            set cur {}
+        if {[regexp {^\[\[?([^\]]+)\]\]?$} $line -> table]} {
+            if {$inside} { lappend corners $current }
+            set inside [expr {$table eq "corner"}]
+            set current {}
             continue
         }
-        if {$in && [regexp {^(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> k v]} {
-            dict set cur $k $v
+        if {$inside && [regexp {^(\w+)\s*=\s*"?([^"#]*?)"?\s*(#.*)?$} $line -> key value]} {
+            dict set current $key $value
         }
     }
-    if {$in} { lappend corners $cur }
-    foreach c $corners {
-        if {[dict exists $c name] && [dict get $c name] eq $name} {
-            foreach k {process vdd temp} {
-                if {![dict exists $c $k]} { error "sim: corner $name in $path has no $k" }
+    if {$inside} { lappend corners $current }
+    foreach entry $corners {
+        if {[dict exists $entry name] && [dict get $entry name] eq $name} {
+            foreach key {process vdd temp} {
+                if {![dict exists $entry $key]} { error "sim: corner $name in $path has no $key" }
             }
-            foreach k {vdd temp} {
-                if {![string is double -strict [dict get $c $k]]} { error "sim: corner $name: garbled $k" }
+            foreach key {vdd temp} {
+                if {![string is double -strict [dict get $entry $key]]} { error "sim: corner $name: garbled $key" }
             }
-            return $c
+            return $entry
         }
     }
     error "sim: no corner $name in $path"
 }
 
-# The lines every deck starts with: models of the corner's process, temperature, options.
+# DECKS
+
+# models, temperature, options and supply of a corner
 proc ::sim::header {cornername {title "pts deck"}} {
     global env
     if {![info exists env(PDK_ROOT)]} { error "sim: PDK_ROOT is not set" }
-    set c [corner $cornername]
-    set lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $lib]} { error "sim: no models at $lib" }
+    set entry [corner $cornername]
+    set library [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} { error "sim: no models at $library" }
     return [join [list "* $title" \
-        ".lib $lib [dict get $c process]" \
-        ".temp [dict get $c temp]" \
+        ".lib $library [dict get $entry process]" \
+        ".temp [dict get $entry temp]" \
         ".option [spice_options]" \
-        ".param vdd=[dict get $c vdd]"] \n]
+        ".param vdd=[dict get $entry vdd]"] \n]
 }
 
-# Write deck into its own folder dir, run ngspice there with one thread, return its output:
-# what it wrote to stdout (dir/ngspice.out, where echo, print and meas write), then what it wrote to
-# stderr (dir/ngspice.err, warnings and errors). The two are kept apart because ngspice buffers
-# stdout and not stderr: in one file a warning lands in the middle of a measure's line.
-# files: a dict of further netlists (name -> text) written beside deck.sp, for a session that
-# loads circuits with `source` (e.g. one circuit per corner); each must start with its title line.
-proc ::sim::run {deck dir {timeout_s 1200} {files {}}} {
+# A session that loads its circuits with `source` carries the header in an extra file, so every
+# file is searched. A later .option line with another gmin would override the stated one, so it is
+# refused as well.
+proc ::sim::check_options {deck {files {}}} {
+    set options [regsub -all {\s+} [spice_options] " "]
+    set stated 0
+    foreach {name text} [list deck.sp $deck {*}$files] {
+        foreach line [split $text \n] {
+            if {![regexp -nocase {^\s*\.options?\s+(.*?)\s*$} $line -> value]} continue
+            set value [regsub -all {\s+} $value " "]
+            if {$value eq $options} {
+                set stated 1
+            } elseif {[regexp -nocase {(^|\s)gmin\s*=} $value]} {
+                error "sim: $name states '.option $value', not the configuration's '.option $options'"
+            }
+        }
+    }
+    if {!$stated} { error "sim: neither the deck nor its files carry '.option $options' (see sim::header)" }
+}
+
+proc ::sim::on_path {program} {
     global env
-    file mkdir $dir
+    set search [expr {[info exists env(PATH)] ? $env(PATH) : ""}]
+    foreach folder [split $search :] {
+        if {$folder eq ""} continue
+        set path [file join $folder $program]
+        if {[file isfile $path] && [file executable $path]} { return $path }
+    }
+    return ""
+}
+
+# RUN
+
+# ngspice buffers stdout and not stderr, so the two are written to separate files and returned one
+# after the other: in one file a warning can land inside a measure's line. The timeout only stops a
+# hung process, and reaching it fails the run.
+proc ::sim::run {deck dir {timeout 1200} {files {}}} {
+    global env
+
+    # checks before anything runs
     if {![regexp {set num_threads=1} $deck]} { error "sim: deck has no 'set num_threads=1'" }
     dict for {name text} $files {
         if {[file tail $name] ne $name || $name eq "deck.sp"} { error "sim: bad extra file name '$name'" }
-        set f [open [file join $dir $name] w]
-        puts $f $text
-        close $f
     }
-    set f [open [file join $dir deck.sp] w]
-    puts $f $deck
-    close $f
+    check_options $deck $files
+    foreach program {ngspice timeout} {
+        if {[on_path $program] eq ""} { error "sim: no $program on PATH" }
+    }
+
+    # deck and the netlists it loads with source
+    file mkdir $dir
+    dict for {name text} $files {
+        set handle [open [file join $dir $name] w]
+        puts $handle $text
+        close $handle
+    }
+    set handle [open [file join $dir deck.sp] w]
+    puts $handle $deck
+    close $handle
+
+    # ngspice
     set env(OMP_NUM_THREADS) 1
     set here [pwd]
     cd $dir
-    set rc [catch {exec timeout $timeout_s ngspice -b deck.sp > ngspice.out 2> ngspice.err} msg]
+    set code [catch {exec timeout $timeout ngspice -b deck.sp > ngspice.out 2> ngspice.err} message details]
     cd $here
-    set out [read_text [file join $dir ngspice.out]]
-    append out \n [read_text [file join $dir ngspice.err]]
-    if {$rc} { error "sim: ngspice failed in $dir: $msg" }
-    foreach pat {{^Error} {error:} {could not find a valid modelname} {simulation\(s\) aborted} {Timestep too small}} {
-        if {[regexp -line -nocase -- $pat $out line]} { error "sim: ngspice in $dir said: $line" }
-    }
-    return $out
-}
+    set output [read_text [file join $dir ngspice.out]]
+    append output \n [read_text [file join $dir ngspice.err]]
 
-# Every "name = number" line of an output as a dict (also a .meas line that goes on with at=, targ=,
-# trig= or, for integ and avg, from=); a named measure that failed is an error.
-proc ::sim::measures {out {want {}}} {
-    set d [dict create]
-    foreach line [split $out \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> k v] && [string is double -strict $v]} {
-            dict set d $k $v
-        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s+(at|targ|trig|from)} $line -> k v] && [string is double -strict $v]} {
-            dict set d $k $v
+    # verdict
+    foreach line [split $output \n] {
+        foreach pattern {{^Error} {error:} {could not find a valid modelname} {simulation\(s\) aborted} {Timestep too small}} {
+            if {[regexp -nocase -- $pattern $line]} { error "sim: ngspice in $dir said: [string trim $line]" }
         }
     }
-    foreach k $want {
-        if {![dict exists $d $k]} { error "sim: measure $k missing from the output" }
+    if {$code} {
+        set status [dict get $details -errorcode]
+        if {[lindex $status 0] eq "CHILDSTATUS" && [lindex $status 2] == 124} {
+            error "sim: ngspice in $dir was stopped after $timeout s"
+        }
+        error "sim: ngspice failed in $dir: $message"
     }
-    return $d
+    return $output
 }
 
-# One kit device as a subcircuit line, with the diffusion of the kit's xschem symbols at nf = 1:
-# each side 0.29 um deep. W and L in um, as numbers or as parameter expressions.
+# MEASUREMENTS
+
+# "name = number" lines, and .meas lines that go on with at=, targ=, trig= or from=
+proc ::sim::measures {output {want {}}} {
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value] && [string is double -strict $value]} {
+            dict set values $key $value
+        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s+(at|targ|trig|from)} $line -> key value] && [string is double -strict $value]} {
+            dict set values $key $value
+        }
+    }
+    foreach key $want {
+        if {![dict exists $values $key]} { error "sim: measure $key missing from the output" }
+    }
+    return $values
+}
+
+# DEVICES
+
+# Diffusion follows the kit's xschem symbols at nf = 1: each side is 0.29 um deep. W and L are in um,
+# as numbers or as parameter expressions.
 proc ::sim::device {name drain gate source body model width length} {
     set extent 0.29
     foreach {what value} [list drain $drain gate $gate source $source body $body model $model] {

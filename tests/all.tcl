@@ -1,60 +1,100 @@
-# Runs every tcltest suite DIR/*.test in its own tclsh and closes with 'N passed, N failed'.
-# A failing case listed in the pending list as misses:SUITE:CASE stays in and does not fail the run;
-# a listed miss that passes fails the run, so that its row is removed. A skipped case fails the run:
-# nothing but the pending list may be skipped. A suite that does not reach its summary fails.
-# Usage: tclsh tests/all.tcl ?DIR? ?PENDING?   (defaults: tests, signoff/pending)
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set dir [expr {$argc > 0 ? [lindex $argv 0] : "tests"}]
 set pending [expr {$argc > 1 ? [lindex $argv 1] : "signoff/pending"}]
 
-proc listed_misses {path} {
-    if {![file readable $path]} { error "all.tcl: cannot read the pending list $path" }
-    set misses {}
-    set f [open $path r]
-    foreach line [split [read $f] \n] {
-        if {[regexp {^misses:([^:\s]+):(\S+)\s} $line -> suite case]} { lappend misses [list $suite $case] }
-    }
-    close $f
-    return $misses
-}
-
-set misses [listed_misses $pending]
-set suites [lsort [glob -nocomplain -directory $dir *.test]]
 set passed 0
 set failed 0
 set missed 0
 set problems {}
-if {[llength $suites] == 0} { incr failed; lappend problems "no test suites under $dir" }
+
+proc problem {text {count 1}} {
+    incr ::failed $count
+    lappend ::problems $text
+}
+
+# PENDING LIST
+
+# A row that does not parse would drop its case from the run unseen, so it fails.
+proc listed_misses {path} {
+    if {![file readable $path]} { error "all.tcl: cannot read the pending list $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set misses {}
+    foreach line [split $text \n] {
+        if {![string match misses:* $line]} continue
+        if {[regexp {^misses:([^:\s]+):(\S+)\s+\S} $line -> suite case]} {
+            lappend misses [list $suite $case]
+        } else {
+            problem "garbled row in $path: $line"
+        }
+    }
+    return $misses
+}
+
+set misses [listed_misses $pending]
+
+# SUITES
+
+set suites [lsort [glob -nocomplain -directory $dir *.test]]
+if {[llength $suites] == 0} { problem "no test suites under $dir" }
+set names [lmap path $suites { file rootname [file tail $path] }]
+
+foreach miss $misses {
+    lassign $miss suite case
+    if {$suite ni $names} { problem "row misses:$suite:$case names no suite $suite under $dir" }
+}
+
 foreach path $suites {
     set suite [file rootname [file tail $path]]
-    catch {exec tclsh $path 2>@1} out
-    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $out -> t p s fl]} {
+    catch {exec tclsh $path -verbose bps 2>@1} output
+    if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> - suite_passed skipped suite_failed]} {
         puts "--- $suite: no tcltest summary (the suite did not run to its end)"
-        puts $out
-        incr failed
-        lappend problems "$suite: did not run to its end"
+        puts $output
+        problem "$suite: did not run to its end"
         continue
     }
+
+    # cases by outcome
     set failing {}
-    foreach {- n} [regexp -all -inline -line {^==== (\S+) FAILED} $out] { lappend failing $n }
+    foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] { lappend failing $name }
+    set cases $failing
+    foreach {- name} [regexp -all -inline -line {^\+\+\+\+ (\S+) (?:PASSED|SKIPPED)} $output] { lappend cases $name }
+    set before $failed
+    if {[llength $cases] != $suite_passed + $skipped + $suite_failed} {
+        problem "$suite: the summary counts [expr {$suite_passed + $skipped + $suite_failed}] cases, the report names [llength $cases]"
+    }
+
+    # failures against the listed misses
     set listed {}
-    foreach m $misses { if {[lindex $m 0] eq $suite} { lappend listed [lindex $m 1] } }
-    set unlisted 0
-    foreach n $failing {
-        if {$n in $listed} { incr missed } else { incr failed; incr unlisted; lappend problems "$suite: $n failed" }
+    foreach miss $misses {
+        if {[lindex $miss 0] eq $suite} { lappend listed [lindex $miss 1] }
     }
-    foreach n $listed {
-        if {$n ni $failing} { incr failed; lappend problems "$suite: $n is listed as a miss but did not fail (remove its row)" }
+    foreach name $failing {
+        if {$name in $listed} { incr missed } else { problem "$suite: $name failed" }
     }
-    if {$s > 0} { incr failed $s; lappend problems "$suite: $s skipped" }
-    incr passed $p
-    puts [format "%-14s %3d passed %3d failed %3d skipped" $suite $p $fl $s]
-    if {$unlisted > 0 || $s > 0} { puts $out }
+    foreach name $listed {
+        if {$name ni $cases} {
+            problem "$suite: row misses:$suite:$name names no case of the suite"
+        } elseif {$name ni $failing} {
+            problem "$suite: $name is listed as a miss but did not fail (remove its row)"
+        }
+    }
+    if {$skipped > 0} { problem "$suite: $skipped skipped" $skipped }
+
+    incr passed $suite_passed
+    puts [format "%-14s %3d passed %3d failed %3d skipped" $suite $suite_passed $suite_failed $skipped]
+    if {$failed > $before} { puts [join [lsearch -all -inline -not -regexp [split $output \n] {^\+\+\+\+ \S+ PASSED}] \n] }
 }
-foreach p $problems { puts "problem: $p" }
+
+# SUMMARY
+
+foreach text $problems { puts "problem: $text" }
 puts "listed misses (failing cases that stay in, rows in $pending): $missed"
 puts "$passed passed, $failed failed"
 file mkdir build
-set f [open build/tests-summary.txt w]; puts $f "$passed passed, $failed failed"; close $f
+set handle [open build/tests-summary.txt w]
+puts $handle "$passed passed, $failed failed"
+close $handle
 exit [expr {$failed > 0}]

@@ -1,59 +1,66 @@
-# Tests of char/liberty.tcl: a measured record in, the Liberty tables out; the header; the area from
-# the LEF; missing or garbled records, fragments and LEFs fail. Fixtures: tests/cases/liberty_inv_tt.tsv
-# (distinct numbers at each point) and tests/cases/liberty_inv.lef.
 package require tcltest
 namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
-source [file join $root char char.tcl]
-set tmp [file join $root build tests liberty]
-file mkdir $tmp
+source [file join $root char liberty.tcl]
+set scratch [file join $root build tests liberty]
+file mkdir $scratch
 set cases [file join $root tests cases]
 set record [file join $cases liberty_inv_tt.tsv]
 
 proc write {name text} {
-    set p [file join $::tmp $name]
-    set f [open $p w]; puts -nonewline $f $text; close $f
-    return $p
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
 }
-proc record_text {} { set f [open $::record]; set t [read $f]; close $f; return $t }
-# The fixture record with one line changed (regsub on the text); the path of the copy.
+proc read_text {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+proc record_text {} { read_text $::record }
+# copy of the fixture record with one line changed
 proc record_with {name pattern replacement} {
-    set t [record_text]
-    if {![regsub -line -- $pattern $t $replacement t]} { error "test: pattern $pattern matched nothing" }
-    return [write $name $t]
+    set text [record_text]
+    if {![regsub -line -- $pattern $text $replacement text]} { error "test: pattern $pattern matched nothing" }
+    return [write $name $text]
 }
-# The cell group of a record, parsed inside a library around it.
-proc parsed_cell {rec} {
-    set lib [liberty::parse "library (x) \{\n[liberty::cell_group $rec]\}\n"]
-    lindex [liberty::children $lib cell] 0
+# cell group of a record, parsed inside a library
+proc parsed_cell {record} {
+    set library [liberty::parse "library (x) \{\n[liberty::cell_group $record]\}\n"]
+    lindex [liberty::children $library cell] 0
 }
 proc timing_of {cell} { lindex [liberty::children [lindex [liberty::children $cell pin Y] 0] timing] 0 }
 proc power_of {cell} { lindex [liberty::children [lindex [liberty::children $cell pin Y] 0] internal_power] 0 }
 proc table_of {group name} { liberty::values [lindex [liberty::children $group $name] 0] }
-# The record's figure at it il edge, in the table's unit.
+# the fixture's figure at a point, in the table's unit
 proc measured {it il edge key scale} {
     foreach line [split [record_text] \n] {
-        set f [split $line \t]
-        if {[lindex $f 0] eq "arc" && [lindex $f 4] == $it && [lindex $f 5] == $il && [lindex $f 6] eq $edge} {
-            return [format %.5g [expr {[lindex $f [dict get {delay 7 slew 8 energy 9} $key]] * $scale}]]
+        set fields [split $line \t]
+        if {[lindex $fields 0] eq "arc" && [lindex $fields 4] == $it && [lindex $fields 5] == $il && [lindex $fields 6] eq $edge} {
+            return [format %.5g [expr {[lindex $fields [dict get {delay 7 slew 8 energy 9} $key]] * $scale}]]
         }
     }
     error "test: no $it $il $edge in the fixture"
 }
 
+# CELL GROUP
+
 test liberty-1.1 {every measured delay, transition and energy is the value written at its place} -body {
     set cell [parsed_cell [liberty::read_record $record]]
-    set t [timing_of $cell]
-    set p [power_of $cell]
+    set timing [timing_of $cell]
+    set power [power_of $cell]
     set bad {}
-    foreach {group name edge key scale} [list $t cell_rise rise delay 1e9 $t cell_fall fall delay 1e9 \
-            $t rise_transition rise slew 1e9 $t fall_transition fall slew 1e9 \
-            $p rise_power rise energy 1e15 $p fall_power fall energy 1e15] {
-        set v [table_of $group $name]
+    foreach {group name edge key scale} [list $timing cell_rise rise delay 1e9 $timing cell_fall fall delay 1e9 \
+            $timing rise_transition rise slew 1e9 $timing fall_transition fall slew 1e9 \
+            $power rise_power rise energy 1e15 $power fall_power fall energy 1e15] {
+        set values [table_of $group $name]
         for {set it 0} {$it < 4} {incr it} {
             for {set il 0} {$il < 4} {incr il} {
-                if {[lindex $v $it $il] != [measured $it $il $edge $key $scale]} { lappend bad "$name $it $il" }
+                if {[lindex $values $it $il] != [measured $it $il $edge $key $scale]} { lappend bad "$name $it $il" }
             }
         }
     }
@@ -65,23 +72,78 @@ test liberty-1.2 {one point: the fall delay at 100 ns and 35 fF, 1.321e-06 s in 
 } -result 1321
 
 test liberty-1.3 {index_1 is the record's transitions in ns, index_2 its loads in fF} -body {
-    set tab [lindex [liberty::children [timing_of [parsed_cell [liberty::read_record $record]]] cell_rise] 0]
-    list [liberty::attr $tab index_1] [liberty::attr $tab index_2]
+    set table [lindex [liberty::children [timing_of [parsed_cell [liberty::read_record $record]]] cell_rise] 0]
+    list [liberty::attr $table index_1] [liberty::attr $table index_2]
 } -result {{{100, 500, 2500, 12500}} {{5, 15, 35, 80}}}
 
 test liberty-1.4 {leakage in pW per state, the cell's the mean; capacitance in fF} -body {
     set cell [parsed_cell [liberty::read_record $record]]
-    set a [lindex [liberty::children $cell pin A] 0]
+    set pin [lindex [liberty::children $cell pin A] 0]
     list [liberty::attr $cell cell_leakage_power] \
-         [lmap g [liberty::children $cell leakage_power] { list [liberty::attr $g when] [liberty::attr $g value] }] \
-         [liberty::attr $a capacitance] [liberty::attr $a rise_capacitance] [liberty::attr $a fall_capacitance]
+         [lmap group [liberty::children $cell leakage_power] { list [liberty::attr $group when] [liberty::attr $group value] }] \
+         [liberty::attr $pin capacitance] [liberty::attr $pin rise_capacitance] [liberty::attr $pin fall_capacitance]
 } -result {0.995 {{!A 0.65} {A 1.34}} 5.27 5.29 5.25}
 
-test liberty-1.5 {sense, function and related pin come from the record} -body {
+test liberty-1.5 {sense, function and related pins come from the record; the arc is combinational} -body {
     set cell [parsed_cell [liberty::read_record $record]]
-    set y [lindex [liberty::children $cell pin Y] 0]
-    list [liberty::attr $y function] [liberty::attr [timing_of $cell] timing_sense] [liberty::attr [timing_of $cell] related_pin]
-} -result {!A negative_unate A}
+    set output [lindex [liberty::children $cell pin Y] 0]
+    list [liberty::attr $output function] [liberty::attr [timing_of $cell] timing_sense] [liberty::attr [timing_of $cell] timing_type] \
+        [liberty::attr [timing_of $cell] related_pin] [liberty::attr [power_of $cell] related_pin]
+} -result {!A negative_unate combinational A A}
+
+test liberty-1.6 {supplies: VDD and VSS as pg pins, the related pins of both pins, max_capacitance the largest load} -body {
+    set cell [parsed_cell [liberty::read_record $record]]
+    set input [lindex [liberty::children $cell pin A] 0]
+    set output [lindex [liberty::children $cell pin Y] 0]
+    list [lmap group [liberty::children $cell pg_pin] { list [dict get $group args] [liberty::attr $group pg_type] }] \
+        [lmap pin [list $input $output] { list [liberty::attr $pin direction] [liberty::attr $pin related_power_pin] [liberty::attr $pin related_ground_pin] }] \
+        [liberty::attr $output max_capacitance] [liberty::attr [lindex [liberty::children $cell leakage_power] 0] related_pg_pin]
+} -result {{{VDD primary_power} {VSS primary_ground}} {{input VDD VSS} {output VDD VSS}} 80 VDD}
+
+test liberty-1.7 {an output without an arc fails} -body {
+    liberty::cell_group [liberty::read_record [record_with no_arc.tsv {^outputs\t.*$} "outputs\tY Z\nfunction\tZ\tA"]]
+} -returnCodes error -match glob -result {*output Z has no arc}
+
+test liberty-1.8 {the cell group up to the output's first arc, as written} -body {
+    set group [liberty::cell_group [liberty::read_record $record]]
+    string range $group 0 [expr {[string first "    timing" $group] - 1}]
+} -result "cell (pts_inv_std) \{
+  cell_leakage_power : 0.995;
+  leakage_power () \{
+    when : \"!A\";
+    value : 0.65;
+    related_pg_pin : VDD;
+  \}
+  leakage_power () \{
+    when : \"A\";
+    value : 1.34;
+    related_pg_pin : VDD;
+  \}
+  pg_pin (VDD) \{
+    pg_type : primary_power;
+    voltage_name : \"VDD\";
+  \}
+  pg_pin (VSS) \{
+    pg_type : primary_ground;
+    voltage_name : \"VSS\";
+  \}
+  pin (A) \{
+    direction : input;
+    related_power_pin : VDD;
+    related_ground_pin : VSS;
+    capacitance : 5.27;
+    rise_capacitance : 5.29;
+    fall_capacitance : 5.25;
+  \}
+  pin (Y) \{
+    direction : output;
+    function : \"!A\";
+    related_power_pin : VDD;
+    related_ground_pin : VSS;
+    max_capacitance : 80;
+"
+
+# RECORD
 
 test liberty-2.1 {a record without one table point fails} -body {
     liberty::read_record [record_with m1.tsv {^arc\tA\tY\tnegative_unate\t3\t3\tfall\t.*$} ""]
@@ -108,44 +170,83 @@ test liberty-2.6 {a transition of zero fails} -body {
 } -returnCodes error -match glob -result {*transition 0 s is not positive*}
 
 test liberty-2.7 {a missing record fails} -body {
-    liberty::read_record [file join $tmp none.tsv]
+    liberty::read_record [file join $scratch none.tsv]
 } -returnCodes error -match glob -result {*cannot read*}
 
 test liberty-2.8 {an arc line with a field too few fails} -body {
     liberty::read_record [record_with m8.tsv {^(arc\tA\tY\tnegative_unate\t2\t2\trise\t\S+\t\S+)\t\S+$} {\1}]
 } -returnCodes error -match glob -result {*garbled arc line*}
 
-# --- the library: header, area, assembly ---
+test liberty-2.9 {a transition just above zero passes} -body {
+    dict get [liberty::read_record [record_with m9.tsv {^(arc\tA\tY\tnegative_unate\t0\t0\trise\t\S+\t)\S+} {\11e-21}]] arcs {A Y} grid 0 0 rise slew
+} -result 1e-21
 
-proc fragdir {text} {
-    set d [file join $::tmp frag]
-    file mkdir $d
-    set f [open [file join $d pts_inv_std.lib] w]; puts -nonewline $f $text; close $f
-    return $d
+test liberty-2.10 {a garbled sense fails} -body {
+    liberty::read_record [record_with m10.tsv {^(arc\tA\tY\t)negative_unate(\t1\t2\t)} {\1negative\2}]
+} -returnCodes error -match glob -result {*garbled sense negative}
+
+test liberty-2.11 {a garbled edge fails} -body {
+    liberty::read_record [record_with m11.tsv {^(arc\tA\tY\tnegative_unate\t1\t2\t)rise} {\1up}]
+} -returnCodes error -match glob -result {*garbled edge up}
+
+test liberty-2.12 {a garbled index fails} -body {
+    liberty::read_record [record_with m12.tsv {^(arc\tA\tY\tnegative_unate\t)1(\t2\trise)} {\1-1\2}]
+} -returnCodes error -match glob -result {*garbled index}
+
+test liberty-2.13 {a record without vdd fails} -body {
+    liberty::read_record [record_with m13.tsv {^vdd\t.*$} ""]
+} -returnCodes error -match glob -result {*has no vdd}
+
+test liberty-2.14 {a garbled vdd fails} -body {
+    liberty::read_record [record_with m14.tsv {^vdd\t.*$} "vdd\t0.3V"]
+} -returnCodes error -match glob -result {*vdd is not a number: '0.3V'}
+
+test liberty-2.15 {an output without a function fails} -body {
+    liberty::read_record [record_with m15.tsv {^outputs\t.*$} "outputs\tY Z"]
+} -returnCodes error -match glob -result {*output Z has no function}
+
+test liberty-2.16 {an empty list of loads fails} -body {
+    liberty::read_record [record_with m16.tsv {^loads\t.*$} "loads\t"]
+} -returnCodes error -match glob -result {*garbled loads}
+
+# LIBRARY
+
+proc fragments {text {cell pts_inv_std}} {
+    set folder [file join $::scratch fragments]
+    file mkdir $folder
+    set handle [open [file join $folder $cell.lib] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $folder
 }
-proc lefdir {text} {
-    set d [file join $::tmp lef]
-    file mkdir $d
-    set f [open [file join $d pts_inv_std.lef] w]; puts -nonewline $f $text; close $f
-    return $d
+proc lefs {text {cell pts_inv_std}} {
+    set folder [file join $::scratch lef]
+    file mkdir $folder
+    set handle [open [file join $folder $cell.lef] w]
+    puts -nonewline $handle $text
+    close $handle
+    return $folder
 }
-proc lef_fixture {} { set f [open [file join $::cases liberty_inv.lef]]; set t [read $f]; close $f; return $t }
-proc lib {{frag ""} {lef ""}} {
-    if {$frag eq ""} { set frag [liberty::cell_group [liberty::read_record $::record]] }
+proc lef_fixture {} { read_text [file join $::cases liberty_inv.lef] }
+proc lib {{fragment ""} {lef ""}} {
+    if {$fragment eq ""} { set fragment [liberty::cell_group [liberty::read_record $::record]] }
     if {$lef eq ""} { set lef [lef_fixture] }
-    liberty::library tt pts_inv_std [fragdir $frag] [lefdir $lef] "tclsh char/liberty.tcl tt"
+    liberty::library tt pts_inv_std [fragments $fragment] [lefs $lef] "tclsh char/liberty.tcl tt"
 }
 
-test liberty-3.1 {the area is the LEF's SIZE: 1.38 um x 6.9 um} -body {
-    liberty::attr [lindex [liberty::children [liberty::parse [lib]] cell pts_inv_std] 0] area
-} -result 9.522
+test liberty-3.1 {the area is the LEF's SIZE, 1.38 um x 6.9 um, placed first in the indented cell group} -body {
+    set text [lib]
+    list [liberty::attr [lindex [liberty::children [liberty::parse $text] cell pts_inv_std] 0] area] \
+        [expr {[string first "\n  \}\n  cell (pts_inv_std) \{\n    area : 9.522;\n    cell_leakage_power : 0.995;\n" $text] > 0}] \
+        [expr {[string range $text end-5 end] eq "  \}\n\}\n"}]
+} -result {9.522 1 1}
 
 test liberty-3.2 {the header: units, nominal conditions from the locked corner, thresholds, supplies} -body {
-    set l [liberty::parse [lib]]
-    list [liberty::attr $l time_unit] [liberty::attr $l capacitive_load_unit] [liberty::attr $l leakage_power_unit] \
-         [liberty::attr $l nom_voltage] [liberty::attr $l nom_temperature] \
-         [liberty::attr $l input_threshold_pct_rise] [liberty::attr $l slew_lower_threshold_pct_fall] [liberty::attr $l slew_upper_threshold_pct_rise] \
-         [lmap a [dict get $l attrs] { if {[lindex $a 0] eq "voltage_map"} { lindex $a 1 } else continue }]
+    set library [liberty::parse [lib]]
+    list [liberty::attr $library time_unit] [liberty::attr $library capacitive_load_unit] [liberty::attr $library leakage_power_unit] \
+         [liberty::attr $library nom_voltage] [liberty::attr $library nom_temperature] \
+         [liberty::attr $library input_threshold_pct_rise] [liberty::attr $library slew_lower_threshold_pct_fall] [liberty::attr $library slew_upper_threshold_pct_rise] \
+         [lmap attribute [dict get $library attrs] { if {[lindex $attribute 0] eq "voltage_map"} { lindex $attribute 1 } else continue }]
 } -result {1ns {1 ff} 1pW 0.3 25 50 20 80 {{VDD 0.3} {VSS 0}}}
 
 test liberty-3.3 {the header names the command that generated it} -body {
@@ -153,10 +254,11 @@ test liberty-3.3 {the header names the command that generated it} -body {
 } -result 1
 
 test liberty-3.4 {the templates carry the corner's grid} -body {
-    set l [liberty::parse [lib]]
-    set t [lindex [liberty::children $l lu_table_template pts_delay] 0]
-    list [liberty::attr $t variable_1] [liberty::attr $t index_1]
-} -result {input_net_transition {{100, 500, 2500, 12500}}}
+    set library [liberty::parse [lib]]
+    set delay [lindex [liberty::children $library lu_table_template pts_delay] 0]
+    set energy [lindex [liberty::children $library power_lut_template pts_energy] 0]
+    lmap template [list $delay $energy] { lmap name {variable_1 variable_2 index_1 index_2} { liberty::attr $template $name } }
+} -result {{input_net_transition total_output_net_capacitance {{100, 500, 2500, 12500}} {{5, 15, 35, 80}}} {input_transition_time total_output_net_capacitance {{100, 500, 2500, 12500}} {{5, 15, 35, 80}}}}
 
 test liberty-3.5 {a LEF without SIZE fails} -body {
     lib "" [string map {"SIZE 1.380 BY 6.900 ;" ""} [lef_fixture]]
@@ -171,17 +273,86 @@ test liberty-3.7 {a fragment of another cell fails} -body {
 } -returnCodes error -match glob -result {*does not start with the cell group*}
 
 test liberty-3.8 {a fragment cut short fails} -body {
-    set g [liberty::cell_group [liberty::read_record $record]]
-    lib [string range $g 0 [expr {[string length $g] / 2}]]
+    set group [liberty::cell_group [liberty::read_record $record]]
+    lib [string range $group 0 [expr {[string length $group] / 2}]]
 } -returnCodes error -match glob -result {*cut short*}
 
 test liberty-3.9 {a fragment with one brace too few fails} -body {
-    set g [liberty::cell_group [liberty::read_record $record]]
-    lib [string map {"    related_pg_pin : VDD;\n  \}" "    related_pg_pin : VDD;\n"} $g]
+    set group [liberty::cell_group [liberty::read_record $record]]
+    lib [string map {"    related_pg_pin : VDD;\n  \}" "    related_pg_pin : VDD;\n"} $group]
 } -returnCodes error -match glob -result {*not closed*}
 
 test liberty-3.10 {a missing fragment fails} -body {
-    liberty::library tt pts_nand2_en [file join $tmp frag] [file join $tmp lef] x
+    liberty::library tt pts_nand2_en [file join $scratch fragments] [file join $scratch lef] x
 } -returnCodes error -match glob -result {*cannot read*}
+
+test liberty-3.11 {the operating conditions of the ss corner: name, voltage and temperature} -body {
+    set library [liberty::parse [liberty::library ss {} [file join $scratch fragments] [file join $scratch lef] x]]
+    set conditions [lindex [liberty::children $library operating_conditions] 0]
+    list [dict get $conditions args] [liberty::attr $conditions voltage] [liberty::attr $conditions temperature] \
+        [liberty::attr $library default_operating_conditions] [lindex [liberty::attr [lindex [liberty::children $library lu_table_template] 0] index_1] 0]
+} -result {ss_025C_0v30 0.3 25 ss_025C_0v30 {320, 1600, 8000, 40000}}
+
+test liberty-3.12 {the header states the Verilog point counted from 1, row then column} -setup {
+    set saved $liberty::verilog_point
+    set liberty::verilog_point {1 2}
+} -body {
+    regexp -inline {Verilog specify delays are the entries at [^.]*\.} [liberty::header tt x]
+} -cleanup {
+    set liberty::verilog_point $saved
+} -result {{Verilog specify delays are the entries at index_1 number 2, index_2 number 3.}}
+
+test liberty-3.13 {a LEF of zero width fails} -body {
+    lib "" [string map {"SIZE 1.380 BY" "SIZE 0 BY"} [lef_fixture]]
+} -returnCodes error -match glob -result {*has SIZE 0 BY 6.900}
+
+test liberty-3.14 {a garbled LEF height fails} -body {
+    lib "" [string map {"BY 6.900" "BY 6.9x"} [lef_fixture]]
+} -returnCodes error -match glob -result {*SIZE height is not a number*}
+
+test liberty-3.15 {two cells are placed in the order given, each with its own area} -body {
+    set group [liberty::cell_group [liberty::read_record $record]]
+    fragments $group
+    fragments [string map {pts_inv_std pts_inv_wide} $group] pts_inv_wide
+    lefs [lef_fixture]
+    set folder [lefs [string map {pts_inv_std pts_inv_wide "SIZE 1.380" "SIZE 2.760"} [lef_fixture]] pts_inv_wide]
+    set library [liberty::parse [liberty::library tt {pts_inv_wide pts_inv_std} [file join $scratch fragments] $folder x]]
+    lmap cell [liberty::children $library cell] { list [dict get $cell args] [liberty::attr $cell area] }
+} -result {{pts_inv_wide 19.044} {pts_inv_std 9.522}}
+
+# READER
+
+test liberty-4.1 {an attribute without ';' fails} -body {
+    liberty::parse "library (x) \{\n  time_unit : \"1ns\"\n\}\n"
+} -returnCodes error -match glob -result {*attribute time_unit lacks ';'}
+
+test liberty-4.2 {two library groups fail} -body {
+    liberty::parse "library (x) \{\n\}\nlibrary (y) \{\n\}\n"
+} -returnCodes error -match glob -result {*want one library group}
+
+test liberty-4.3 {a closing brace too many fails} -body {
+    liberty::parse "library (x) \{\n\}\n\}\n"
+} -returnCodes error -match glob -result {*unbalanced*}
+
+test liberty-4.4 {an unclosed argument list fails} -body {
+    liberty::parse "library (x"
+} -returnCodes error -match glob -result {*'(' of library is not closed}
+
+test liberty-4.5 {continued values are read as rows of numbers} -body {
+    set library [liberty::parse "library (x) \{\n  t () \{\n    values (\"1, 2\", \\\n      \"3, 4.5e-1\");\n  \}\n\}\n"]
+    liberty::values [lindex [liberty::children $library t] 0]
+} -result {{1 2} {3 4.5e-1}}
+
+# COMMAND LINE
+
+test liberty-5.1 {a missing corner argument fails} -body {
+    exec tclsh char/liberty.tcl
+} -returnCodes error -result {usage: tclsh char/liberty.tcl CORNER}
+
+test liberty-5.2 {a file is written whole, with no part file left} -body {
+    set path [file join $scratch written out.lib]
+    liberty::write_file $path "a\nb\n"
+    list [read_text $path] [file exists $path.part]
+} -result "{a\nb\n} 0"
 
 cleanupTests

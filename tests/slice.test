@@ -1,16 +1,14 @@
-# tests/slice.test: doc/slice.md, magic/lib and the first slice agree.
-# Run from the project root: tclsh tests/slice.test
 package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root magic lib slice.tcl]
-source [file join $root magic lib sizes.tcl]
+source [file join $root tests sizes.tcl]
 set doc [file join $root doc slice.md]
 set cases [file join $root tests cases slice]
 set cell pts_inv_std
 
-# Each case that moves a slice constant puts it back.
+# Every case that moves a slice constant puts it back, also when the case fails.
 proc with_slice {name value body} {
     set old [set ::pts::slice::$name]
     set ::pts::slice::$name $value
@@ -19,12 +17,12 @@ proc with_slice {name value body} {
     return -code $code $result
 }
 
-# --- doc/slice.md against magic/lib/slice.tcl --------------------------------------
+# STATED NUMBERS AGAINST SLICE.TCL
 
 foreach name {H P strap wn_max wp_max} {
     test doc-$name "doc/slice.md states $name as slice.tcl does" -body {
-        set d [::pts::sizes::doc_numbers $doc]
-        expr {abs([dict get $d $name] - [set ::pts::slice::$name]) < 1e-9}
+        set numbers [::pts::sizes::doc_numbers $doc]
+        expr {abs([dict get $numbers $name] - [set ::pts::slice::$name]) < 1e-9}
     } -result 1
 }
 
@@ -55,7 +53,7 @@ test doc-no-H "a section without H is an error, though H stands later in the fil
     ::pts::sizes::doc_numbers [file join $cases missing_H.md]
 } -returnCodes error -match glob -result "*states no 'H'"
 
-# --- the stated numbers against the rules -------------------------------------------
+# STATED NUMBERS AGAINST THE RULES
 
 test check-stated "the stated H, P and strap meet the rules" -body {
     ::pts::slice::check 0.15
@@ -94,8 +92,8 @@ test check-strap-under "a strap of 0.375 um fails" -body {
 } -returnCodes error -match glob -result "*does not enclose the tap's mcon row"
 
 test rows-pinned "the rows of doc/slice.md" -body {
-    set r [::pts::slice::rows]
-    lmap k {ptap_bot ptap_top nbot_min ntop row_bot row_top nwell_bot pbot ptop_max ntap_bot ntap_top} { dict get $r $k }
+    set rows [::pts::slice::rows]
+    lmap edge {ptap_bot ptap_top nbot_min ntop row_bot row_top nwell_bot pbot ptop_max ntap_bot ntap_top} { dict get $rows $edge }
 } -result {0.18 0.35 0.65 4.01 4.22 4.39 4.445 4.625 6.25 6.55 6.72}
 
 test width-inverter "an unsplit inverter is 3 P = 1.38 um wide" -body {
@@ -106,40 +104,34 @@ test rule-unknown "an unknown rule is an error, never a default" -body {
     ::pts::rule licon.99
 } -returnCodes error -result "pts::rule: no rule named 'licon.99' in rules.tcl"
 
-# --- the schematic against the layout script ----------------------------------------
+# LAYOUT SCRIPT
 
 set script [file join $root magic cells $cell.tcl]
-set sch [file join $root xschem $cell.sch]
-
-foreach which {nmos pmos} {
-    test sizes-$which "$cell: the schematic's $which equals the layout script's" -body {
-        set s [::pts::sizes::script_sizes $script]
-        ::pts::sizes::compare [dict get $s $which] [::pts::sizes::schematic_devices $sch]
-    } -result ""
-}
 
 test sizes-wn-max "$cell's nfet is the widest unsplit one that doc/slice.md states" -body {
-    set n [dict get [::pts::sizes::script_sizes $script] nmos]
-    set d [::pts::sizes::doc_numbers $doc]
-    list [dict get $n K] [expr {abs([dict get $n W] - [dict get $d wn_max]) < 1e-9}]
+    set nmos [dict get [::pts::sizes::script_sizes $script] nmos]
+    set numbers [::pts::sizes::doc_numbers $doc]
+    list [dict get $nmos K] [expr {abs([dict get $nmos W] - [dict get $numbers wn_max]) < 1e-9}]
 } -result {1 1}
 
 test sizes-wp-room "$cell's pfet fits the slice's room" -body {
-    set p [dict get [::pts::sizes::script_sizes $script] pmos]
-    expr {[dict get $p W] <= [dict get [::pts::slice::rows] wp_room]}
+    set pmos [dict get [::pts::sizes::script_sizes $script] pmos]
+    expr {[dict get $pmos W] <= [dict get [::pts::slice::rows] wp_room]}
 } -result 1
 
-set n1 {model nfet_01v8_lvt K 1 W 3.36 L 0.15}
+# SIZE COMPARISON AND READERS
+
+set nfet {model nfet_01v8_lvt K 1 W 3.36 L 0.15}
 test compare-W-wider "a schematic finger wider than the layout's is a difference" -body {
-    ::pts::sizes::compare $n1 [list {name M1 model nfet_01v8_lvt W 3.37 L 0.15 nf 1 mult 1}]
+    ::pts::sizes::compare $nfet [list {name M1 model nfet_01v8_lvt W 3.37 L 0.15 nf 1 mult 1}]
 } -result "M1 (nfet_01v8_lvt) W = 3.37 um, the layout's finger W = 3.36 um"
 
 test compare-W-narrower "a schematic finger narrower than the layout's is a difference" -body {
-    ::pts::sizes::compare $n1 [list {name M1 model nfet_01v8_lvt W 3.35 L 0.15 nf 1 mult 1}]
+    ::pts::sizes::compare $nfet [list {name M1 model nfet_01v8_lvt W 3.35 L 0.15 nf 1 mult 1}]
 } -result "M1 (nfet_01v8_lvt) W = 3.35 um, the layout's finger W = 3.36 um"
 
 test compare-L "a different L is a difference" -body {
-    ::pts::sizes::compare $n1 [list {name M1 model nfet_01v8_lvt W 3.36 L 0.18 nf 1 mult 1}]
+    ::pts::sizes::compare $nfet [list {name M1 model nfet_01v8_lvt W 3.36 L 0.18 nf 1 mult 1}]
 } -result "M1 (nfet_01v8_lvt) L = 0.18 um, the layout's L = 0.15 um"
 
 test compare-fingers-m "K = 8 fingers drawn as m = 8 are equal" -body {
@@ -148,14 +140,14 @@ test compare-fingers-m "K = 8 fingers drawn as m = 8 are equal" -body {
 } -result ""
 
 test compare-fingers-devices "K = 2 fingers drawn as 2 devices are equal; 3 are not" -body {
-    set d {name M1 model pfet_01v8 W 0.48 L 0.15 nf 1 mult 1}
-    set p {model pfet_01v8 K 2 W 0.48 L 0.15}
-    list [::pts::sizes::compare $p [list $d $d]] [::pts::sizes::compare $p [list $d $d $d]]
+    set instance {name M1 model pfet_01v8 W 0.48 L 0.15 nf 1 mult 1}
+    set pfet {model pfet_01v8 K 2 W 0.48 L 0.15}
+    list [::pts::sizes::compare $pfet [list $instance $instance]] [::pts::sizes::compare $pfet [list $instance $instance $instance]]
 } -result {{} {pfet_01v8: the schematic has 3 fingers, the layout K = 2}}
 
 test compare-nf "a schematic with nf = 2 is refused" -body {
-    set s [::pts::sizes::script_sizes $script]
-    ::pts::sizes::compare [dict get $s nmos] [::pts::sizes::schematic_devices [file join $cases nf2.sch]]
+    set sizes [::pts::sizes::script_sizes $script]
+    ::pts::sizes::compare [dict get $sizes nmos] [::pts::sizes::schematic_devices [file join $cases nf2.sch]]
 } -result "M1 has nf = 2; fingers are devices or m, never nf"
 
 test sch-missing "a missing schematic is an error" -body {

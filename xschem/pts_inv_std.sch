@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pts_inv_std: standard inverter slice, unsplit. Sizes as magic/cells/pts_inv_std.tcl (tests/slice.test holds them equal).} 160 -480 0 0 0.3 0.3 {}
+T {pts_inv_std: standard inverter slice, unsplit. The size is the standard size of results/coc.md (tests/size.test holds them equal).} 160 -480 0 0 0.3 0.3 {}
 N 420 -400 420 -380 {lab=VDD}
 N 420 -380 420 -350 {lab=VDD}
 N 420 -380 460 -380 {lab=VDD}

@@ -1,11 +1,9 @@
-# rules.tcl: every SKY130 rule value that the slice painter uses, in um (areas in um2).
-# Names are the rule manual's. The deck column gives where the value is encoded:
-# M = Magic's $PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech (drc and cifoutput sections),
-# K = KLayout's $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc.
-# The slices sit outside areaid.standardc, so the general (periphery) values apply.
-# Plain Tcl: sourced by Magic and by tclsh (tests/slice.test) alike.
+# SKY130 RULES
 
+# The slices sit outside areaid.standardc, so the periphery values apply. The deck column tells
+# where a value is encoded: M in Magic's sky130A.tech (drc and cifoutput), K in KLayout's sky130A.lydrc.
 namespace eval ::pts {
+    # name, value in um (areas in um2), deck, meaning
     variable rules_table {
         x.1b        0.005   MK  "manufacturing grid"
         difftap.1   0.15    MK  "diff/tap width"
@@ -54,6 +52,7 @@ namespace eval ::pts {
         m1.5        0.06    MK  "met1 enclosure of mcon on one of two opposite sides"
         m1.6        0.083   MK  "met1 area (um2)"
     }
+
     variable rules [dict create]
     foreach {name value deck what} $rules_table {
         dict set rules $name $value
@@ -61,21 +60,22 @@ namespace eval ::pts {
     unset name value deck what
 }
 
-# The value of one rule in um; an unknown name is an error, never a default.
+# LOOKUP AND GRID
+
 proc ::pts::rule {name} {
     variable rules
     if {![dict exists $rules $name]} { error "pts::rule: no rule named '$name' in rules.tcl" }
     return [dict get $rules $name]
 }
 
-# Round a length up onto the manufacturing grid (x.1b), so that derived edges stay on it.
+# round up onto the grid
 proc ::pts::ongrid {um} {
-    set n [expr {round(1.0 / [rule x.1b])}]
-    return [expr {ceil($um * $n - 1e-6) / double($n)}]
+    set steps_per_um [expr {round(1.0 / [rule x.1b])}]
+    return [expr {ceil($um * $steps_per_um - 1e-6) / double($steps_per_um)}]
 }
 
-# Round to the grid (nearest), for sums of grid values that picked up float noise.
+# round to the nearest grid point
 proc ::pts::snap {um} {
-    set n [expr {round(1.0 / [rule x.1b])}]
-    return [expr {round($um * $n) / double($n)}]
+    set steps_per_um [expr {round(1.0 / [rule x.1b])}]
+    return [expr {round($um * $steps_per_um) / double($steps_per_um)}]
 }

@@ -1,18 +1,15 @@
-* Case 3 stand-in (the dual-edge flop is not built): one transmission-gate D latch,
-* transparent while clk is high, closing on clk's fall, followed by the dual-edge flop's
-* output 2:1 transmission-gate mux and output inverter. The mux's other input, the opposite
-* latch, is stood in for by a source at the old level. Clock-to-Q is taken from clk's 50 %
-* fall to q's 50 % rise, so it is defined for early and late data alike.
-* Devices: nfet_01v8_lvt and pfet_01v8, L = 0.15 um; inverters 0.84 um / 0.42 um,
-* transmission gates 0.42 um / 0.42 um. Clock, its complement and data are ramps of 1.4 us from
-* 0 to 100 % (1.1 us 10 to 90 %, the mean of the standard inverter's rise 1.36 us and
-* fall 0.87 us in case 4's ring at tt).
+* The dual-edge flop is not built, so a transmission-gate D latch (transparent while clk is high)
+* with the flop's output mux and inverter stands in for it; a source at the old level stands in
+* for the other latch. Clock-to-Q runs from clk's 50 % fall to q's 50 % rise, so it is defined
+* for early and late data alike.
+* Ramps of 1.4 us (1.1 us from 10 to 90 %) are the mean of the standard inverter's rise and fall
+* in case 4's ring at tt.
 .param tr=1.4u te=30u tdc=20u
 .subckt nf d g s w=0.42
-x1 d g s 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w={w} ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+@device 1 d g s 0 nfet_01v8_lvt w 0.15
 .ends
 .subckt pf d g s vdd w=0.42
-x1 d g s vdd sky130_fd_pr__pfet_01v8 l=0.15 w={w} ad={w*0.29} as={w*0.29} pd={2*(w+0.29)} ps={2*(w+0.29)}
+@device 1 d g s vdd pfet_01v8 w 0.15
 .ends
 .subckt inv a y vdd
 xn y a 0 nf w=0.84

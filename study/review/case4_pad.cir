@@ -1,15 +1,13 @@
-* Case 4, part 2: the standard inverter's devices driving a 10 pF pad-and-trace load.
-* Pull-down: nfet_01v8_lvt 3.36 um, gate at 0.3 V, pad from 0.3 V to 0.15 V.
-* Pull-up: pfet_01v8 1.04 um, gate at 0 V, pad from 0 V to 0.15 V.
-* A 1.8 V reader: the devices of the kit's sky130_fd_sc_hd__inv_1 (nfet_01v8 0.65 um,
-* pfet_01v8_hvt 1 um) at 1.8 V with 0.3 V on its input.
+* standard inverter's devices on a 10 pF pad, each with its gate fully on
 vdd vdd 0 {vdd}
-xn padn vdd 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3.36 ad={3.36*0.29} as={3.36*0.29} pd={2*(3.36+0.29)} ps={2*(3.36+0.29)}
+@device n padn vdd 0 0 nfet_01v8_lvt 3.36 0.15
 cpadn padn 0 10p
-xp padp 0 vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.04 ad={1.04*0.29} as={1.04*0.29} pd={2*(1.04+0.29)} ps={2*(1.04+0.29)}
+@device p padp 0 vdd vdd pfet_01v8 1.04 0.15
 cpadp padp 0 10p
 .ic v(padn)={vdd} v(padp)=0
 
+* 1.8 V reader: the devices of the kit's sky130_fd_sc_hd__inv_1 with 0.3 V on its input. They keep
+* the kit cell's lines, without drain and source areas.
 v18 v18 0 1.8
 vin hdin 0 {vdd}
 xhn hdout hdin 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=0.65

@@ -1,10 +1,7 @@
-* Case 4, part 1: stage delay of the standard inverter (W_N = 3.36 um nfet_01v8_lvt,
-* W_P = 1.04 um pfet_01v8, one device each, unsplit) in a 3-stage ring, each stage loaded
-* by the next one's gate. The 19-stage ring's period is taken as 2 * 19 * t_d (the NAND2
-* enable counted as one inverter).
+* stage delay of the standard inverter, unsplit, in a 3-stage ring
 .subckt inv_std a y vdd
-xn y a 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=3.36 ad={3.36*0.29} as={3.36*0.29} pd={2*(3.36+0.29)} ps={2*(3.36+0.29)}
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=1.04 ad={1.04*0.29} as={1.04*0.29} pd={2*(1.04+0.29)} ps={2*(1.04+0.29)}
+@device n y a 0 0 nfet_01v8_lvt 3.36 0.15
+@device p y a vdd vdd pfet_01v8 1.04 0.15
 .ends
 vdd vdd 0 {vdd}
 x1 n1 n2 vdd inv_std

@@ -1,2 +1,1 @@
-# A suite that stops before its summary (input of tests/runner.test).
 error "this suite stops before its summary"

@@ -1,4 +1,3 @@
-# A suite whose one case passes (input of tests/runner.test).
 package require tcltest
 namespace import ::tcltest::*
 test pass-1 {passes} -body { expr {1 + 1} } -result 2

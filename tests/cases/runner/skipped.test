@@ -1,4 +1,3 @@
-# A suite whose case is skipped (input of tests/runner.test).
 package require tcltest
 namespace import ::tcltest::*
 test skipped-1 {skipped} -constraints nosuchconstraint -body { expr 1 } -result 1

@@ -1,4 +1,3 @@
-# A suite whose case fails and is not listed (input of tests/runner.test).
 package require tcltest
 namespace import ::tcltest::*
 test unlisted-1 {fails, not listed} -body { expr {1 + 1} } -result 3

@@ -1,0 +1,144 @@
+Design review of the plan
+=========================
+
+Every finding of the plan's design review and of its two later rounds is kept here with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. A finding is high when it gives a wrong answer or a broken build, medium when it gives a wrong figure and low otherwise, and one on a part not built yet names the step of the plan (section 9) that will test it and its row in ``signoff/pending``.
+
+.. list-table:: Findings
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - O1
+     - The characteriser wrote ``liberty/`` in place, so the rebuilt check compared a file with itself and a fault build re-characterised the faulty cell.
+     - high
+     - Views are built under ``build/`` and only ``make views`` copies them into the committed folders. A fault build never re-characterises.
+     - Tests ``views-1.1``, ``views-1.2`` and ``views-1.3``. The whole ``signoff run`` judges the rebuilt views. The NAND2 and falling-edge faults come in step 4 (``brief:fault:nand2_inputs_swapped``) and step 7 (``brief:fault:det_fall_phase_inverted``).
+   * - O2
+     - The COC of nfet_01v8_lvt rises with W, so it has no W_INWE and the N-PTS, PN-PTS and K sizings had no finger width.
+     - high
+     - A split device uses W_INWE where its type has one and 0.42 um where it has none. The rule keeps a device without W_INWE, and a kept device is built at W_opt. ``results/decisions.tsv`` will give the built width beside W_opt and K.
+     - Tests ``coc-4.6``, ``coc-4.11`` and ``size-2.3``. The rule's keep branch comes in step 2 (``brief:study:rule``).
+   * - O3
+     - With ngspice's default gmin of 1e-12 S, a ring of the kit's inverters at ss read 25.7 fJ a cycle against 4.75 fJ with 1e-18 S.
+     - medium
+     - One gmin of 1e-15 S in ``[spice] options`` of ``signoff/pts.toml``, read by ``char/`` and ``study/``.
+     - Tests ``sim-1.1`` to ``sim-1.7`` and ``char-1.1`` to ``char-1.3``. The run of ``tclsh study/coc/sweep.tcl`` in ``results/coc.md`` gives default against stated gmin at one point.
+   * - O4
+     - A ring of equal stages gives Logical Effort no absolute size, so the standard size, and with it K and the gains, was a free choice.
+     - medium
+     - The size is a constraint stated before the rule runs. The narrower device splits into at least 2 fingers, which gives W_N = 8 × 0.42 um and W_P = 2 × 0.52 um (``results/coc.md``).
+     - Tests ``size-1.1``, ``size-1.4`` and ``size-2.4`` to ``size-2.7``.
+   * - O5
+     - A failing ``pts_inv_std`` still let the chains, the top and the study spend the CI budget.
+     - low
+     - ``make test`` judges the core cells, then the sequential cells, then the further cells, and then runs the whole sign-off. The first failure stops it.
+     - ``make test`` prints its stages in that order with their minutes. A clean clone of commit 5c110ad with the schematic's pfet set to 1.20 um stopped in stage 1 after 0.1 min with exit 2, before any characterisation.
+   * - L1
+     - A NAND2 with 19 inverters makes 20 inversions. Such a loop of the kit's inverters sat at 0.31 mV for 29 ms at tt.
+     - high
+     - A ring is the NAND2 enable and 18 inverters.
+     - The ring benches' divide rows at tt and ss, in step 5 (``brief:cell:pts_ring_std``).
+   * - L2
+     - The rule had no branch for a type without W_INWE, for K = 0 or for W_opt under 0.42 um. At ss a 0.42 um nfet_01v8_lvt got K = 0.
+     - high
+     - No W_INWE gives keep. K = max(1, round(W_opt / W_INWE)), and K = 1 is reported as keep. A W_opt under 0.42 um is raised to 0.42 um and reported.
+     - A test for each branch and one just past each, in step 2 (``brief:study:rule``).
+   * - L3
+     - 32 flops with no reset start uniform, so a dead clock or a dead falling-edge half left the tap as expected and passed the error count.
+     - high
+     - The chain closes through one inverter, and an error is an edge where tap(k+32) differs from NOT tap(k).
+     - A copy with the chain's clock cut must fail ``chain_*_errors``, in step 9 (``brief:cell:pts_chain_std``).
+   * - L4
+     - Three planted faults would pass. A P-PTS split of K = 1 merges to itself, a re-characterising build hides the NAND2 swap and the falling-edge fault, and deleting a middle finger on shared diffusion shorts Y to VSS.
+     - high
+     - The standard size gives K of at least 2 on the split side (K_N = 8, K_P = 2). Fault builds never re-characterise. The N-PTS patch deletes the end finger with its diffusion.
+     - Tests ``size-1.4`` and ``size-2.5``. Each fault must fail ``signoff run``, in step 3 (``brief:fault:npts_finger_deleted``, ``brief:fault:ppts_fingers_merged``), step 4 (``brief:fault:nand2_inputs_swapped``) and step 7 (``brief:fault:det_fall_phase_inverted``).
+   * - L5
+     - Model width-bin edges put steps into COC. nfet_01v8 at ss jumps from 10.6 pA to 16.7 pA across the 0.55 um edge, and the W_INWE of pfet_01v8 moves across it from tt to ss.
+     - medium
+     - Extrema and crossings are found within bins, edges are sampled at ±0.005 um, and a step within one grid step of an edge does not count. Decisions next to an edge are listed.
+     - Tests ``coc-4.4``, ``coc-4.5``, ``coc-4.7`` and ``coc-4.10``. The run of ``tclsh study/coc/sweep.tcl`` lists the step at every edge in ``results/coc.md``. The Region boundary and the list of decisions come in step 2 (``brief:study:coc_sweep``).
+   * - B1
+     - The top bench, about 2,650 MOSFETs over one tap period for each of 8 addresses, took 4 to 5 h per corner.
+     - high
+     - The route row runs at tt only, one short run per address with the divider preset by ``.ic`` and only the addressed structure enabled. LVS and the mux's logic check hold the routing at both corners.
+     - The top bench's minutes in CI's log, in step 10 (``brief:cell:pts_top``).
+   * - B2
+     - Decks sized for ss with a tt step ran about 100,000 points at each corner, about 57 min per chain run.
+     - high
+     - Each deck measures one ring period first and sets its stop time and step from it. Counts are fixed, and each bench has its budget line.
+     - Each bench's minutes at tt and ss in CI's log, from step 5 (``brief:cell:pts_ring_std``).
+   * - B3
+     - About 9,000 transients with about 9 s of model load each needed about 20 h.
+     - high
+     - One ngspice session per cell and corner holds the grid and every bisection. Bisections stop after a stated count.
+     - Test ``char-1.5``. The characterisation line of ``results/ci_budget.md``, 1.4 core-minutes at commit ecbdf05.
+   * - B4
+     - Step 1 held the sweep, the device choice, the paint library, the characteriser, the Liberty and Verilog writers, the configuration and CI.
+     - low
+     - Eleven steps of about three hours each (the plan, section 9).
+     - No test, since this is the order of work. The issues follow the plan's steps.
+   * - B5
+     - A CI run of 75 minutes on 2 cores would have stayed green as a pending row.
+     - high
+     - The bar is hard. An issue is not resolved while ``.ci/run`` under ``taskset -c 0,1`` on a clean clone takes over 60 minutes.
+     - ``results/ci_budget.md``, a run of ``.ci/run`` under ``taskset -c 0,1`` on a clean clone of commit ecbdf05 (2.4 min wall).
+   * - R1
+     - A chain clocked by its own ring shifts at the ring frequency over 32 whatever its flops' delay. A flop must be 3.4 times slower than a stand-in latch before an error shows.
+     - high
+     - Each chain gets a clock-select input and an external clock pin. Bench ``chain_fmax_V`` reports the highest error-free frequency, standard against OPT-PTS.
+     - Case 1 of ``results/review_cases.md``. The bench at tt and ss in step 9 (``misses:review:chain_times_clock_ring``).
+   * - R2
+     - nfet_01v8_lvt into 10 fF at tt, 0.64 um as two 0.42 um fingers looked 19.4% faster. Width alone gave 23.0%, and the split at equal width was 4.6% slower.
+     - medium
+     - The unsplit counterpart of a split device is one gate of exactly K × W_f. A kept device is built at W_opt.
+     - Case 2 of ``results/review_cases.md``. Tests ``size-1.4``, ``size-2.1`` and ``size-2.2``. The rule's table in step 2 (``brief:study:rule``) and the split study in step 3 (``brief:study:split_vs_unsplit``).
+   * - R3
+     - On a stand-in latch at tt, clock-to-Q grew 10% at a data-to-clock time of 2.686 us and capture failed at 1.896 us. A capture-only check accepts the times between, where clock-to-Q reached 9.6 times its early value.
+     - high
+     - Setup and hold are set by clock-to-Q growth, and the check demands capture and clock-to-Q within 110% at the Liberty value.
+     - Case 3 of ``results/review_cases.md``. The own constraint check's cases in step 7 (``misses:review:det_setup_by_capture``).
+   * - R4
+     - A 3.36 um nfet_01v8_lvt takes 416 us to pull 10 pF to 0.15 V at tt, longer than half a tap period (342 us), and a 1.8 V input reads 0.3 V as low.
+     - high
+     - ``pts_lshift``, a level shifter to 1.8 V with a driver for a stated 10 pF, ends the mux tree, and the top bench runs through it.
+     - Case 4 of ``results/review_cases.md``. Bench ``lshift`` and the top bench in step 10 (``misses:review:top_no_offdie_output``).
+   * - R5
+     - Stage runs and the whole run both ran arcs and benches, 158 to 168 core-minutes against 120. The ring line priced 16 periods where the bench runs 32.
+     - high
+     - Benches, faults and rebuilt views run once, in the whole run, and the budget counts the checks that run twice. Ring benches are priced at 32 periods.
+     - Case 5 of ``results/review_cases.md``. ``results/ci_budget.md`` under ``taskset -c 0,1`` at each landing.
+   * - T1
+     - The new benches cost 170 to 196 core-minutes against 120. The external-clock sweep judged on the closing tap took 31 to 48, a top bench of 16 ring periods per address 19, and a 4 × 4 constraint grid 31 to 41.
+     - high
+     - The sweep is judged on the probed flop outputs over 6 edges a step, the top checks one tap edge per address, and constraints use a 2 × 2 grid. The budget is 99 of 120.
+     - CI's stage minutes under ``taskset -c 0,1``. Each bench is timed under ``taskset -c 0`` when it lands, in step 7 (``brief:view:det_constraint_check``), step 9 (``brief:cell:pts_chain_std``) and step 10 (``brief:cell:pts_top``).
+   * - T2
+     - At the published constraint clock-to-Q is 1.10 times its early value by definition, so a table 0.8% low sets a bound of 7.70 us where a correct stand-in flop reads 7.76 us at ss.
+     - high
+     - Constraints are published at the 8% point, and the check compares with its own early-data run, not with the table.
+     - A case whose table clock-to-Q is 1% low must pass at the value, and a rerun at half the largest step must give the same verdicts, in step 7 (``brief:view:det_constraint_check``).
+   * - T3
+     - A stand-in ring read 12.9 fJ a cycle alone and 21.3 fJ with four toggle flops on its tap, so a 20% ring gain would read as 12%.
+     - medium
+     - The divider has its own supply pin (VDD_DIV), and ring and divider energy are reported apart.
+     - ``ring_std`` energy against a bench of the 19 stages alone, within 5%, in step 5 (``brief:study:ring_report``).
+   * - T4
+     - A falling-edge clock-to-Q table 20% low passes logic and OpenSTA in stage 2, so the later cells are built and judged on that flop before stage 4 fails.
+     - low
+     - Stage runs include the arcs of their cells, and the whole run repeats them.
+     - A patch scaling the falling-edge table by 0.8 must stop ``make test`` in stage 2, in step 6 (``brief:view:det_liberty_both_edges``).
+   * - T5
+     - Every nfet_01v8_lvt is kept, and a kept W_opt of 0.62 um built as 0.42 um loses 35% of its drive (0.31 against 0.47 nA), which skews rise against fall by about 1.7.
+     - medium
+     - Kept devices are built at W_opt in both sizings, not rounded to a finger multiple. ``results/decisions.tsv`` gives the built width beside W_opt and K.
+     - A decisions case with a kept 0.62 um nfet must give that width in the schematic and pass the finger check, in steps 2 and 3 (``brief:check:fingers``).
+   * - K1
+     - A straight-ramp input understates in-circuit delay. ``pts_inv_std`` into 10 fF at tt fell in 2.76 us from a ramp and in 3.41 us when driven by a ``pts_inv_std``.
+     - medium
+     - One stated input edge, ``[models] waveform``, taken from the standard inverter's output, for the characteriser and ``signoff`` alike.
+     - One stage driven by a real stage against its table, per edge, within 5%, and the rings' Liberty-predicted periods in ``results/rings.md``, in step 5 (``brief:study:ring_report``). The characteriser still drives a straight ramp (``char-1.7``).

@@ -1,52 +1,8 @@
 # Slice conventions
 
-Every cell of the library is a slice: a block of one height H whose devices sit on one finger pitch P. This file gives each number in um with the kit rule it comes from. The rule values are those of `magic/lib/rules.tcl` (SKY130 rule manual names, values as encoded in `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` and `$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc`). The slices sit outside areaid.standardc, so the periphery values apply: a gate is at least 0.42 um wide (difftap.2). `magic/lib/slice.tcl` derives every edge below from those rules and stops with an error when a stated number falls short; `tests/slice.test` holds this file, `slice.tcl`, the schematic and the layout script equal.
+Every cell of the library is a slice, a block of one height H whose devices sit on one finger pitch P. Each number below is in um, with the kit rule it comes from. Rule values are those of `magic/lib/rules.tcl`, which uses the SKY130 rule manual's names and the values encoded in `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` and `$PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A.lydrc`. The slices sit outside areaid.standardc, so the periphery values apply and a gate is at least 0.42 um wide (difftap.2). `magic/lib/slice.tcl` derives every edge below from those rules and stops with an error when a stated number falls short.
 
-## Device choice and standard size
-
-**Device pair: nfet_01v8_lvt with pfet_01v8**, both at L = 0.15 um. The rule, stated in
-`results/coc.md` and coded in `study/coc/choice.tcl`: a pair is out if at tt or ss it cannot make a
-logic level within 10% of a rail (0.03 V), judged from the on-current of one device over the
-off-current of the other at W = 0.42 um; the least ratio is 1.452. Of the pairs that stay in, the one
-with the larger slower-side on-current at tt is chosen. Both pairs with pfet_01v8_lvt are out at tt
-(its off-current, 0.768 nA, exceeds either nfet's on-current). nfet_01v8_lvt with pfet_01v8 stays in
-at both corners (ratios 137 and 5.56e3 at tt, 177 and 1.35e4 at ss) and its slower side carries
-0.307 nA against 0.0197 nA for nfet_01v8 with pfet_01v8. Figures: `tclsh study/coc/sweep.tcl`, the run
-named in `results/coc.md`.
-
-**Finger widths** (the plan, section 3). nfet_01v8_lvt has no W_INWE: its COC rises with W within its
-first model width bin (0.42 um to 1 um) at tt and ss, so a split nfet uses 0.42 um fingers. pfet_01v8
-has its COC maximum at W_INWE = 0.52 um at tt (1.351e6 /s against 1.231e6 /s at 0.42 um); a split pfet
-uses 0.52 um fingers. At ss its COC still rises up to the 0.55 um bin edge; decisions use tt. These
-are the preliminary maxima of `results/coc.md`; the full search with bin edges comes with the rule.
-
-**Strength ratio** (Logical Effort's P/N ratio, from the sweep at tt, VGS = VDS = 0.3 V, at each type's
-finger width, where the current of K fingers is K times that of one):
-
-| quantity | value |
-|---|---|
-| I(nfet_01v8_lvt, 0.42 um) / 0.42 um | 0.730 nA/um |
-| I(pfet_01v8, 0.52 um) / 0.52 um | 2.568 nA/um |
-| W_P / W_N for equal rise and fall | 0.730 / 2.568 = 0.284 |
-
-**Absolute size** (design review O4). A ring of equal stages gives Logical Effort no absolute size, so
-it is stated here, before the rule runs: the narrower device of the standard inverter splits into at
-least 2 fingers at its finger width, and W_N = 3.36 um = 8 x 0.42 um. W_P follows from the ratio and
-is then set to a whole number of pfet fingers, so that every sizing keeps each device's total width
-exactly (the plan's second review, case 2):
-
-| quantity | value |
-|---|---|
-| W_N | 3.36 um = 8 x 0.42 um (K_N = 8) |
-| W_P from the ratio | 0.284 x 3.36 um = 0.955 um |
-| K_P = round(0.955 / 0.52) | 2 |
-| W_P | 2 x 0.52 um = 1.04 um |
-
-The narrower device is the pfet, 1.04 um, and it splits into 2 fingers: the constraint holds. The
-standard inverter is unsplit (one gate of 3.36 um, one of 1.04 um); the P-PTS sizing is 2 fingers of
-0.52 um, the N-PTS sizing 8 fingers of 0.42 um, with the same totals. `tests/size.test` recomputes
-these numbers from `results/coc_tt.csv` and holds them equal to this table, the schematic and the
-layout script.
+The device pair, the finger widths and the standard inverter's size come from the COC study and are given in its report, `results/coc.md`.
 
 ## Stated numbers
 
@@ -60,16 +16,16 @@ layout script.
 
 ## Finger pitch P
 
-P = 0.46 um, the larger of two least values:
+P = 0.46 um is the larger of two least values:
 
-- Contacted poly pitch for L = 0.15 um: L + 2 × licon.11 (0.055 um) + licon.1 (0.17 um) = 0.43 um. At 0.46 um a licon sits 0.07 um from each gate.
-- Side edge: the first contact column sits at x = P. Its diffusion reaches licon.1 / 2 + licon.5c = 0.085 + 0.06 = 0.145 um to the left, so the diffusion edge is P − 0.145 um from the side edge. Magic grows nsdm/psdm 0.125 um past it (nsd.5a); for the implants of two abutting slices to keep nsd.2 (0.38 um) apart, each must stay 0.19 um inside its edge: P − 0.145 ≥ 0.125 + 0.19, so P ≥ 0.46 um.
+- The contacted poly pitch for L = 0.15 um is L + 2 × licon.11 (0.055 um) + licon.1 (0.17 um) = 0.43 um. At 0.46 um a licon sits 0.07 um from each gate.
+- The first contact column sits at x = P. Its diffusion reaches licon.1 / 2 + licon.5c = 0.085 + 0.06 = 0.145 um to the left, so the diffusion edge is P − 0.145 um from the side edge. Magic grows nsdm and psdm 0.125 um past it (nsd.5a), and for the implants of two abutting slices to keep nsd.2 (0.38 um) apart, each must stay 0.19 um inside its edge. P − 0.145 ≥ 0.125 + 0.19 gives P ≥ 0.46 um.
 
-Also met by 0.46 um: li1 columns 0.17 um wide leave 0.29 um (li.3: 0.17 um); gates 0.15 um long leave 0.31 um of poly space (poly.2: 0.21 um); met1 pins 0.23 um wide leave 0.23 um (m1.2: 0.14 um); the diffusion reaches 0.30 um past an outer gate (poly.7: 0.25 um). Contact columns lie on the li1 track grid x = i P.
+The same pitch leaves 0.29 um between li1 columns 0.17 um wide (li.3: 0.17 um), 0.31 um of poly space between gates 0.15 um long (poly.2: 0.21 um) and 0.23 um between met1 pins 0.23 um wide (m1.2: 0.14 um). The diffusion reaches 0.30 um past an outer gate (poly.7: 0.25 um). Contact columns lie on the li1 track grid x = i P.
 
 ## Slice height H
 
-y is measured from the slice's bottom edge. Devices hang on the poly contact row: an nfet's diffusion top is at 4.01 um, a pfet's diffusion bottom at 4.625 um, whatever their widths.
+y is measured from the slice's bottom edge. Devices hang on the poly contact row, so an nfet's diffusion top is at 4.01 um and a pfet's diffusion bottom at 4.625 um, whatever their widths.
 
 | edge | y (um) | from |
 |---|---|---|
@@ -83,31 +39,31 @@ y is measured from the slice's bottom edge. Devices hang on the poly contact row
 | ntap: nsd, one row of licons, li1 rail | 6.55 to 6.72 | H − difftap.10 (0.18 um of nwell above it, inside the slice) |
 | VDD strap | 6.42 to 6.90 | H − strap |
 
-The least H that holds wn_max and wp_max is 6.775 um. H = 6.90 um = 15 P leaves 1.625 um for an unsplit pfet. The widest unsplit pair of the release, 3.36 um nfet_01v8_lvt and 1.04 um pfet_01v8, fits, and so does a pfet up to 1.625 um. The nwell runs from 4.445 um to H.
+The least H that holds wn_max and wp_max is 6.775 um. H = 6.90 um = 15 P leaves 1.625 um for an unsplit pfet. The widest unsplit pair of the release, a 3.36 um nfet_01v8_lvt with a 1.04 um pfet_01v8, fits, and so does any pfet up to 1.625 um. The nwell runs from 4.445 um to H.
 
 ## Width and columns
 
-A slice whose widest device has K fingers is (K + 2) P wide: contact columns i = 0 … K at x = (i + 1) P, one free pitch at each side edge. pts_inv_std (K = 1) is 3 P = 1.38 um wide; its area is 1.38 × 6.90 = 9.522 um².
+A slice whose widest device has K fingers is (K + 2) P wide. Its contact columns i = 0 … K sit at x = (i + 1) P, with one free pitch at each side edge. pts_inv_std (K = 1) is 3 P = 1.38 um wide, so its area is 1.38 × 6.90 = 9.522 um².
 
 ## Devices
 
-A device of K fingers (K ≥ 1) is one diffusion strip W tall with K + 1 contact columns; gate i lies midway between columns i and i + 1. K = 1 is the unsplit device; K > 1 the split one, with the same procedure, `pts::paint_mos` in `magic/lib/paint.tcl`. Each column holds licons from 0.04 um (licon.5a) inside the diffusion's top to 0.04 um inside its bottom, under an li1 strip reaching 0.08 um (li.5) past them. Gates end in poly.8 endcaps (0.13 um).
+A device of K fingers (K ≥ 1) is one diffusion strip W tall with K + 1 contact columns, and gate i lies midway between columns i and i + 1. K = 1 is the unsplit device and K > 1 the split one, both drawn by `pts::paint_mos` in `magic/lib/paint.tcl`. Each column holds licons from 0.04 um (licon.5a) inside the diffusion's top to 0.04 um inside its bottom, under an li1 strip reaching 0.08 um (li.5) past them. Gates end in poly.8 endcaps (0.13 um).
 
-- Magic types: nfet_01v8_lvt is ndiff with an nmoslvt channel, pfet_01v8 is pdiff with a pmos channel; ndc and pdc are the diffusion contacts, pc the poly contact, psd and nsd the taps.
-- Magic writes the implants from the types: nsdm and psdm 0.125 um around diffusion and tap (nsd.5a, psd.5a), lvtn 0.18 um around each nmoslvt channel (lvtn.4b), npc 0.10 um around each poly licon (licon.15).
-- Even columns are sources: an nfet's run down in li1 to the VSS rail, a pfet's up to the VDD rail. Odd columns are drains: they meet one li1 bar in the poly contact row, from the first drain column to the last.
-- Every gate runs in poly to one poly bar in the contact row (licon.8 0.05 um around the licon row), which ends in the poly contact over column 0. No li1 crosses column 0 in that row.
-- Magic extracts one device per finger. Schematics draw K fingers as K devices or `m = K`, never with `nf` (ngspice evaluates `nf` differently).
+- nfet_01v8_lvt is drawn as ndiff with an nmoslvt channel and pfet_01v8 as pdiff with a pmos channel. The diffusion contacts are ndc and pdc, the poly contact is pc, and the taps are psd and nsd.
+- Magic writes the implants from the types. It puts nsdm and psdm 0.125 um around diffusion and tap (nsd.5a, psd.5a), lvtn 0.18 um around each nmoslvt channel (lvtn.4b) and npc 0.10 um around each poly licon (licon.15).
+- Even columns are sources. An nfet's run down in li1 to the VSS rail and a pfet's up to the VDD rail. Odd columns are drains, joined by one li1 bar in the poly contact row from the first drain column to the last.
+- Every gate runs in poly to one poly bar in the contact row (licon.8, 0.05 um around the licon row), which ends in the poly contact over column 0. No li1 crosses column 0 in that row.
+- Magic extracts one device per finger. Schematics draw K fingers as K devices or with `m = K`, never with `nf`, because ngspice evaluates `nf` differently.
 
 ## Power and wells
 
-- VDD and VSS are met1 straps 0.48 um wide along the top and bottom edges, from side edge to side edge, so abutting slices continue them. Each has an mcon row (ct.1 0.17 um, ct.2 0.19 um) on its tap's li1 rail, inset ct.2 / 2 = 0.095 um from each side edge so that rows of abutting slices keep ct.2.
-- Wells are tied inside each slice: a ptap under VSS, an ntap in the nwell under VDD. Tap strips stop 0.315 um from each side edge, like the diffusions (see P).
-- The nwell reaches both side edges, so abutting slices merge their wells (nwell.2a would otherwise need 1.27 um).
+- VDD and VSS are met1 straps 0.48 um wide along the top and bottom edges, from side edge to side edge, so abutting slices continue them. Each has an mcon row (ct.1 0.17 um, ct.2 0.19 um) on its tap's li1 rail, inset ct.2 / 2 = 0.095 um from each side edge so that the rows of abutting slices keep ct.2.
+- Wells are tied inside each slice, by a ptap under VSS and an ntap in the nwell under VDD. Tap strips stop 0.315 um from each side edge, like the diffusions (see "Finger pitch P").
+- The nwell reaches both side edges, so abutting slices merge their wells. Otherwise nwell.2a would need 1.27 um between them.
 
 ## Pins
 
-Pins are labelled on met1 in the top cell, as Magic ports in the order A Y VDD VSS.
+Pins are labelled on met1 in the top cell, as Magic ports in the order A Y VDD VSS. Inner routing uses li1, met1 and met2.
 
 | pin | layer | x (um) | shape (um) |
 |---|---|---|---|
@@ -116,15 +72,21 @@ Pins are labelled on met1 in the top cell, as Magic ports in the order A Y VDD V
 | VDD | met1 | 0 to the slice width | strap, y 6.42 to 6.90 |
 | VSS | met1 | 0 to the slice width | strap, y 0 to 0.48 |
 
-Inner routing uses li1, met1 and met2.
-
 ## LEF
 
-`lef write` gives MACRO CELL with CLASS BLOCK, ORIGIN 0 0 and SIZE (K + 2) P BY H from the cell's FIXED_BBOX (pts_inv_std: 1.38 BY 6.90), pins A (INPUT, SIGNAL), Y (OUTPUT, SIGNAL), VDD (INOUT, POWER), VSS (INOUT, GROUND), and li1 and met1 that no pin covers as OBS. `signoff` judges it with `row = false` (a block, wells tied inside).
+`lef write` gives MACRO CELL with CLASS BLOCK, ORIGIN 0 0 and SIZE (K + 2) P BY H from the cell's FIXED_BBOX (pts_inv_std: 1.38 BY 6.90). Its pins are A (INPUT, SIGNAL), Y (OUTPUT, SIGNAL), VDD (INOUT, POWER) and VSS (INOUT, GROUND), and li1 and met1 that no pin covers are written as OBS. `signoff` judges the LEF with `row = false`, as a block with its wells tied inside.
 
 ## Abutment array
 
-`pts_inv_std_x2` is the listed abutment array of the plan (section 4): two pts_inv_std slices side by side, 2 × 1.38 = 2.76 um wide, 19.044 um², one cell of the core stage with every view. `magic/cells/pts_inv_std_x2.tcl` places build/mag/pts_inv_std.mag twice (the GDS holds two references to it) and labels the array's ports on met1 in its top cell, in the order A0 A1 Y0 Y1 VDD VSS: slice i's A and Y pins become Ai and Yi (Y0 = !A0, Y1 = !A1); the straps run on across the shared edge, so one VDD and one VSS label each span 0 to 2.76 um. signoff's abutment check covers row cells only; as a listed cell the array takes drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in every run, so DRC judges the shared edge at x = 1.38 um (straps, mcon rows, nwell, taps, implants) and LVS matches the pair's 4 devices.
+`pts_inv_std_x2` is the listed abutment array of the plan (section 4). It places two pts_inv_std slices side by side, 2 × 1.38 = 2.76 um wide and 19.044 um² in area, and is one cell of the core stage with every view. `magic/cells/pts_inv_std_x2.tcl` places build/mag/pts_inv_std.mag twice (the GDS holds two references to it) and labels the array's ports on met1 in its top cell.
+
+| port | from |
+|---|---|
+| A0, A1 | pin A of slice 0 and slice 1 |
+| Y0, Y1 | pin Y of slice 0 and slice 1 (Y0 = !A0, Y1 = !A1) |
+| VDD, VSS | one label each, spanning 0 to 2.76 um, since the straps run on across the shared edge |
+
+signoff's abutment check covers row cells only. As a listed cell the array takes drc, lvs, pex, lef, original, logic, liberty, arcs and rebuilt in every run, so DRC judges the shared edge at x = 1.38 um (straps, mcon rows, nwell, taps, implants) and LVS matches the pair's 4 devices.
 
 ## Commands
 
@@ -134,9 +96,8 @@ From the project root:
     magic/build.sh pts_inv_std           # build/mag, build/gds, build/lef/pts_inv_std.*; log build/magic/pts_inv_std.log
     magic/build.sh pts_inv_std_x2        # after pts_inv_std: the abutment array's mag, gds and lef
     xschem/netlist.sh pts_inv_std_x2     # .subckt pts_inv_std_x2 A0 A1 Y0 Y1 VDD VSS, holding .subckt pts_inv_std
-    cp build/lef/pts_inv_std.lef lef/    # until make views does it
     signoff run signoff/pts.toml -D stage=core --only drc,lvs,pex,lef,original -v
     signoff extract signoff/pts.toml pts_inv_std    # build/extracted/pts_inv_std.spice
     tclsh tests/slice.test
 
-`magic/build.sh CELL` runs `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/cells/CELL.tcl` from the project root; the script finds the root from its own path.
+`magic/build.sh CELL` runs `magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc magic/cells/CELL.tcl` from the project root.
