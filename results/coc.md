@@ -1,6 +1,6 @@
 # COC sweep and device choice
 
-Made by `tclsh study/coc/sweep.tcl` at commit acebe9d (ngspice session 54.6 s, whole script 55.0 s, one core). Tables: `results/coc_tt.csv`, `results/coc_ss.csv` (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
+Made by `tclsh study/coc/sweep.tcl` at commit 104a154 (ngspice session 32.5 s, whole script 32.7 s, one core). Tables: `results/coc_tt.csv`, `results/coc_ss.csv` (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
 
 ## Method
 
@@ -150,11 +150,37 @@ Every local COC maximum with both neighbours in its own bin (W in um, bin 0 the 
 - ss, pfet_01v8: 0.62 (bin 1)
 - ss, pfet_01v8_lvt: 0.42 (bin 0)
 
-## For the standard inverter's size (tt)
+## Finger widths
 
-- I(nfet_01v8_lvt, W = 3.36 um) = 4.21 nA, COC 6.42e5 /s
-- I(pfet_01v8, W = 0.52 um) = 1.34 nA (its W_INWE), COC 1.35e6 /s
-- I(pfet_01v8, W = 0.42 um) = 0.99 nA, COC 1.23e6 /s
+A split device uses fingers of its W_INWE at tt, or of 0.42 um where it has none, because its COC still rises through its first model width bin. Decisions use tt; the full search with bin edges comes with the rule.
+
+| device | W_INWE tt (um) | COC there | COC at 0.42 um | W_INWE ss (um) | finger width (um) |
+| --- | ---: | ---: | ---: | ---: | ---: |
+| nfet_01v8_lvt | none | – | 3.837e5 | none | 0.42 |
+| pfet_01v8 | 0.52 | 1.351e6 | 1.231e6 | none | 0.52 |
+
+## Strength ratio
+
+Logical Effort's P/N ratio, from the table at tt (|VGS| = |VDS| = 0.3 V) at each device's finger width, where the current of K fingers is K times that of one.
+
+| quantity | value |
+| --- | --- |
+| I(nfet_01v8_lvt, 0.42 um) / 0.42 um | 0.730 nA/um |
+| I(pfet_01v8, 0.52 um) / 0.52 um | 2.568 nA/um |
+| W_P / W_N for equal rise and fall | 0.730 / 2.568 = 0.284 |
+
+## Standard size
+
+A ring of equal stages gives Logical Effort no absolute size, so it is stated before the rule runs (study/rule/standard.tcl): W_N is 8 nfet fingers, and the narrower device splits into at least 2 fingers at its finger width. W_P follows from the ratio and is rounded to a whole number of pfet fingers, so every sizing keeps each device's total width exactly.
+
+| quantity | value |
+| --- | --- |
+| W_N | 3.36 um = 8 x 0.42 um (K_N = 8) |
+| W_P from the ratio | 0.284 x 3.36 um = 0.955 um |
+| K_P = round(0.955 / 0.52) | 2 |
+| W_P | 2 x 0.52 um = 1.04 um |
+
+The narrower device is the pfet, 1.04 um in 2 fingers, so the constraint holds. The standard inverter is unsplit (one gate of 3.36 um, one of 1.04 um). The P-PTS sizing is 2 fingers of 0.52 um and the N-PTS sizing 8 fingers of 0.42 um, with the same totals.
 
 ## Default against stated gmin (tt, W = 0.42 um)
 
