@@ -26,7 +26,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - With ngspice's default gmin of 1e-12 S, a ring of the kit's inverters at ss read 25.7 fJ a cycle against 4.75 fJ with 1e-18 S.
      - medium
      - One gmin of 1e-15 S in ``[spice] options`` of ``signoff/pts.toml``, read by ``char/`` and ``study/``.
-     - Tests ``sim-1.1`` to ``sim-1.7`` and ``char-1.1`` to ``char-1.3``. The run of ``tclsh study/coc/sweep.tcl`` in ``results/coc.md`` gives default against stated gmin at one point.
+     - Tests ``sim-1.1`` to ``sim-1.7``, ``sim-4.2``, ``char-1.1`` to ``char-1.3`` and ``sweep-2.8``. The run of ``tclsh study/coc/sweep.tcl`` in ``results/coc.md`` gives default against stated gmin at one point.
    * - O4
      - A ring of equal stages gives Logical Effort no absolute size, so the standard size, and with it K and the gains, was a free choice.
      - medium

@@ -25,9 +25,9 @@ These rules come from the plan and from the later rounds of its design review.
 
 **Equal total width in every split comparison** (the design review, findings R2 and T5). A split device of K fingers of width W_f has the total width K × W_f, and its unsplit counterpart is one gate of exactly K × W_f, in the standard sizing and in the split-versus-unsplit study alike. A device the rule keeps is built at W_opt itself in both sizings, not rounded to a finger multiple. `results/decisions.tsv` will give W_opt, the decision, K and the built width side by side.
 
-**A sequential figure that times the flops** (findings R1 and T1). A chain on its own ring shifts at the ring frequency over 32 whatever its flops' delay, so bench `chain_fmax_V` drives the external clock instead. It bisects in at most 6 steps for the highest frequency at which the probed flop outputs, preset to an alternating pattern, shift correctly over 6 edges, standard against OPT-PTS, at tt and ss. The on-chip clock stays for the locked rows `chain_*_errors` and `chain_*_stop`.
+**A sequential figure that times the flops** (findings R1 and T1). A chain on its own ring shifts at the ring frequency over 32 whatever its flops' delay, so bench `chain_fmax_V` drives the external clock instead. It bisects in at most 6 steps for the highest frequency at which the probed flop outputs, preset to an alternating pattern, shift correctly over 6 edges, standard against OPT-PTS, at tt and ss. The chain's clock-select input is CLK_SEL and its external clock pin CLK_EXT. The on-chip clock stays for the locked rows `chain_*_errors` and `chain_*_stop`.
 
-**Dual-edge setup and hold by clock-to-Q growth** (findings R3 and T2). A constraint is the data-to-clock time at which clock-to-Q has grown by 10% over its value with early data, on each edge, and it is published at the 8% point as a guard. The own constraint check runs its own early-data clock-to-Q and then simulates each constraint at its Liberty value, where it must capture with clock-to-Q within 110% of that early value, and 30% short of it, where capture must fail or clock-to-Q exceed that bound. The grid is 2 × 2 in clock and data transition.
+**Dual-edge setup and hold by clock-to-Q growth** (findings R3 and T2). A constraint is the data-to-clock time at which clock-to-Q has grown by 10% over its value with early data, on each edge, and it is published at the 8% point as a guard. The own constraint check runs its own early-data clock-to-Q and then simulates each constraint at its Liberty value, where it must capture with clock-to-Q within 110% of that early value, and 30% short of it, where capture must fail or clock-to-Q exceed that bound. The grid is 2 × 2 in clock and data transition. The check is `checks/det_constraint.tcl`, with its tests in `tests/det_constraint.test`.
 
 **Ring energy without the divider** (finding T3). The divider has its own supply pin (VDD_DIV) on the die and in the bench, so that the ring's energy per cycle is read from the ring supply alone, with the divider's beside it.
 
