@@ -29,7 +29,7 @@ SIM := sim/sim.tcl
 CELL_LIST := cells.tsv sim/cells.tcl
 CHAR := char/char.tcl char/liberty.tcl char/grid.tcl $(SIM) $(CELL_LIST) signoff/pts.toml signoff/pts.limits.toml
 
-.PHONY: all schematics layouts extracted lib lef verilog views study test tests \
+.PHONY: all schematics layouts extracted lib lef verilog views study plots test tests \
         drawn-core char-core judge-core judge-all pending clean
 
 all: lib lef verilog study
@@ -85,10 +85,18 @@ views: lib lef verilog
 # STUDY
 
 COC := results/coc_tt.csv results/coc_ss.csv results/coc.md
-$(COC) &: study/coc/sweep.tcl study/coc/choice.tcl study/rule/standard.tcl $(SIM) signoff/pts.toml signoff/pts.limits.toml
+RULE := study/rule/standard.tcl study/rule/rule.tcl study/rule/effort.tcl
+$(COC) &: study/coc/sweep.tcl study/coc/choice.tcl study/coc/delay.tcl $(RULE) $(SIM) signoff/pts.toml signoff/pts.limits.toml
 	tclsh study/coc/sweep.tcl
 
-study: $(COC)
+results/decisions.tsv: study/rule/decisions.tcl $(RULE) study/coc/choice.tcl results/coc_tt.csv results/coc_ss.csv
+	tclsh study/rule/decisions.tcl
+
+study: $(COC) results/decisions.tsv
+
+# COC against W, one PNG per corner under build/plots (not committed)
+plots: study/coc/plot.tcl results/coc_tt.csv results/coc_ss.csv
+	tclsh study/coc/plot.tcl
 
 # TESTS AND SIGN-OFF
 
@@ -118,7 +126,7 @@ test:
 	@bash .ci/stage.sh "stage 1: core cells: signoff -D stage=core" $(MAKE) --no-print-directory judge-core
 	@bash .ci/stage.sh "stage 2: sequential cells" echo "no sequential cell is built yet: their brief:cell rows stand in signoff/pending"
 	@bash .ci/stage.sh "stage 3: more cells" echo "no cell of stage 3 is built yet: their brief:cell rows stand in signoff/pending"
-	@bash .ci/stage.sh "study: COC sweep and device choice" $(MAKE) --no-print-directory -B study
+	@bash .ci/stage.sh "study: COC sweep, delay check, device choice, rule decisions, plots" $(MAKE) --no-print-directory -B study plots
 	@bash .ci/stage.sh "stage 4: whole sign-off" $(MAKE) --no-print-directory judge-all
 	@$(MAKE) --no-print-directory pending
 	@bash .ci/stage.sh "own tests" $(MAKE) --no-print-directory tests

@@ -20,8 +20,8 @@ Every finding of the plan's design review and of its two later rounds is kept he
    * - O2
      - The COC of nfet_01v8_lvt rises with W, so it has no W_INWE and the N-PTS, PN-PTS and K sizings had no finger width.
      - high
-     - A split device uses W_INWE where its type has one and 0.42 um where it has none. The rule keeps a device without W_INWE, and a kept device is built at W_opt. ``results/decisions.tsv`` will give the built width beside W_opt and K.
-     - Tests ``coc-4.6``, ``coc-4.11`` and ``size-2.3``. The rule's keep branch comes in step 2 (``brief:study:rule``).
+     - A split device uses W_INWE where its type has one and 0.42 um where it has none. The rule keeps a device without W_INWE, and a kept device is built at W_opt. ``results/decisions.tsv`` gives the built width beside W_opt and K.
+     - Tests ``coc-4.9``, ``coc-6.1``, ``size-2.3``, ``rule-1.2``, ``rule-1.3`` and ``decisions-1.4``.
    * - O3
      - With ngspice's default gmin of 1e-12 S, a ring of the kit's inverters at ss read 25.7 fJ a cycle against 4.75 fJ with 1e-18 S.
      - medium
@@ -31,7 +31,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - A ring of equal stages gives Logical Effort no absolute size, so the standard size, and with it K and the gains, was a free choice.
      - medium
      - The size is a constraint stated before the rule runs. The narrower device splits into at least 2 fingers, which gives W_N = 8 × 0.42 um and W_P = 2 × 0.52 um (``results/coc.md``).
-     - Tests ``size-1.1``, ``size-1.4`` and ``size-2.4`` to ``size-2.7``.
+     - Tests ``size-1.1``, ``size-1.4``, ``size-2.4`` to ``size-2.7`` and ``effort-1.4``.
    * - O5
      - A failing ``pts_inv_std`` still let the chains, the top and the study spend the CI budget.
      - low
@@ -46,7 +46,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - The rule had no branch for a type without W_INWE, for K = 0 or for W_opt under 0.42 um. At ss a 0.42 um nfet_01v8_lvt got K = 0.
      - high
      - No W_INWE gives keep. K = max(1, round(W_opt / W_INWE)), and K = 1 is reported as keep. A W_opt under 0.42 um is raised to 0.42 um and reported.
-     - A test for each branch and one just past each, in step 2 (``brief:study:rule``).
+     - Tests ``rule-1.3`` to ``rule-1.6`` for the branches, ``rule-2.1`` to ``rule-2.9`` just past each limit.
    * - L3
      - 32 flops with no reset start uniform, so a dead clock or a dead falling-edge half left the tap as expected and passed the error count.
      - high
@@ -61,7 +61,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - Model width-bin edges put steps into COC. nfet_01v8 at ss jumps from 10.6 pA to 16.7 pA across the 0.55 um edge, and the W_INWE of pfet_01v8 moves across it from tt to ss.
      - medium
      - Extrema and crossings are found within bins, edges are sampled at ±0.005 um, and a step within one grid step of an edge does not count. Decisions next to an edge are listed.
-     - Tests ``coc-4.4``, ``coc-4.5``, ``coc-4.7`` and ``coc-4.10``. The run of ``tclsh study/coc/sweep.tcl`` lists the step at every edge in ``results/coc.md``. The Region boundary and the list of decisions come in step 2 (``brief:study:coc_sweep``).
+     - Tests ``coc-4.4``, ``coc-4.5``, ``coc-4.7``, ``coc-4.10``, ``coc-5.2``, ``coc-5.3``, ``rule-3.2`` to ``rule-3.4`` and ``sweep-4.2``. The run of ``tclsh study/coc/sweep.tcl`` in ``results/coc.md`` lists the step at every edge and every W_INWE, boundary and decision next to one.
    * - B1
      - The top bench, about 2,650 MOSFETs over one tap period for each of 8 addresses, took 4 to 5 h per corner.
      - high
@@ -96,7 +96,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - nfet_01v8_lvt into 10 fF at tt, 0.64 um as two 0.42 um fingers looked 19.4% faster. Width alone gave 23.0%, and the split at equal width was 4.6% slower.
      - medium
      - The unsplit counterpart of a split device is one gate of exactly K × W_f. A kept device is built at W_opt.
-     - Case 2 of ``results/review_cases.md``. Tests ``size-1.4``, ``size-2.1`` and ``size-2.2``. The rule's table in step 2 (``brief:study:rule``) and the split study in step 3 (``brief:study:split_vs_unsplit``).
+     - Case 2 of ``results/review_cases.md``. Tests ``size-1.4``, ``size-2.1`` and ``size-2.2``. Tests ``rule-1.2`` and ``decisions-1.4`` for the rule's table, and the split study in step 3 (``brief:study:split_vs_unsplit``).
    * - R3
      - On a stand-in latch at tt, clock-to-Q grew 10% at a data-to-clock time of 2.686 us and capture failed at 1.896 us. A capture-only check accepts the times between, where clock-to-Q reached 9.6 times its early value.
      - high

@@ -22,7 +22,9 @@ proc report_size {path} {
 proc same {a b} { expr {abs($a - $b) < 1e-6} }
 
 # A small table: nfet_01v8_lvt with COC rising (no W_INWE) and current per um a (nA/um) at 0.42 um;
-# pfet_01v8 with its COC maximum at 0.50 um and current per um b there.
+# pfet_01v8 with its COC maximum at 0.50 um and current per um b there. The pfet carries samples at
+# 0.55 +- 0.005 um, as the sweep's tables do at every bin edge, and its step there is under the
+# maximum's prominence.
 proc table_with {a b} {
     set rows {}
     foreach {w k} {0.42 1.00 0.44 1.01 0.46 1.02} {
@@ -30,7 +32,7 @@ proc table_with {a b} {
         set c [expr {1e-15 * $w}]
         lappend rows [list nfet_01v8_lvt $w 0.15 $current 1e-13 $c [expr {$current / $c}]]
     }
-    foreach {w k} {0.42 0.90 0.46 0.95 0.50 1.00 0.52 0.99} {
+    foreach {w k} {0.42 0.90 0.46 0.95 0.50 1.00 0.52 0.99 0.545 0.98 0.555 0.975} {
         set current [expr {$b * 1e-9 * $w * $k}]
         set c [expr {1e-15 * $w * (1.0 + ($w - 0.50) * ($w - 0.50))}]
         lappend rows [list pfet_01v8 $w 0.15 $current 1e-12 $c [expr {$current / $c}]]

@@ -312,15 +312,18 @@ test sweep-3.2 {the session's rows equal the committed tables' rows at the same 
     set out
 } -result {}
 
-test sweep-3.3 {the committed report is what the sweep writes from the committed tables and this session} -body {
+# The delay check's section ends the report and needs its own transients, so it is compared only
+# for being there.
+test sweep-3.3 {the committed report is what the sweep writes from the committed tables and this session, then the delay section} -body {
     set text [sim::read_text [file join $root results coc.md]]
     set start [string first "\n## Method\n" $text]
     if {$start < 0} { error "results/coc.md has no Method section" }
-    set body [join [sweep::report_body $committed $measures [sweep::widths]] \n]
-    set ours [split [string trim $body] \n]
+    set ours [sweep::report_body $committed $measures [sweep::widths]]
     set theirs [split [string trim [string range $text $start end]] \n]
     set out {}
-    foreach a $ours b $theirs { if {$a ne $b} { lappend out "written: $a" "committed: $b"; break } }
+    foreach a $ours b [lrange $theirs 0 [llength $ours]-1] { if {$a ne $b} { lappend out "written: $a" "committed: $b"; break } }
+    set rest [lrange $theirs [llength $ours] end]
+    if {![string match "## *" [lindex $rest 0]]} { lappend out "no delay section after the sweep's own text" }
     set out
 } -result {}
 
@@ -349,5 +352,77 @@ test sweep-3.7 {the DC cross-check lists where it and the rule disagree} -body {
 test sweep-3.8 {an inverter level missing from the output fails} -body {
     sweep::dc_check [dict remove $measures ss.inv.nfet_01v8.pfet_01v8.in1] $choice $conditions $corners
 } -returnCodes error -match glob -result {*ngspice gave no ss.inv.nfet_01v8.pfet_01v8.in1*}
+
+# W_INWE, EDGE LIST AND DELAY POINTS
+
+set found [sweep::find $committed]
+
+test sweep-4.1 {the search table has every device at both corners} -body {
+    set lines [sweep::inwe_section $committed $found]
+    list [llength [lsearch -all -regexp $lines {^\| (nfet|pfet)_01v8\S* \| (tt|ss) \|}]] \
+        [lsearch -inline -exact $lines {| pfet_01v8 | tt | 0.52 | 1.35e6 | 0.42 – 0.55 | none below 8 um | – |}] \
+        [lsearch -inline -exact $lines {| nfet_01v8_lvt | ss | none | – | – | none (no W_INWE) | – |}]
+} -result {8 {| pfet_01v8 | tt | 0.52 | 1.35e6 | 0.42 – 0.55 | none below 8 um | – |} {| nfet_01v8_lvt | ss | none | – | – | none (no W_INWE) | – |}}
+
+test sweep-4.2 {the edge list takes an item two grid steps from an edge, not one just past it (0.02 and 0.1 um grids)} -body {
+    set extra {
+        {corner tt device nfet_01v8_lvt what A w 0.96}
+        {corner tt device nfet_01v8_lvt what B w 0.94}
+        {corner ss device nfet_01v8_lvt what C w 2.8}
+        {corner ss device nfet_01v8_lvt what D w 2.7}
+        {corner ss device pfet_01v8 what E w 1 note "on it"}}
+    set out {}
+    foreach line [sweep::edge_list $committed $found $extra] {
+        if {![string match "- *" $line]} continue
+        lappend out [string range $line 0 [string first ", where" $line]-1] [regexp -inline {; .*$} $line]
+    }
+    set out
+} -result {{- tt, pfet_01v8: W_INWE 0.52 um, 0.03 um below the edge at 0.55 um} {{; prominence 3.08e3 /s}} {- tt, nfet_01v8_lvt: A 0.96 um, 0.04 um below the edge at 1 um} {} {- ss, nfet_01v8_lvt: C 2.8 um, 0.2 um below the edge at 3 um} {} {- ss, pfet_01v8: E 1 um, on the edge at 1 um} {{; on it}}}
+
+test sweep-4.3 {an edge-list item without a W fails} -body {
+    sweep::edge_list $committed $found {{corner tt device pfet_01v8 what A}}
+} -returnCodes error -match glob -result {*edge-list item has no w*}
+
+test sweep-4.4 {an edge-list item for a device without bin edges fails} -body {
+    sweep::edge_list $committed $found {{corner tt device nfet_nokit what A w 1}}
+} -returnCodes error -match glob -result {*no bin edges known for nfet_nokit*}
+
+test sweep-4.5 {delay points: every device at its finger width (0.42 um where W_INWE is none) and at 3.36 um, with the table's on-current} -body {
+    set out {}
+    foreach point [sweep::delay_points $committed $found] {
+        set row [coc::row [dict get $committed [dict get $point corner]] [dict get $point device] [dict get $point w]]
+        lappend out "[dict get $point corner] [dict get $point device] [dict get $point w] [expr {[dict get $point current] == [dict get $row ion_a]}]"
+    }
+    join $out \n
+} -result {tt nfet_01v8 0.86 1
+tt nfet_01v8 3.36 1
+tt nfet_01v8_lvt 0.42 1
+tt nfet_01v8_lvt 3.36 1
+tt pfet_01v8 0.52 1
+tt pfet_01v8 3.36 1
+tt pfet_01v8_lvt 0.42 1
+tt pfet_01v8_lvt 3.36 1
+ss nfet_01v8 0.42 1
+ss nfet_01v8 3.36 1
+ss nfet_01v8_lvt 0.42 1
+ss nfet_01v8_lvt 3.36 1
+ss pfet_01v8 0.62 1
+ss pfet_01v8 3.36 1
+ss pfet_01v8_lvt 0.42 1
+ss pfet_01v8_lvt 3.36 1}
+
+test sweep-4.6 {the delay section comes last in the report} -body {
+    lrange [sweep::report_body $committed $measures [sweep::widths] {} {{## Delay check} {} text}] end-3 end
+} -result {{} {## Delay check} {} text}
+
+test sweep-4.7 {the run stops before ngspice when the delay check is missing} -setup {
+    set saved $sweep::delay_script
+    set sweep::delay_script [file join $build nodelay.tcl]
+} -body {
+    sweep::main
+} -cleanup {
+    set sweep::delay_script $saved
+    cd $root
+} -returnCodes error -match glob -result {*no delay check at*nodelay.tcl*}
 
 cleanupTests

@@ -21,6 +21,13 @@ namespace eval ::coc {
         pfet_01v8_lvt {0.55 1 3 5 7}
     }
     variable coc_tolerance 1e-3   ;# coc_per_s against ion_a / c_f, printed to six digits
+
+    # sweep grid (um)
+    variable fine_step 0.02
+    variable fine_limit 2.0
+    variable coarse_step 0.1
+    variable wmax 8.0
+    variable edge_offset 0.005     ;# samples either side of every bin edge
 }
 
 # TABLE READER
@@ -198,7 +205,7 @@ proc ::coc::choose_pair {tables corners {decide tt} {fraction 0.1}} {
     return [dict create pair $best slow_a $best_current pairs $pairs]
 }
 
-# PRELIMINARY W_INWE
+# W_INWE AND THE REGION BOUNDARY
 
 proc ::coc::edges_of {device edges} {
     variable bin_edges
@@ -215,42 +222,191 @@ proc ::coc::bin_of {w edges} {
     return $bin
 }
 
-# The first W, scanning up from the minimum width, whose successor in the first model width bin has
-# a lower COC, or "none". A fall across the bin edge does not count. EDGES overrides the device's
-# upper bin edges (um).
-proc ::coc::w_inwe {table device {edges ""}} {
-    set edges [edges_of $device $edges]
-    if {![dict exists $table $device]} { error "coc: the table has no device $device" }
-    set widths {}
-    foreach w [dict keys [dict get $table $device]] { if {[bin_of $w $edges] == 0} { lappend widths $w } }
-    set widths [lsort -real $widths]
-    if {[llength $widths] < 2} { error "coc: fewer than two widths of $device in its first model width bin" }
-    for {set i 0} {$i < [llength $widths] - 1} {incr i} {
-        set here [dict get $table $device [lindex $widths $i] coc_per_s]
-        set next [dict get $table $device [lindex $widths [expr {$i + 1}]] coc_per_s]
-        if {$next < $here} { return [lindex $widths $i] }
-    }
-    return none
+# a width in its shortest text (1.0 -> 1, 0.5450000001 -> 0.545)
+proc ::coc::um {w} {
+    regsub {\.?0+$} [format %.3f $w] {}
 }
 
-# every {W bin} where COC has a local maximum with its neighbours in its own bin (at the minimum
-# width, a lower successor in the first bin)
-proc ::coc::local_maxima {table device {edges ""}} {
-    set edges [edges_of $device $edges]
-    if {![dict exists $table $device]} { error "coc: the table has no device $device" }
-    set widths [dict keys [dict get $table $device]]
+# sweep grid step at W (um); the samples at the bin edges are extra and set no step
+proc ::coc::grid_step {w} {
+    variable fine_step
+    variable fine_limit
+    variable coarse_step
+    expr {$w <= $fine_limit + 1e-9 ? $fine_step : $coarse_step}
+}
+
+# COC just below and just above a bin edge, as {below above}
+proc ::coc::edge_coc {table device edge} {
+    variable edge_offset
     set out {}
-    for {set i 0} {$i < [llength $widths] - 1} {incr i} {
-        set w [lindex $widths $i]
-        set bin [bin_of $w $edges]
-        set coc [dict get $table $device $w coc_per_s]
-        set next [lindex $widths [expr {$i + 1}]]
-        if {[bin_of $next $edges] != $bin || [dict get $table $device $next coc_per_s] >= $coc} { continue }
-        if {$i > 0} {
-            set previous [lindex $widths [expr {$i - 1}]]
-            if {[bin_of $previous $edges] != $bin || [dict get $table $device $previous coc_per_s] > $coc} { continue }
+    foreach side {below above} sign {-1 1} {
+        set w [expr {double([format %.3f [expr {$edge + $sign * $edge_offset}]])}]
+        if {![dict exists $table $device $w coc_per_s]} {
+            error "coc: $device has no sample at W = [um $w] um, $side the bin edge at [um $edge] um"
         }
-        lappend out [list $w $bin]
+        lappend out [dict get $table $device $w coc_per_s]
     }
     return $out
+}
+
+# One device's samples in increasing W, each {w coc bin}. Every edge inside the sampled range must
+# carry its samples on both sides.
+proc ::coc::samples {table device edges} {
+    if {![dict exists $table $device]} { error "coc: the table has no device $device" }
+    set out {}
+    dict for {w row} [dict get $table $device] {
+        if {![is_number $w] || ![dict exists $row coc_per_s] || ![is_number [dict get $row coc_per_s]]} {
+            error "coc: the row of $device at W = $w um has no COC"
+        }
+        lappend out [list [expr {double($w)}] [dict get $row coc_per_s] [bin_of $w $edges]]
+    }
+    set out [lsort -real -index 0 $out]
+    if {[llength $out] < 2} { error "coc: fewer than two widths of $device" }
+    foreach edge $edges {
+        if {$edge > [lindex $out 0 0] && $edge < [lindex $out end 0]} { edge_coc $table $device $edge }
+    }
+    return $out
+}
+
+# The bin edge nearest W as {edge distance step}, step being the magnitude of the COC step across
+# it; {} when the device has no edge. Of two edges at the same distance the larger step is taken.
+proc ::coc::nearest_edge {table device w edges} {
+    set best {}
+    foreach edge $edges {
+        set distance [expr {abs($w - $edge)}]
+        if {$best ne "" && $distance > [lindex $best 1] + 1e-9} { continue }
+        lassign [edge_coc $table $device $edge] below above
+        set step [expr {abs($above - $below)}]
+        if {$best eq "" || $distance < [lindex $best 1] - 1e-9 || $step > [lindex $best 2]} {
+            set best [list $edge $distance $step]
+        }
+    }
+    return $best
+}
+
+# lowest COC from sample INDEX outward in DIRECTION (-1 or 1), within its bin and short of the next
+# higher sample; "" when there is none
+proc ::coc::side_low {samples index direction} {
+    lassign [lindex $samples $index] - peak bin
+    set low ""
+    for {set j [expr {$index + $direction}]} {$j >= 0 && $j < [llength $samples]} {incr j $direction} {
+        lassign [lindex $samples $j] - coc other
+        if {$other != $bin || $coc > $peak} { break }
+        if {$low eq "" || $coc < $low} { set low $coc }
+    }
+    return $low
+}
+
+# COC at the maximum less the higher of the two sides' lows (one side at the first sample)
+proc ::coc::prominence {samples index} {
+    set lows {}
+    foreach direction {-1 1} {
+        set low [side_low $samples $index $direction]
+        if {$low ne ""} { lappend lows $low }
+    }
+    expr {[lindex $samples $index 1] - [tcl::mathfunc::max {*}$lows]}
+}
+
+# Why the maximum at sample INDEX does not count, or "" when it does. NEXT is the first sample after
+# it with a lower COC.
+proc ::coc::maximum_verdict {table device samples index next edges} {
+    lassign [lindex $samples $index] w coc bin
+    if {[lindex $samples $next 2] != $bin} {
+        return "COC falls after it only across the edge at [um [lindex $edges $bin]] um"
+    }
+    if {$index > 0 && [lindex $samples $index-1 2] != $bin} {
+        return "COC rises to it only across the edge at [um [lindex $edges $bin-1]] um"
+    }
+    set nearest [nearest_edge $table $device $w $edges]
+    if {$nearest eq ""} { return "" }
+    lassign $nearest edge distance step
+    set grid [grid_step $edge]
+    if {$distance <= $grid + 1e-9} { return "within one grid step ([um $grid] um) of the edge at [um $edge] um" }
+    set height [prominence $samples $index]
+    if {$height < $step} {
+        return "prominence [format %.4g $height] /s under the step [format %.4g $step] /s at the edge at [um $edge] um"
+    }
+    return ""
+}
+
+# Within two grid steps of the nearest edge: {near edge}
+proc ::coc::edge_nearness {table device w edges} {
+    set nearest [nearest_edge $table $device $w $edges]
+    if {$nearest eq ""} { return {0 ""} }
+    lassign $nearest edge distance
+    return [list [expr {$distance <= 2 * [grid_step $edge] + 1e-9}] [um $edge]]
+}
+
+# W_INWE: the local COC maximum nearest the minimum width that counts, scanning the bins upward.
+# Returns a dict: w (or none), coc (or ""), bin, near_edge, edge (the nearest), prominence, step (at
+# that edge), discarded (every {w reason} passed over on the way). EDGES overrides the device's
+# upper bin edges (um).
+proc ::coc::inwe_search {table device {edges ""}} {
+    set edges [edges_of $device $edges]
+    set samples [samples $table $device $edges]
+    set count [llength $samples]
+    set discarded {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        lassign [lindex $samples $i] w coc bin
+        if {$i > 0 && [lindex $samples $i-1 1] >= $coc} { continue }
+
+        # past a flat top to the first lower sample
+        set next [expr {$i + 1}]
+        while {$next < $count && [lindex $samples $next 1] == $coc} { incr next }
+        if {$next == $count || [lindex $samples $next 1] > $coc} { continue }
+
+        set verdict [maximum_verdict $table $device $samples $i $next $edges]
+        if {$verdict ne ""} {
+            lappend discarded [list [um $w] $verdict]
+            continue
+        }
+        lassign [edge_nearness $table $device $w $edges] near edge
+        set step [expr {$edge eq "" ? "" : [lindex [nearest_edge $table $device $w $edges] 2]}]
+        return [dict create w [um $w] coc $coc bin $bin near_edge $near edge $edge discarded $discarded \
+            prominence [prominence $samples $i] step $step]
+    }
+    return [dict create w none coc "" bin "" near_edge 0 edge "" discarded $discarded prominence "" step ""]
+}
+
+# W_INWE alone, or none
+proc ::coc::w_inwe {table device {edges ""}} {
+    dict get [inwe_search $table $device $edges] w
+}
+
+# The Region 1 / Region 2 boundary: the least W above W_INWE whose COC exceeds COC_INWE, crossed
+# between two samples of one bin. Returns a dict like inwe_search's (without bin) and a reason,
+# "" when a boundary is found.
+proc ::coc::region_boundary {table device {edges ""}} {
+    set edges [edges_of $device $edges]
+    set search [inwe_search $table $device $edges]
+    if {[dict get $search w] eq "none"} {
+        return [dict create w none coc "" near_edge 0 edge "" discarded {} reason "no W_INWE"]
+    }
+    set samples [samples $table $device $edges]
+    set peak [dict get $search coc]
+    set start [lsearch -exact -real -index 0 $samples [dict get $search w]]
+    set discarded {}
+    for {set i $start} {$i < [llength $samples] - 1} {incr i} {
+        lassign [lindex $samples $i] - low bin
+        lassign [lindex $samples $i+1] w high other
+        if {$low > $peak || $high <= $peak} { continue }
+        if {$other != $bin} {
+            lappend discarded [list [um $w] "COC jumps above COC_INWE only across the edge at [um [lindex $edges $bin]] um"]
+            continue
+        }
+        set nearest [nearest_edge $table $device $w $edges]
+        if {$nearest ne ""} {
+            lassign $nearest edge distance
+            set grid [grid_step $edge]
+            if {$distance <= $grid + 1e-9} {
+                lappend discarded [list [um $w] "within one grid step ([um $grid] um) of the edge at [um $edge] um"]
+                continue
+            }
+        }
+        lassign [edge_nearness $table $device $w $edges] near edge
+        return [dict create w [um $w] coc $high near_edge $near edge $edge discarded $discarded reason ""]
+    }
+    set top [um [lindex $samples end 0]]
+    return [dict create w "none below $top um" coc "" near_edge 0 edge "" discarded $discarded \
+        reason "COC does not cross COC_INWE within a bin up to $top um"]
 }

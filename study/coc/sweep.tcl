@@ -10,6 +10,7 @@ namespace eval ::sweep {
     # ngspice's BSIM4 cgg leaves out the overlap capacitances, which it reports as cgso, cgdo and
     # cgbo; at the minimum width they are more than half of the gate's, so C adds them back.
     variable parts {cgg cgso cgdo cgbo capbd capbs}
+    variable delay_script [file join $::sweep_here delay.tcl]
 }
 
 # RUN NAME
@@ -22,16 +23,22 @@ proc ::sweep::git_state {root} {
 
 # WIDTHS
 
-# 0.02 um steps to 2 um, 0.1 um steps to 8 um, every model bin edge at +-0.005 um, and the
-# standard W_N; each width in its shortest text (0.40 -> 0.4, 1.00 -> 1)
+# The grid of choice.tcl (0.02 um steps to 2 um, 0.1 um steps to 8 um), every model bin edge at
+# +-0.005 um, and the standard W_N; each width in its shortest text (0.40 -> 0.4, 1.00 -> 1)
 proc ::sweep::widths {} {
     set widths {}
-    for {set k 21} {$k <= 100} {incr k} { lappend widths [format %.2f [expr {$k * 0.02}]] }
-    for {set k 21} {$k <= 80} {incr k} { lappend widths [format %.1f [expr {$k * 0.1}]] }
+    set fine [expr {round(($::coc::fine_limit - $::coc::wmin) / $::coc::fine_step)}]
+    for {set k 0} {$k <= $fine} {incr k} {
+        lappend widths [format %.3f [expr {$::coc::wmin + $k * $::coc::fine_step}]]
+    }
+    set coarse [expr {round(($::coc::wmax - $::coc::fine_limit) / $::coc::coarse_step)}]
+    for {set k 1} {$k <= $coarse} {incr k} {
+        lappend widths [format %.3f [expr {$::coc::fine_limit + $k * $::coc::coarse_step}]]
+    }
     set edges {}
     dict for {device device_edges} $::coc::bin_edges { lappend edges {*}$device_edges }
     foreach edge [lsort -real -unique $edges] {
-        lappend widths [format %.3f [expr {$edge - 0.005}]] [format %.3f [expr {$edge + 0.005}]]
+        lappend widths [format %.3f [expr {$edge - $::coc::edge_offset}]] [format %.3f [expr {$edge + $::coc::edge_offset}]]
     }
     lappend widths [format %.3f [expr {$::rule::fingers_n * $::coc::wmin}]]
     set numbers [lsort -real -unique [lmap w $widths { expr {double($w)} }]]
@@ -289,8 +296,9 @@ proc ::sweep::um {x} { regsub {\.?0+$} [format %.3f $x] {} }
 proc ::sweep::row {cells} { return "| [join $cells { | }] |" }
 
 # The report's text after its first paragraph: TABLES (corner -> table, as read back), MEASURES of
-# the session, WIDTHS of the run.
-proc ::sweep::report_body {tables measures widths} {
+# the session, WIDTHS of the run, DECISIONS for the edge list (see edge_list) and TAIL, the delay
+# check's section, last.
+proc ::sweep::report_body {tables measures widths {decisions {}} {tail {}}} {
     variable corners
     variable parts
     variable default_gmin
@@ -304,10 +312,7 @@ proc ::sweep::report_body {tables measures widths} {
     set chosen [dict get $choice pair]
     set choice_ss [coc::choose_pair $tables $conditions ss]
     set dc [dc_check $measures $choice $conditions $corners]
-    set inwe [dict create]
-    foreach corner $corners {
-        dict for {device info} $::coc::devices { dict set inwe $corner $device [coc::w_inwe [dict get $tables $corner] $device] }
-    }
+    set found [find $tables]
     set lines {}
 
     # method
@@ -482,38 +487,9 @@ proc ::sweep::report_body {tables measures widths} {
         [expr {[dict get $choice_ss pair] eq $chosen ? "Deciding at ss gives the same pair." :\
         "Deciding at ss would give [join [dict get $choice_ss pair] { / }] instead."}]" ""
 
-    # W_INWE
-    lappend lines "## Preliminary W_INWE" ""
-    lappend lines "The local COC maximum nearest the minimum width within the device's first model width bin\
-        (W up to the first edge; ngspice evaluates a W exactly on an edge in the bin below); \"none\" when COC\
-        does not fall within that bin. A fall across a bin edge does not count. The full search with bin edges\
-        and the Region boundary is the next step." ""
-    lappend lines [row {device {first bin (um)} {W_INWE tt (um)} {COC_INWE tt} {W_INWE ss (um)} {COC_INWE ss}}]
-    lappend lines [row {--- --- ---: ---: ---: ---:}]
-    dict for {device info} $::coc::devices {
-        set cells [list $device "0.42 – [lindex [dict get $::coc::bin_edges $device] 0]"]
-        foreach corner $corners {
-            set w [dict get $inwe $corner $device]
-            if {$w eq "none"} {
-                lappend cells none –
-            } else {
-                lappend cells $w [sig [dict get [coc::row [dict get $tables $corner] $device $w] coc_per_s]]
-            }
-        }
-        lappend lines [row $cells]
-    }
-    lappend lines ""
-    lappend lines "Every local COC maximum with both neighbours in its own bin (W in um, bin 0 the first):" ""
-    foreach corner $corners {
-        dict for {device info} $::coc::devices {
-            set maxima [coc::local_maxima [dict get $tables $corner] $device]
-            set text [expr {[llength $maxima] ? [join [lmap x $maxima {string cat [lindex $x 0] " (bin " [lindex $x 1] ")"}] {, }] : "none"}]
-            lappend lines "- $corner, $device: $text"
-        }
-    }
-    lappend lines ""
-
-    lappend lines {*}[standard_section [dict get $tables tt] $chosen $inwe]
+    lappend lines {*}[inwe_section $tables $found]
+    lappend lines {*}[edge_list $tables $found $decisions]
+    lappend lines {*}[standard_section [dict get $tables tt] $chosen $found]
 
     # default gmin
     lappend lines "## Default against stated gmin (tt, W = 0.42 um)" ""
@@ -529,11 +505,12 @@ proc ::sweep::report_body {tables measures widths} {
             [sig [expr {[dict get $default ioff] / [dict get $stated ioff]}]]]]
     }
     lappend lines ""
+    lappend lines {*}$tail
     return $lines
 }
 
 # Finger widths, strength ratio and the standard inverter's size, from the tt table.
-proc ::sweep::standard_section {table pair inwe} {
+proc ::sweep::standard_section {table pair found} {
     lassign $pair n p
     set size [rule::standard_size $table $n $p]
     set wf_n [dict get $size wf_n]
@@ -541,17 +518,15 @@ proc ::sweep::standard_section {table pair inwe} {
     set lines {}
 
     lappend lines "## Finger widths" ""
-    lappend lines "A split device uses fingers of its W_INWE at tt, or of 0.42 um where it has none, because its COC\
-        still rises through its first model width bin. Decisions use tt; the full search with bin edges comes\
-        with the rule." ""
+    lappend lines "A split device uses fingers of its W_INWE at tt, or of 0.42 um where it has none. Decisions use tt." ""
     lappend lines [row {device {W_INWE tt (um)} {COC there} {COC at 0.42 um} {W_INWE ss (um)} {finger width (um)}}]
     lappend lines [row {--- ---: ---: ---: ---: ---:}]
     foreach device $pair finger [list $wf_n $wf_p] {
-        set w [dict get $inwe tt $device]
+        set w [dict get $found tt $device inwe w]
         set at_inwe –
         if {$w ne "none"} { set at_inwe [sig [dict get [coc::row $table $device $w] coc_per_s] 4] }
         lappend lines [row [list $device $w $at_inwe [sig [dict get [coc::row $table $device $::coc::wmin] coc_per_s] 4] \
-            [dict get $inwe ss $device] [um $finger]]]
+            [dict get $found ss $device inwe w] [um $finger]]]
     }
     lappend lines ""
 
@@ -591,13 +566,166 @@ proc ::sweep::standard_section {table pair inwe} {
     return $lines
 }
 
+# W_INWE AND REGION BOUNDARY
+
+# corner -> device -> {inwe SEARCH boundary BOUNDARY} for every candidate device
+proc ::sweep::find {tables} {
+    variable corners
+    set found [dict create]
+    foreach corner $corners {
+        set table [dict get $tables $corner]
+        dict for {device info} $::coc::devices {
+            dict set found $corner $device inwe [coc::inwe_search $table $device]
+            dict set found $corner $device boundary [coc::region_boundary $table $device]
+        }
+    }
+    return $found
+}
+
+# the W range of a model bin, as text
+proc ::sweep::bin_text {device bin} {
+    set edges [coc::edges_of $device ""]
+    set low [expr {$bin == 0 ? $::coc::wmin : [lindex $edges $bin-1]}]
+    set high [expr {$bin < [llength $edges] ? [lindex $edges $bin] : $::coc::wmax}]
+    return "[um $low] – [um $high]"
+}
+
+proc ::sweep::inwe_section {tables found} {
+    variable corners
+    set lines {}
+    lappend lines "## W_INWE and the Region boundary" ""
+    lappend lines "W_INWE is the local COC maximum nearest the minimum width. It is searched bin by bin upward,\
+        and a maximum counts only with both neighbours in its own model width bin (at 0.42 um the right one).\
+        A maximum does not count when it lies within one grid step of a bin edge (0.02 um up to 2 um,\
+        0.1 um above), or when its prominence is under the COC step across the nearest edge (COC at the edge\
+        + 0.005 um against the edge − 0.005 um). The prominence is the COC at the maximum less the higher of\
+        the lowest COC on either side, taken within its bin and short of the next higher sample. W_INWE is\
+        \"none\" when no maximum counts." ""
+    lappend lines "The Region boundary is the least W above W_INWE whose COC exceeds COC_INWE. It is found between\
+        two samples of one bin. A crossing within one grid step of an edge, or one that happens only at the\
+        step across an edge, does not count." ""
+    lappend lines [row {device corner {W_INWE (um)} {COC_INWE (1/s)} {bin (um)} {Region boundary (um)} {COC there (1/s)}}]
+    lappend lines [row {--- --- ---: ---: --- ---: ---:}]
+    dict for {device info} $::coc::devices {
+        foreach corner $corners {
+            set inwe [dict get $found $corner $device inwe]
+            set boundary [dict get $found $corner $device boundary]
+            if {[dict get $inwe w] eq "none"} {
+                set cells [list none – –]
+            } else {
+                set cells [list [dict get $inwe w] [sig [dict get $inwe coc]] [bin_text $device [dict get $inwe bin]]]
+            }
+            if {[dict get $boundary w] eq "none"} {
+                lappend cells "none ([dict get $boundary reason])" –
+            } elseif {[dict get $boundary coc] eq ""} {
+                lappend cells [dict get $boundary w] –
+            } else {
+                lappend cells [dict get $boundary w] [sig [dict get $boundary coc]]
+            }
+            lappend lines [row [list $device $corner {*}$cells]]
+        }
+    }
+    lappend lines ""
+
+    set passed {}
+    foreach corner $corners {
+        dict for {device info} $::coc::devices {
+            foreach {key name} {inwe "maximum" boundary "crossing"} {
+                foreach item [dict get $found $corner $device $key discarded] {
+                    lassign $item w reason
+                    lappend passed "- $corner, $device: $name at $w um, $reason"
+                }
+            }
+        }
+    }
+    if {[llength $passed]} {
+        lappend lines "Maxima and crossings that did not count, up to the W_INWE or boundary found:" "" {*}$passed ""
+    } else {
+        lappend lines "Every maximum and crossing met on the way counted." ""
+    }
+    return $lines
+}
+
+# EDGE LIST
+
+# The report's list of every W_INWE, Region boundary and further decision within two grid steps of
+# a bin edge of its device. EXTRA holds the further decisions, each a dict corner device what w and
+# an optional note (the rule's W_opt, for example).
+proc ::sweep::edge_list {tables found {extra {}}} {
+    variable corners
+    set items {}
+    foreach corner $corners {
+        dict for {device info} $::coc::devices {
+            set inwe [dict get $found $corner $device inwe]
+            set note [expr {[dict get $inwe prominence] eq "" ? "" : "prominence [sig [dict get $inwe prominence]] /s"}]
+            lappend items [dict create corner $corner device $device what W_INWE w [dict get $inwe w] note $note]
+            lappend items [dict create corner $corner device $device what "Region boundary" \
+                w [dict get $found $corner $device boundary w]]
+        }
+    }
+    lappend items {*}$extra
+
+    set listed {}
+    foreach item $items {
+        foreach key {corner device what w} {
+            if {![dict exists $item $key]} { error "sweep: an edge-list item has no $key: $item" }
+        }
+        set w [dict get $item w]
+        if {![coc::is_number $w]} { continue }
+        set table [dict get $tables [dict get $item corner]]
+        set device [dict get $item device]
+        set edges [coc::edges_of $device ""]
+        lassign [coc::edge_nearness $table $device $w $edges] near edge
+        if {!$near} { continue }
+        lassign [coc::edge_coc $table $device $edge] below above
+        set distance [expr {abs($w - $edge)}]
+        set side [expr {$w > $edge ? "above" : ($w < $edge ? "below" : "on")}]
+        set where [expr {$side eq "on" ? "on the edge at [um $edge] um" : "[um $distance] um $side the edge at [um $edge] um"}]
+        set text "- [dict get $item corner], $device: [dict get $item what] [um $w] um, $where, where COC steps by\
+            [sig [expr {$above - $below}]] /s ([format %+.2f [expr {100.0 * ($above - $below) / $below}]]%)"
+        if {[dict exists $item note] && [dict get $item note] ne ""} { append text "; [dict get $item note]" }
+        lappend listed $text
+    }
+
+    set lines [list "## Decisions next to a bin edge" ""]
+    if {[llength $listed]} {
+        lappend lines "Every W_INWE, Region boundary and decision within two grid steps of a model width-bin edge:" "" {*}$listed ""
+    } else {
+        lappend lines "No W_INWE, Region boundary or decision lies within two grid steps of a model width-bin edge." ""
+    }
+    return $lines
+}
+
+# DELAY POINTS
+
+# {device w corner current} of every device at its finger width (W_INWE at that corner, else
+# 0.42 um) and at the standard W_N, at every corner, the current being the table's on-current
+proc ::sweep::delay_points {tables found} {
+    variable corners
+    set wide [um [expr {$::rule::fingers_n * $::coc::wmin}]]
+    set points {}
+    foreach corner $corners {
+        set table [dict get $tables $corner]
+        dict for {device info} $::coc::devices {
+            set finger [dict get $found $corner $device inwe w]
+            if {$finger eq "none"} { set finger [um $::coc::wmin] }
+            foreach w [list $finger $wide] {
+                lappend points [dict create device $device w $w corner $corner current [dict get [coc::row $table $device $w] ion_a]]
+            }
+        }
+    }
+    return $points
+}
+
 # MAIN
 
 proc ::sweep::main {} {
     variable root
     variable corners
     variable command
+    variable delay_script
     set start [clock milliseconds]
+    if {![file exists $delay_script]} { error "sweep: no delay check at $delay_script" }
     cd $root
     set run_name [git_state $root]
     check_bin_edges
@@ -613,7 +741,21 @@ proc ::sweep::main {} {
     file delete -force $stage
     write_tables $measures $corners $widths $stage
     set tables [coc::read_tables $stage $corners]
-    set body [report_body $tables $measures $widths]
+
+    # delay check
+    uplevel #0 [list source $delay_script]
+    set delay [delay::run_all [delay_points $tables [find $tables]] [file join $run_folder delay]]
+    if {[llength [delay::check $delay]]} { error "sweep: delay check outside its band: [delay::check $delay]" }
+
+    # rule decisions of the standard size, for the edge list
+    uplevel #0 [list source [file join $root study rule rule.tcl]]
+    set size [rule::standard_size [dict get $tables tt] nfet_01v8_lvt pfet_01v8]
+    set decisions {}
+    foreach {device w} [list nfet_01v8_lvt [dict get $size W_n] pfet_01v8 [dict get $size W_p]] {
+        set decision [rule::decide $device $w [dict get $tables tt]]
+        lappend decisions [dict create corner tt device $device what "W_opt of pts_inv_opt ([dict get $decision decision])" w $w]
+    }
+    set body [report_body $tables $measures $widths $decisions [delay::report $delay]]
 
     set seconds [format %.1f [dict get $run seconds]]
     set total [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]

@@ -14,6 +14,7 @@ A SKY130 subthreshold cell library for a shuttle test corner. At 0.3 V, does spl
 ## Commands
 
     make          # every view under build/ (netlists, layouts, extraction, Liberty, LEF, Verilog) and the study's reports
+    make plots    # COC against W at tt and ss as PNG under build/plots (gnuplot)
     make views    # copies build/lib, build/lef and build/verilog into the committed liberty/, lef/ and verilog/
     make test     # make, sign-off per stage and whole, signoff/pending and the own tests, ending with 'N passed, N failed'
 

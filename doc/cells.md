@@ -23,7 +23,7 @@ A cell that is not built yet has a `brief:cell:` row in `signoff/pending`. A rul
 
 These rules come from the plan and from the later rounds of its design review.
 
-**Equal total width in every split comparison** (the design review, findings R2 and T5). A split device of K fingers of width W_f has the total width K × W_f, and its unsplit counterpart is one gate of exactly K × W_f, in the standard sizing and in the split-versus-unsplit study alike. A device the rule keeps is built at W_opt itself in both sizings, not rounded to a finger multiple. `results/decisions.tsv` will give W_opt, the decision, K and the built width side by side.
+**Equal total width in every split comparison** (the design review, findings R2 and T5). A split device of K fingers of width W_f has the total width K × W_f, and its unsplit counterpart is one gate of exactly K × W_f, in the standard sizing and in the split-versus-unsplit study alike. A device the rule keeps is built at W_opt itself in both sizings, not rounded to a finger multiple. `results/decisions.tsv` gives W_opt, the decision, K and the built width side by side.
 
 **A sequential figure that times the flops** (findings R1 and T1). A chain on its own ring shifts at the ring frequency over 32 whatever its flops' delay, so bench `chain_fmax_V` drives the external clock instead. It bisects in at most 6 steps for the highest frequency at which the probed flop outputs, preset to an alternating pattern, shift correctly over 6 edges, standard against OPT-PTS, at tt and ss. The chain's clock-select input is CLK_SEL and its external clock pin CLK_EXT. The on-chip clock stays for the locked rows `chain_*_errors` and `chain_*_stop`.
 
