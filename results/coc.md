@@ -1,6 +1,6 @@
 # COC sweep and device choice
 
-Made by `tclsh study/coc/sweep.tcl` at commit 104a154 (ngspice session 32.5 s, whole script 32.7 s, one core). Tables: `results/coc_tt.csv`, `results/coc_ss.csv` (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
+Made by `tclsh study/coc/sweep.tcl` at commit 53dfbb1 (ngspice session 31.6 s, whole script 43.5 s, one core). Tables: `results/coc_tt.csv`, `results/coc_ss.csv` (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
 
 ## Method
 
@@ -128,36 +128,48 @@ Rule (study/coc/choice.tcl, `coc::choose_pair`): a pair is out if at either corn
 
 Chosen: **nfet_01v8_lvt** with **pfet_01v8** (slower side 0.307 nA at tt). Deciding at ss gives the same pair.
 
-## Preliminary W_INWE
+## W_INWE and the Region boundary
 
-The local COC maximum nearest the minimum width within the device's first model width bin (W up to the first edge; ngspice evaluates a W exactly on an edge in the bin below); "none" when COC does not fall within that bin. A fall across a bin edge does not count. The full search with bin edges and the Region boundary is the next step.
+W_INWE is the local COC maximum nearest the minimum width. It is searched bin by bin upward, and a maximum counts only with both neighbours in its own model width bin (at 0.42 um the right one). A maximum does not count when it lies within one grid step of a bin edge (0.02 um up to 2 um, 0.1 um above), or when its prominence is under the COC step across the nearest edge (COC at the edge + 0.005 um against the edge − 0.005 um). The prominence is the COC at the maximum less the higher of the lowest COC on either side, taken within its bin and short of the next higher sample. W_INWE is "none" when no maximum counts.
 
-| device | first bin (um) | W_INWE tt (um) | COC_INWE tt | W_INWE ss (um) | COC_INWE ss |
-| --- | --- | ---: | ---: | ---: | ---: |
-| nfet_01v8 | 0.42 – 0.55 | none | – | none | – |
-| nfet_01v8_lvt | 0.42 – 1 | none | – | none | – |
-| pfet_01v8 | 0.42 – 0.55 | 0.52 | 1.35e6 | none | – |
-| pfet_01v8_lvt | 0.42 – 0.55 | 0.42 | 1.88e8 | 0.42 | 2.51e7 |
+The Region boundary is the least W above W_INWE whose COC exceeds COC_INWE. It is found between two samples of one bin. A crossing within one grid step of an edge, or one that happens only at the step across an edge, does not count.
 
-Every local COC maximum with both neighbours in its own bin (W in um, bin 0 the first):
+| device | corner | W_INWE (um) | COC_INWE (1/s) | bin (um) | Region boundary (um) | COC there (1/s) |
+| --- | --- | ---: | ---: | --- | ---: | ---: |
+| nfet_01v8 | tt | 0.86 | 4.27e4 | 0.55 – 1 | none below 8 um | – |
+| nfet_01v8 | ss | none | – | – | none (no W_INWE) | – |
+| nfet_01v8_lvt | tt | none | – | – | none (no W_INWE) | – |
+| nfet_01v8_lvt | ss | none | – | – | none (no W_INWE) | – |
+| pfet_01v8 | tt | 0.52 | 1.35e6 | 0.42 – 0.55 | none below 8 um | – |
+| pfet_01v8 | ss | 0.62 | 4.29e5 | 0.55 – 1 | none below 8 um | – |
+| pfet_01v8_lvt | tt | 0.42 | 1.88e8 | 0.42 – 0.55 | none below 8 um | – |
+| pfet_01v8_lvt | ss | 0.42 | 2.51e7 | 0.42 – 0.55 | none below 8 um | – |
 
-- tt, nfet_01v8: 0.86 (bin 1)
-- tt, nfet_01v8_lvt: none
-- tt, pfet_01v8: 0.52 (bin 0), 0.56 (bin 1)
-- tt, pfet_01v8_lvt: 0.42 (bin 0)
-- ss, nfet_01v8: 0.64 (bin 1)
-- ss, nfet_01v8_lvt: none
-- ss, pfet_01v8: 0.62 (bin 1)
-- ss, pfet_01v8_lvt: 0.42 (bin 0)
+Maxima and crossings that did not count, up to the W_INWE or boundary found:
+
+- tt, nfet_01v8: crossing at 1.02 um, within one grid step (0.02 um) of the edge at 1 um
+- ss, nfet_01v8: maximum at 0.64 um, prominence 663.2 /s under the step 3482 /s at the edge at 0.55 um
+- ss, nfet_01v8: maximum at 3 um, COC falls after it only across the edge at 3 um
+- ss, nfet_01v8: maximum at 5.005 um, COC rises to it only across the edge at 5 um
+- ss, nfet_01v8_lvt: maximum at 1 um, COC falls after it only across the edge at 1 um
+- ss, nfet_01v8_lvt: maximum at 3 um, COC falls after it only across the edge at 3 um
+- ss, nfet_01v8_lvt: maximum at 5 um, COC falls after it only across the edge at 5 um
+
+## Decisions next to a bin edge
+
+Every W_INWE, Region boundary and decision within two grid steps of a model width-bin edge:
+
+- tt, pfet_01v8: W_INWE 0.52 um, 0.03 um below the edge at 0.55 um, where COC steps by -670 /s (-0.05%); prominence 3.08e3 /s
+- tt, pfet_01v8: W_opt of pts_inv_opt (split) 1.04 um, 0.04 um above the edge at 1 um, where COC steps by -6.58e3 /s (-0.65%)
 
 ## Finger widths
 
-A split device uses fingers of its W_INWE at tt, or of 0.42 um where it has none, because its COC still rises through its first model width bin. Decisions use tt; the full search with bin edges comes with the rule.
+A split device uses fingers of its W_INWE at tt, or of 0.42 um where it has none. Decisions use tt.
 
 | device | W_INWE tt (um) | COC there | COC at 0.42 um | W_INWE ss (um) | finger width (um) |
 | --- | ---: | ---: | ---: | ---: | ---: |
 | nfet_01v8_lvt | none | – | 3.837e5 | none | 0.42 |
-| pfet_01v8 | 0.52 | 1.351e6 | 1.231e6 | none | 0.52 |
+| pfet_01v8 | 0.52 | 1.351e6 | 1.231e6 | 0.62 | 0.52 |
 
 ## Strength ratio
 
@@ -192,4 +204,56 @@ The same session, one point with `option gmin=1e-12` (ngspice's default) against
 | nfet_01v8_lvt | 0.307 | 0.307 | 0.478 | 0.178 | 2.68 |
 | pfet_01v8 | 0.99 | 0.99 | 2.54 | 2.24 | 1.13 |
 | pfet_01v8_lvt | 190 | 190 | 768 | 768 | 1 |
+
+## Delay check
+
+Each device discharges (NMOS, from VDD) or charges (PMOS, from 0) a 10 fF capacitor to VDD/2 = 0.15 V. Its gate is held at the on bias from t = 0 and its source and body sit at their rail. The time is compared with D = C·VDD/(2I) from the letter "A gate sizing and transistor fingering strategy for subthreshold CMOS circuits", section 2, with C = 10 fF and I the table's on-current at |VGS| = |VDS| = VDD. Each transient stops at 4 times its expected delay and takes at most 800 steps (`study/coc/delay.tcl`, one ngspice session per corner).
+
+| device | W (um) | corner | I (nA) | time (us) | D (us) | ratio |
+| --- | ---: | --- | ---: | ---: | ---: | ---: |
+| nfet_01v8 | 0.86 | tt | 0.0785 | 24.2 | 19.1 | 1.267 |
+| nfet_01v8 | 3.36 | tt | 0.647 | 3.52 | 2.32 | 1.519 |
+| nfet_01v8_lvt | 0.42 | tt | 0.307 | 5.64 | 4.89 | 1.152 |
+| nfet_01v8_lvt | 3.36 | tt | 4.21 | 0.521 | 0.357 | 1.460 |
+| pfet_01v8 | 0.52 | tt | 1.34 | 1.28 | 1.12 | 1.144 |
+| pfet_01v8 | 3.36 | tt | 3.3 | 0.644 | 0.455 | 1.416 |
+| pfet_01v8_lvt | 0.42 | tt | 190 | 0.00934 | 0.00788 | 1.186 |
+| pfet_01v8_lvt | 3.36 | tt | 867 | 0.0024 | 0.00173 | 1.386 |
+| nfet_01v8 | 0.42 | ss | 0.000928 | 1.99e3 | 1.62e3 | 1.231 |
+| nfet_01v8 | 3.36 | ss | 0.238 | 9.55 | 6.31 | 1.515 |
+| nfet_01v8_lvt | 0.42 | ss | 0.0367 | 47.5 | 40.9 | 1.161 |
+| nfet_01v8_lvt | 3.36 | ss | 1.16 | 1.86 | 1.29 | 1.444 |
+| pfet_01v8 | 0.62 | ss | 0.514 | 3.38 | 2.92 | 1.158 |
+| pfet_01v8 | 3.36 | ss | 0.917 | 2.29 | 1.64 | 1.402 |
+| pfet_01v8_lvt | 0.42 | ss | 23.3 | 0.0778 | 0.0645 | 1.207 |
+| pfet_01v8_lvt | 3.36 | ss | 146 | 0.0147 | 0.0103 | 1.431 |
+
+Parts of the ratio, from operating points of a copy of each device with its drain on a source at the start level, halfway and VDD/2. The drain C is capbd + cgdo + cdd at the start. The bounds and the prediction are explained below.
+
+| device | W (um) | corner | drain C (fF) | I(VDD/2) / I(VDD) | I(VDD) / table I | lower bound | upper bound | predicted | ratio |
+| --- | ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| nfet_01v8 | 0.86 | tt | 0.718 | 0.713 | 1.0000 | 1.072 | 1.510 | 1.267 | 1.267 |
+| nfet_01v8 | 3.36 | tt | 2.74 | 0.706 | 1.0000 | 1.274 | 1.826 | 1.519 | 1.519 |
+| nfet_01v8_lvt | 0.42 | tt | 0.308 | 0.795 | 1.0000 | 1.031 | 1.299 | 1.153 | 1.152 |
+| nfet_01v8_lvt | 3.36 | tt | 2.45 | 0.735 | 1.0000 | 1.245 | 1.715 | 1.461 | 1.460 |
+| pfet_01v8 | 0.52 | tt | 0.338 | 0.818 | 1.0000 | 1.034 | 1.266 | 1.144 | 1.144 |
+| pfet_01v8 | 3.36 | tt | 1.9 | 0.715 | 1.0000 | 1.190 | 1.680 | 1.416 | 1.416 |
+| pfet_01v8_lvt | 0.42 | tt | 0.26 | 0.724 | 1.0000 | 1.026 | 1.420 | 1.187 | 1.186 |
+| pfet_01v8_lvt | 3.36 | tt | 1.74 | 0.701 | 1.0000 | 1.174 | 1.691 | 1.387 | 1.386 |
+| nfet_01v8 | 0.42 | ss | 0.396 | 0.710 | 1.0000 | 1.040 | 1.468 | 1.231 | 1.231 |
+| nfet_01v8 | 3.36 | ss | 3 | 0.740 | 1.0000 | 1.300 | 1.779 | 1.515 | 1.515 |
+| nfet_01v8_lvt | 0.42 | ss | 0.336 | 0.788 | 1.0000 | 1.034 | 1.314 | 1.162 | 1.161 |
+| nfet_01v8_lvt | 3.36 | ss | 2.67 | 0.776 | 1.0000 | 1.267 | 1.652 | 1.444 | 1.444 |
+| pfet_01v8 | 0.62 | ss | 0.413 | 0.809 | 1.0000 | 1.041 | 1.290 | 1.159 | 1.158 |
+| pfet_01v8 | 3.36 | ss | 2 | 0.741 | 1.0000 | 1.200 | 1.636 | 1.402 | 1.402 |
+| pfet_01v8_lvt | 0.42 | ss | 0.275 | 0.703 | 1.0000 | 1.027 | 1.464 | 1.208 | 1.207 |
+| pfet_01v8_lvt | 3.36 | ss | 1.84 | 0.672 | 1.0000 | 1.184 | 1.780 | 1.432 | 1.431 |
+
+Every simulated time is longer than D, by a ratio of 1.144 to 1.519, for two reasons. The device's own drain junction and gate-drain overlap load the output beside the 10 fF: 0.26 to 0.72 fF at 0.42 and 0.52 and 0.62 and 0.86 um, which adds 3 to 7% to C, and 1.74 to 3.00 fF at 3.36 um, which adds 17 to 30% to C. The current also falls as |VDS| drops from 0.3 to 0.15 V. At VDD/2 it is 67 to 82% of its value at VDD, while (1 − e^(−VDS/VT)) alone would lower it by 0.3%, so DIBL makes nearly all of the fall. Integrating (10 fF + drain C)/I over the three levels (Simpson's rule) predicts every ratio within 0.1%. The copies' currents at VDD equal the table's to its six printed digits.
+
+### Band
+
+The ratio must lie within 1.00 to 1.85. It cannot fall under 1, because the drain capacitance only adds to the load and the current only falls from its table value as |VDS| drops. It cannot exceed (C + the largest drain C)/C times the table's current over the least along the swing, the upper bound above. Over the three levels of every point the drain C rises and the current falls. The lower bounds of these points run from 1.026, the upper bounds up to 1.826 (nfet_01v8 at 3.36 um, tt), so the band holds every point's bounds. A 20 fF load adds 1 to the first factor, which would put the lower bounds at 2.026 or more, above the band. A reversed edge (an NMOS follower charging the capacitor from 0, a PMOS discharging it from VDD) loses its VGS as the output moves, and its time is far longer. A factor of 2 in either direction leaves the band.
+
+Every point above lies within the band.
 
