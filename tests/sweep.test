@@ -314,11 +314,11 @@ test sweep-3.2 {the session's rows equal the committed tables' rows at the same 
 
 # The delay check's section ends the report and needs its own transients, so it is compared only
 # for being there.
-test sweep-3.3 {the committed report is what the sweep writes from the committed tables and this session, then the delay section} -body {
+test sweep-3.3 {the committed report is what the sweep writes from the committed tables, the rule's decisions and this session, then the delay section} -body {
     set text [sim::read_text [file join $root results coc.md]]
     set start [string first "\n## Method\n" $text]
     if {$start < 0} { error "results/coc.md has no Method section" }
-    set ours [sweep::report_body $committed $measures [sweep::widths]]
+    set ours [sweep::report_body $committed $measures [sweep::widths] [sweep::rule_decisions $committed]]
     set theirs [split [string trim [string range $text $start end]] \n]
     set out {}
     foreach a $ours b [lrange $theirs 0 [llength $ours]-1] { if {$a ne $b} { lappend out "written: $a" "committed: $b"; break } }

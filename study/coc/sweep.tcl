@@ -717,6 +717,21 @@ proc ::sweep::delay_points {tables found} {
     return $points
 }
 
+# RULE DECISIONS
+
+# the step-5 rule on the standard size, as items for the edge list
+proc ::sweep::rule_decisions {tables} {
+    variable root
+    if {[info procs ::rule::decide] eq ""} { uplevel #0 [list source [file join $root study rule rule.tcl]] }
+    set size [rule::standard_size [dict get $tables tt] nfet_01v8_lvt pfet_01v8]
+    set items {}
+    foreach {device w} [list nfet_01v8_lvt [dict get $size W_n] pfet_01v8 [dict get $size W_p]] {
+        set decision [rule::decide $device $w [dict get $tables tt]]
+        lappend items [dict create corner tt device $device what "W_opt of pts_inv_opt ([dict get $decision decision])" w $w]
+    }
+    return $items
+}
+
 # MAIN
 
 proc ::sweep::main {} {
@@ -747,15 +762,7 @@ proc ::sweep::main {} {
     set delay [delay::run_all [delay_points $tables [find $tables]] [file join $run_folder delay]]
     if {[llength [delay::check $delay]]} { error "sweep: delay check outside its band: [delay::check $delay]" }
 
-    # rule decisions of the standard size, for the edge list
-    uplevel #0 [list source [file join $root study rule rule.tcl]]
-    set size [rule::standard_size [dict get $tables tt] nfet_01v8_lvt pfet_01v8]
-    set decisions {}
-    foreach {device w} [list nfet_01v8_lvt [dict get $size W_n] pfet_01v8 [dict get $size W_p]] {
-        set decision [rule::decide $device $w [dict get $tables tt]]
-        lappend decisions [dict create corner tt device $device what "W_opt of pts_inv_opt ([dict get $decision decision])" w $w]
-    }
-    set body [report_body $tables $measures $widths $decisions [delay::report $delay]]
+    set body [report_body $tables $measures $widths [rule_decisions $tables] [delay::report $delay]]
 
     set seconds [format %.1f [dict get $run seconds]]
     set total [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
