@@ -342,3 +342,23 @@ proc ::pts::place_slice {slice i x} {
     identify ${slice}_$i
     select clear
 }
+
+# INVERTER SLICE
+
+# One inverter slice with every view, the whole body of an inverter's layout script. Magic is left
+# at the end, so the script's caller sees a Tcl error as exit status 1.
+proc ::pts::inverter_cell {cell nmos pmos root} {
+    if {[catch {
+        drc off
+        load $cell -silent
+        slice::check [dict get $nmos L]
+        set slice [paint_inverter $nmos $pmos]
+        set_boundary [dict get $slice width]
+        write_views $cell $root
+        puts "$cell: width [dict get $slice width] um, A at x = [dict get $slice A] um, Y at x = [dict get $slice Y] um"
+    } message]} {
+        puts stderr "$cell: $message"
+        exit 1
+    }
+    quit -noprompt
+}

@@ -1,0 +1,7 @@
+# nfet split into fingers of the least width, sizes in um
+set nmos {model nfet_01v8_lvt K 8 W 0.42 L 0.15}
+set pmos {model pfet_01v8     K 1 W 1.04 L 0.15}
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root magic lib paint.tcl]
+::pts::inverter_cell pts_inv_npts $nmos $pmos $root
