@@ -71,6 +71,71 @@ test size-1.4 {the stated split totals equal the unsplit widths exactly} -body {
          [same [expr {[dict get $stated K_p] * [dict get $stated wf_p]}] [dict get $stated W_p]]
 } -result {1 1}
 
+# SIZINGS
+
+# rows of results/decisions.tsv as dicts keyed by cell and device
+proc decision_rows {path} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set header {}
+    set rows [dict create]
+    foreach line $lines {
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [split $line \t]
+        if {$header eq ""} { set header $fields; continue }
+        if {[llength $fields] != [llength $header]} { error "size: $path: a row of [llength $fields] fields" }
+        set row [dict create]
+        foreach key $header value $fields { dict set row $key $value }
+        dict set rows [dict get $row cell] [dict get $row device] $row
+    }
+    return $rows
+}
+
+# the form a row builds: model K W
+proc built_form {row} {
+    set built [dict get $row built]
+    if {$built eq "one gate"} { return [list model [dict get $row type] K 1 W [dict get $row built_um] L 0.15] }
+    if {![regexp {^(\d+) x ([0-9.]+) um$} $built -> fingers width]} { error "size: garbled built form '$built'" }
+    return [list model [dict get $row type] K $fingers W $width L 0.15]
+}
+
+foreach cell {pts_inv_std pts_inv_ppts pts_inv_npts pts_inv_pnpts pts_inv_opt} {
+    test size-4.$cell "the schematic of $cell builds its rows of results/decisions.tsv at the stated totals" -body {
+        set stated [report_size results/coc.md]
+        set rows [decision_rows results/decisions.tsv]
+        set devices [::pts::sizes::schematic_devices xschem/$cell.sch]
+        set bad {}
+        foreach {device total} [list M1 [dict get $stated W_n] M2 [dict get $stated W_p]] {
+            set form [built_form [dict get $rows $cell $device]]
+            set difference [::pts::sizes::compare $form $devices]
+            if {$difference ne ""} { lappend bad $difference }
+            if {![same [expr {[dict get $form K] * [dict get $form W]}] $total]} { lappend bad "$device total [dict get $form K] x [dict get $form W] um is not $total um" }
+        }
+        set bad
+    } -result {}
+}
+
+test size-4.6 {the OPT-PTS rows build what the rule decides} -body {
+    set rows [decision_rows results/decisions.tsv]
+    set bad {}
+    foreach device {M1 M2} {
+        set row [dict get $rows pts_inv_opt $device]
+        set form [built_form $row]
+        switch -- [dict get $row rule] {
+            split { set want [list [dict get $row k] [dict get $row finger_um]] }
+            keep { set want [list 1 [dict get $row w_opt_um]] }
+            default { error "size: rule '[dict get $row rule]' is neither split nor keep" }
+        }
+        if {[dict get $form K] != [lindex $want 0] || ![same [dict get $form W] [lindex $want 1]]} { lappend bad "$device builds [dict get $form K] x [dict get $form W], the rule wants $want" }
+    }
+    set bad
+} -result {}
+
+test size-4.7 {a built form that names no fingers fails} -body {
+    built_form {type pfet_01v8 built {two fingers} built_um 1.04}
+} -returnCodes error -result {size: garbled built form 'two fingers'}
+
 # RULE
 
 # a / b that puts W_P before rounding at X pfet fingers of 0.50 um, with W_N = 8 x 0.42 = 3.36 um
