@@ -8,7 +8,10 @@ A cell that is not built yet has a `brief:cell:` row in `signoff/pending`. A rul
 |---|---|---|---|
 | `pts_inv_std` | inverter, standard sizing, one gate each (W_N = 3.36 um, W_P from the strength ratio, `results/coc.md`) | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | built |
 | `pts_inv_std_x2` | abutment array of two `pts_inv_std`, 2.76 um wide, ports A0 A1 Y0 Y1 VDD VSS (`doc/slice.md`, "Abutment array") | as above, with drc of the shared edge | built |
-| `pts_inv_ppts`, `_npts`, `_pnpts`, `_opt` | the same total widths split on P, on N, on both, and as the rule decides | as above, and the own finger check | not built |
+| `pts_inv_ppts` | the standard totals with the pfet as 2 fingers of 0.52 um, 1.84 um wide | as `pts_inv_std`, and the own finger check | built |
+| `pts_inv_npts` | the nfet as 8 fingers of 0.42 um, 4.60 um wide | as above | built |
+| `pts_inv_pnpts` | both split (8 x 0.42 um and 2 x 0.52 um), 4.60 um wide | as above | built |
+| `pts_inv_opt` | as `results/decisions.tsv` decides: the nfet kept at 3.36 um (nfet_01v8_lvt has no W_INWE), the pfet split into 2 x 0.52 um. It is the same circuit and layout as `pts_inv_ppts`, built as its own cell all the same | as above | built |
 | `pts_nand2_en` | ring enable, its two inputs sized unequally so that swapping them changes the arcs | logic, arcs | not built |
 | `pts_tff` | toggle flop with reset, the divider's stage | logic, arcs | not built |
 | `pts_ring_std` … `pts_ring_opt`, `pts_ring_hd` | 19 stages and a divide-by-16 tap of four `pts_tff` on its own supply pin (VDD_DIV) | bench `ring_V` | not built |
