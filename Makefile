@@ -30,7 +30,7 @@ CELL_LIST := cells.tsv sim/cells.tcl
 CHAR := char/char.tcl char/liberty.tcl char/grid.tcl $(SIM) $(CELL_LIST) signoff/pts.toml signoff/pts.limits.toml
 
 .PHONY: all schematics layouts extracted lib lef verilog views study plots test tests \
-        drawn-core char-core judge-core judge-all pending clean
+        drawn-core char-core judge-core judge-all fingers pending clean
 
 all: lib lef verilog study
 
@@ -112,6 +112,10 @@ char-core: drawn-core lib $(CELLS_core:%=build/verilog/%.v)
 judge-core: drawn-core char-core
 	signoff run signoff/pts.toml -D stage=core --only $(STAGE_CHECKS) | tee build/signoff-core.txt
 
+# netgen merges parallel devices, so LVS cannot tell K fingers from one device of their total W.
+fingers: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/schematic/%.spice) | results/decisions.tsv
+	tclsh checks/fingers.tcl -all | tee build/fingers.txt
+
 judge-all: all
 	signoff run signoff/pts.toml | tee build/signoff-all.txt
 
@@ -124,6 +128,7 @@ test:
 	@bash .ci/stage.sh "stage 1: core cells: netlists, layouts, LEF, extraction" $(MAKE) --no-print-directory drawn-core
 	@bash .ci/stage.sh "stage 1: core cells: characterisation at tt and ss, Verilog" $(MAKE) --no-print-directory char-core
 	@bash .ci/stage.sh "stage 1: core cells: signoff -D stage=core" $(MAKE) --no-print-directory judge-core
+	@bash .ci/stage.sh "stage 1: core cells: finger check" $(MAKE) --no-print-directory fingers
 	@bash .ci/stage.sh "stage 2: sequential cells" echo "no sequential cell is built yet: their brief:cell rows stand in signoff/pending"
 	@bash .ci/stage.sh "stage 3: more cells" echo "no cell of stage 3 is built yet: their brief:cell rows stand in signoff/pending"
 	@bash .ci/stage.sh "study: COC sweep, delay check, device choice, rule decisions, plots" $(MAKE) --no-print-directory -B study plots

@@ -100,9 +100,9 @@ test cells-3.1 {list core prints the core cells, one a line} -body {
     exec tclsh sim/cells.tcl -file [write command.tsv "$core_line$seq_line$nand_line"] list core
 } -result "pts_inv_std\npts_nand2"
 
-test cells-3.2 {list core on cells.tsv prints its core cells} -body {
-    exec tclsh sim/cells.tcl list core
-} -result "pts_inv_std\npts_inv_std_x2"
+test cells-3.2 {list core on cells.tsv prints its core cells, one a line, in the file's order} -body {
+    expr {[exec tclsh sim/cells.tcl list core] eq [join [cells::of_stage core] \n]}
+} -result 1
 
 test cells-3.3 {ports prints the port order} -body {
     exec tclsh sim/cells.tcl ports pts_inv_std_x2
