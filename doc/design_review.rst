@@ -21,7 +21,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - The COC of nfet_01v8_lvt rises with W, so it has no W_INWE and the N-PTS, PN-PTS and K sizings had no finger width.
      - high
      - A split device uses W_INWE where its type has one and 0.42 um where it has none. The rule keeps a device without W_INWE, and a kept device is built at W_opt. ``results/decisions.tsv`` gives the built width beside W_opt and K.
-     - Tests ``coc-4.9``, ``coc-6.1``, ``size-2.3``, ``rule-1.2``, ``rule-1.3`` and ``decisions-1.4``.
+     - Tests ``coc-4.9``, ``coc-6.1``, ``size-2.3``, ``rule-1.2``, ``rule-1.3``, ``decisions-1.4`` and ``fingers-4.2``. The N-PTS and PN-PTS slices split the nfet into 8 fingers of 0.42 um.
    * - O3
      - With ngspice's default gmin of 1e-12 S, a ring of the kit's inverters at ss read 25.7 fJ a cycle against 4.75 fJ with 1e-18 S.
      - medium
@@ -56,7 +56,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - Three planted faults would pass. A P-PTS split of K = 1 merges to itself, a re-characterising build hides the NAND2 swap and the falling-edge fault, and deleting a middle finger on shared diffusion shorts Y to VSS.
      - high
      - The standard size gives K of at least 2 on the split side (K_N = 8, K_P = 2). Fault builds never re-characterise. The N-PTS patch deletes the end finger with its diffusion.
-     - Tests ``size-1.4`` and ``size-2.5``. Each fault must fail ``signoff run``, in step 3 (``brief:fault:npts_finger_deleted``, ``brief:fault:ppts_fingers_merged``), step 4 (``brief:fault:nand2_inputs_swapped``) and step 7 (``brief:fault:det_fall_phase_inverted``).
+     - Tests ``size-1.4``, ``size-2.5``, ``fingers-2.3`` and ``fingers-8.1``. The whole ``signoff run`` catches ``npts_finger_deleted`` by lvs and ``ppts_fingers_merged`` by the own finger check. The NAND2 fault comes in step 4 (``brief:fault:nand2_inputs_swapped``) and the falling-edge fault in step 7 (``brief:fault:det_fall_phase_inverted``).
    * - L5
      - Model width-bin edges put steps into COC. nfet_01v8 at ss jumps from 10.6 pA to 16.7 pA across the 0.55 um edge, and the W_INWE of pfet_01v8 moves across it from tt to ss.
      - medium
