@@ -136,7 +136,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - Every nfet_01v8_lvt is kept, and a kept W_opt of 0.62 um built as 0.42 um loses 35% of its drive (0.31 against 0.47 nA), which skews rise against fall by about 1.7.
      - medium
      - Kept devices are built at W_opt in both sizings, not rounded to a finger multiple. ``results/decisions.tsv`` gives the built width beside W_opt and K.
-     - A decisions case with a kept 0.62 um nfet must give that width in the schematic and pass the finger check, in steps 2 and 3 (``brief:check:fingers``).
+     - Tests ``rule-1.3`` (a kept 0.62 um nfet is built at 0.62 um) and ``fingers-4.1`` (the finger check passes it and fails a kept width off by a grid step).
    * - K1
      - A straight-ramp input understates in-circuit delay. ``pts_inv_std`` into 10 fF at tt fell in 2.76 us from a ramp and in 3.41 us when driven by a ``pts_inv_std``.
      - medium
