@@ -29,10 +29,10 @@ SIM := sim/sim.tcl
 CELL_LIST := cells.tsv sim/cells.tcl
 CHAR := char/char.tcl char/liberty.tcl char/grid.tcl $(SIM) $(CELL_LIST) signoff/pts.toml signoff/pts.limits.toml
 
-.PHONY: all schematics layouts extracted lib lef verilog views study plots test tests \
+.PHONY: all schematics layouts extracted lib lef verilog views study plots split test tests \
         drawn-core char-core judge-core judge-all fingers pending clean
 
-all: lib lef verilog study
+all: lib lef verilog study results/split.md
 
 # NETLISTS AND LAYOUTS
 
@@ -94,6 +94,14 @@ results/decisions.tsv: study/rule/decisions.tcl $(RULE) study/coc/choice.tcl res
 
 study: $(COC) results/decisions.tsv
 
+# split against unsplit, one stage of each decisions row on the extracted netlists
+SPLIT := study/split/split.tcl results/decisions.tsv liberty/pts_tt.lib liberty/pts_ss.lib $(CELLS_core:%=build/extracted/%.spice) $(SIM) signoff/pts.toml signoff/pts.limits.toml
+results/split.md: $(SPLIT)
+	tclsh study/split/split.tcl
+
+split: $(SPLIT)
+	tclsh study/split/split.tcl
+
 # COC against W, one PNG per corner under build/plots (not committed)
 plots: study/coc/plot.tcl results/coc_tt.csv results/coc_ss.csv
 	tclsh study/coc/plot.tcl
@@ -132,6 +140,7 @@ test:
 	@bash .ci/stage.sh "stage 2: sequential cells" echo "no sequential cell is built yet: their brief:cell rows stand in signoff/pending"
 	@bash .ci/stage.sh "stage 3: more cells" echo "no cell of stage 3 is built yet: their brief:cell rows stand in signoff/pending"
 	@bash .ci/stage.sh "study: COC sweep, delay check, device choice, rule decisions, plots" $(MAKE) --no-print-directory -B study plots
+	@bash .ci/stage.sh "study: split against unsplit" $(MAKE) --no-print-directory split
 	@bash .ci/stage.sh "stage 4: whole sign-off" $(MAKE) --no-print-directory judge-all
 	@$(MAKE) --no-print-directory pending
 	@bash .ci/stage.sh "own tests" $(MAKE) --no-print-directory tests
