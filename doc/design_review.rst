@@ -96,7 +96,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - nfet_01v8_lvt into 10 fF at tt, 0.64 um as two 0.42 um fingers looked 19.4% faster. Width alone gave 23.0%, and the split at equal width was 4.6% slower.
      - medium
      - The unsplit counterpart of a split device is one gate of exactly K × W_f. A kept device is built at W_opt.
-     - Case 2 of ``results/review_cases.md``. Tests ``size-1.4``, ``size-2.1`` and ``size-2.2``. Tests ``rule-1.2`` and ``decisions-1.4`` for the rule's table, and the split study in step 3 (``brief:study:split_vs_unsplit``).
+     - Case 2 of ``results/review_cases.md``. Tests ``size-1.4``, ``size-2.1`` and ``size-2.2``. Tests ``rule-1.2`` and ``decisions-1.4`` for the rule's table, and ``split-2.3`` to ``split-2.5`` for the split study, whose run at 99d5a55 is ``results/split.md``.
    * - R3
      - On a stand-in latch at tt, clock-to-Q grew 10% at a data-to-clock time of 2.686 us and capture failed at 1.896 us. A capture-only check accepts the times between, where clock-to-Q reached 9.6 times its early value.
      - high
