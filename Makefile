@@ -121,7 +121,7 @@ judge-core: drawn-core char-core
 	signoff run signoff/pts.toml -D stage=core --only $(STAGE_CHECKS) | tee build/signoff-core.txt
 
 # netgen merges parallel devices, so LVS cannot tell K fingers from one device of their total W.
-fingers: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/schematic/%.spice) | results/decisions.tsv
+fingers: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/schematic/%.spice)
 	tclsh checks/fingers.tcl -all | tee build/fingers.txt
 
 judge-all: all
