@@ -110,6 +110,14 @@ proc ::char::ports {netlist cell} {
 
 proc ::char::number {x} { return [format %.6g $x] }
 
+# INPUT EDGE
+
+# PWL points of one input edge from level FROM to level TO, starting at START, for a table transition
+# TRANSITION (20% to 80%). Each argument is a number or an ngspice expression without braces.
+proc ::char::edge_pwl {start transition from to} {
+    return "{$start} {$from} {$start+($transition)/0.6} {$to}"
+}
+
 # DECK
 
 # larger of the two edges' delay plus transition
@@ -172,7 +180,7 @@ proc ::char::deck {cell corner info ports netlist} {
     lappend lines "V$power $power 0 {vdd}"
     lappend lines "V$ground $ground 0 0"
     foreach pin $inputs {
-        lappend lines "Vin_$pin $pin 0 PWL(0 {${pin}_0} {t1} {${pin}_0} {t1+tramp} {${pin}_1} {t2} {${pin}_1} {t2+tramp} {${pin}_0})"
+        lappend lines "Vin_$pin $pin 0 PWL(0 {${pin}_0} [edge_pwl t1 tr ${pin}_0 ${pin}_1] [edge_pwl t2 tr ${pin}_1 ${pin}_0])"
     }
     lappend lines "Xdut $ports $cell"
     foreach output $outputs { lappend lines "Cload_$output $output 0 {cl}" }

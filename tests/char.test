@@ -162,7 +162,7 @@ test char-1.22 {NAND2: the arc of B holds A high and swings B from 0 to 0.3 V} -
 test char-1.23 {inverter circuit: supplies, the input's ramp between its two levels, the cell and its load} -body {
     set deck [dict get [char::deck pts_inv_std tt $inv $inv_ports x.spice] deck]
     split [string range $deck [string first ".include" $deck] [expr {[string first ".control" $deck] - 2}]] \n
-} -result {{.include x.spice} {* tr: 20% to 80% time of the input ramp; the ramp lasts tr / 0.6} {.param tr=1e-07 tramp={tr/0.6} cl=5e-15 t1=5e-06 t2=0.0005} {.param A_0=0 A_1=0} {VVDD VDD 0 {vdd}} {VVSS VSS 0 0} {Vin_A A 0 PWL(0 {A_0} {t1} {A_0} {t1+tramp} {A_1} {t2} {A_1} {t2+tramp} {A_0})} {Xdut A Y VDD VSS pts_inv_std} {Cload_Y Y 0 {cl}}}
+} -result {{.include x.spice} {* tr: 20% to 80% time of the input ramp; the ramp lasts tr / 0.6} {.param tr=1e-07 tramp={tr/0.6} cl=5e-15 t1=5e-06 t2=0.0005} {.param A_0=0 A_1=0} {VVDD VDD 0 {vdd}} {VVSS VSS 0 0} {Vin_A A 0 PWL(0 {A_0} {t1} {A_0} {t1+(tr)/0.6} {A_1} {t2} {A_1} {t2+(tr)/0.6} {A_0})} {Xdut A Y VDD VSS pts_inv_std} {Cload_Y Y 0 {cl}}}
 
 test char-1.24 {inverter grid loop: loads outside, transitions inside, one echoed line a point in the order reduce reads} -body {
     set deck [dict get [inv_deck tt] deck]
