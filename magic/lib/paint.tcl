@@ -362,3 +362,77 @@ proc ::pts::inverter_cell {cell nmos pmos root} {
     }
     quit -noprompt
 }
+
+# ABUTMENT ARRAY
+
+# met1 rectangle of a slice's pin, from its LEF
+proc ::pts::pin_met1 {lef pin} {
+    set handle [open $lef r]
+    set text [read $handle]
+    close $handle
+    if {![regexp "\\n\\s*PIN $pin\\s*\\n(.*?)\\n\\s*END $pin\\s*\\n" $text -> body]} { error "no pin $pin in $lef" }
+    if {![regexp {LAYER met1 ;\s*RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;} $body -> x1 y1 x2 y2]} {
+        error "pin $pin has no met1 RECT in $lef"
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# Slices side by side, each pin labelled with the slice's index (A0, Y0, A1, ...): the inputs of
+# every slice in order, then the outputs, then the straps, as the cell list orders ports. The body of
+# an array's layout script; Magic is left at the end.
+proc ::pts::array_cell {cell slices root} {
+    if {[catch {
+        source [file join $root sim cells.tcl]
+        set lefs {}
+        set offsets {}
+        set x 0
+        foreach slice $slices {
+            lappend lefs [file join $root build lef $slice.lef]
+            lappend offsets $x
+            set x [snap [expr {$x + [slice_width $root $slice]}]]
+        }
+        set array_width $x
+
+        # The slices are read from build/mag as the working folder, so each .mag is named without a path.
+        cd [file join $root build mag]
+        foreach slice [lsort -unique $slices] {
+            if {![file exists $slice.mag]} { error "no build/mag/$slice.mag: run magic/build.sh $slice first" }
+        }
+        drc off
+        load $cell -silent
+        set i 0
+        foreach slice $slices offset $offsets {
+            place_slice $slice $i $offset
+            incr i
+        }
+
+        set index 0
+        foreach {kind class} {inputs input outputs output} {
+            set i 0
+            foreach slice $slices lef $lefs offset $offsets {
+                foreach pin [dict get [::cells::cell $slice] $kind] {
+                    lassign [pin_met1 $lef $pin] x1 y1 x2 y2
+                    label_port $pin$i [incr index] $class signal metal1 [snap [expr {$x1 + $offset}]] $y1 [snap [expr {$x2 + $offset}]] $y2
+                }
+                incr i
+            }
+        }
+
+        # The straps run on across every shared edge, so one label each spans the array.
+        foreach {pin use} {VDD power VSS ground} {
+            foreach slice $slices lef $lefs {
+                lassign [pin_met1 $lef $pin] x1 y1 x2 y2
+                if {$x1 != 0 || abs($x2 - [slice_width $root $slice]) > 1e-6} { error "$slice's $pin strap does not run from side edge to side edge" }
+            }
+            label_port $pin [incr index] inout $use metal1 0 $y1 $array_width $y2
+        }
+
+        set_boundary $array_width
+        write_views $cell $root
+        puts "$cell: [join $slices { | }], width $array_width um"
+    } message]} {
+        puts stderr "$cell: $message"
+        exit 1
+    }
+    quit -noprompt
+}
