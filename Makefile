@@ -17,6 +17,7 @@ CORNERS := tt ss
 cells_of = $(strip $(shell tclsh sim/cells.tcl list $(1))$(if $(filter-out 0,$(.SHELLSTATUS)),$(error sim/cells.tcl list $(1) failed)))
 CELLS := $(call cells_of,all)
 CELLS_core := $(call cells_of,core)
+CELLS_seq := $(call cells_of,seq)
 ifeq ($(CELLS),)
 $(error sim/cells.tcl lists no cell)
 endif
@@ -27,10 +28,10 @@ endif
 MAGIC_LIB := $(wildcard magic/lib/*.tcl)
 SIM := sim/sim.tcl
 CELL_LIST := cells.tsv sim/cells.tcl
-CHAR := char/char.tcl char/liberty.tcl char/grid.tcl $(SIM) $(CELL_LIST) signoff/pts.toml signoff/pts.limits.toml
+CHAR := char/char.tcl char/waveform.tcl char/liberty.tcl char/grid.tcl $(SIM) $(CELL_LIST) signoff/pts.toml signoff/pts.limits.toml
 
 .PHONY: all schematics layouts extracted lib lef verilog views study plots split test tests \
-        drawn-core char-core judge-core judge-all fingers pending clean
+        drawn-core char-core judge-core drawn-seq char-seq judge-seq judge-all fingers fingers-core fingers-seq pending clean
 
 all: lib lef verilog study results/split.md
 
@@ -42,12 +43,14 @@ build/schematic/%.spice: xschem/%.sch xschem/%.sym xschem/netlist.sh $(CELL_LIST
 build/gds/%.gds build/mag/%.mag build/lef/%.lef &: magic/cells/%.tcl $(MAGIC_LIB) magic/build.sh
 	bash magic/build.sh $*
 
-# abutment array: the built slice and its LEF
+# abutment arrays: the built slices and their LEF
 build/gds/pts_inv_std_x2.gds build/mag/pts_inv_std_x2.mag build/lef/pts_inv_std_x2.lef: build/mag/pts_inv_std.mag build/lef/pts_inv_std.lef
 build/schematic/pts_inv_std_x2.spice: xschem/pts_inv_std.sch xschem/pts_inv_std.sym
+build/gds/pts_abut_nand2.gds build/mag/pts_abut_nand2.mag build/lef/pts_abut_nand2.lef: build/mag/pts_inv_std.mag build/lef/pts_inv_std.lef build/mag/pts_nand2_en.mag build/lef/pts_nand2_en.lef
+build/schematic/pts_abut_nand2.spice: xschem/pts_inv_std.sch xschem/pts_inv_std.sym xschem/pts_nand2_en.sch xschem/pts_nand2_en.sym
 
 # Cells are characterised on signoff's own extraction, because that is the netlist its checks simulate.
-build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/pts.toml signoff/cells-all.toml
+build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/pts.toml $(wildcard signoff/cells-*.toml)
 	signoff extract signoff/pts.toml $* > build/extract-$*.txt 2>&1 || { cat build/extract-$*.txt; exit 1; }
 	test -s $@
 
@@ -58,10 +61,13 @@ lef: $(CELLS:%=build/lef/%.lef)
 
 # CHARACTERISATION
 
-# one ngspice session per cell and corner
+# one ngspice session per cell and corner; sequential cells by their own characteriser
 define corner_rules
 build/char/$(1)/%.lib: build/extracted/%.spice $(CHAR)
 	tclsh char/char.tcl $$* $(1)
+
+$(CELLS_seq:%=build/char/$(1)/%.lib): build/char/$(1)/%.lib: build/extracted/%.spice char/seq.tcl $(CHAR)
+	tclsh char/seq.tcl $$* $(1)
 
 build/lib/pts_$(1).lib: $(CELLS:%=build/char/$(1)/%.lib) $(CELLS:%=build/lef/%.lef) $(CHAR)
 	tclsh char/liberty.tcl $(1)
@@ -108,21 +114,32 @@ plots: study/coc/plot.tcl results/coc_tt.csv results/coc_ss.csv
 
 # TESTS AND SIGN-OFF
 
-# A stage run judges its cells on the drawn checks and logic before the next stage spends its
-# minutes. Arcs, specification rows, faults and rebuilt views are judged once, in the whole run.
-STAGE_CHECKS := lock,drc,lvs,lef,original,logic,liberty
+# A stage run judges its cells on the drawn checks, logic, Liberty and arcs before the next stage
+# spends its minutes. Specification rows, faults and rebuilt views are judged once, in the whole run.
+STAGE_CHECKS := lock,drc,lvs,lef,original,logic,liberty,arcs
 
 tests:
 	tclsh tests/all.tcl
 
 drawn-core: $(CELLS_core:%=build/extracted/%.spice) $(CELLS_core:%=build/lef/%.lef)
-char-core: drawn-core lib $(CELLS_core:%=build/verilog/%.v)
+char-core: drawn-core $(foreach corner,$(CORNERS),$(CELLS_core:%=build/char/$(corner)/%.lib))
 judge-core: drawn-core char-core
 	signoff run signoff/pts.toml -D stage=core --only $(STAGE_CHECKS) | tee build/signoff-core.txt
+
+drawn-seq: $(CELLS_seq:%=build/extracted/%.spice) $(CELLS_seq:%=build/lef/%.lef)
+char-seq: drawn-seq $(foreach corner,$(CORNERS),$(CELLS_seq:%=build/char/$(corner)/%.lib))
+judge-seq: drawn-seq char-seq
+	signoff run signoff/pts.toml -D stage=seq --only $(STAGE_CHECKS) | tee build/signoff-seq.txt
 
 # netgen merges parallel devices, so LVS cannot tell K fingers from one device of their total W.
 fingers: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/schematic/%.spice)
 	tclsh checks/fingers.tcl -all | tee build/fingers.txt
+
+fingers-core: $(CELLS_core:%=build/extracted/%.spice) $(CELLS_core:%=build/schematic/%.spice)
+	tclsh checks/fingers.tcl $(CELLS_core) | tee build/fingers-core.txt
+
+fingers-seq: $(CELLS_seq:%=build/extracted/%.spice) $(CELLS_seq:%=build/schematic/%.spice)
+	tclsh checks/fingers.tcl $(CELLS_seq) | tee build/fingers-seq.txt
 
 judge-all: all
 	signoff run signoff/pts.toml | tee build/signoff-all.txt
@@ -134,10 +151,17 @@ pending:
 # stages in order, the own tests last on what was built
 test:
 	@bash .ci/stage.sh "stage 1: core cells: netlists, layouts, LEF, extraction" $(MAKE) --no-print-directory drawn-core
-	@bash .ci/stage.sh "stage 1: core cells: characterisation at tt and ss, Verilog" $(MAKE) --no-print-directory char-core
+	@bash .ci/stage.sh "stage 1: core cells: characterisation at tt and ss" $(MAKE) --no-print-directory char-core
 	@bash .ci/stage.sh "stage 1: core cells: signoff -D stage=core" $(MAKE) --no-print-directory judge-core
-	@bash .ci/stage.sh "stage 1: core cells: finger check" $(MAKE) --no-print-directory fingers
+	@bash .ci/stage.sh "stage 1: core cells: finger check" $(MAKE) --no-print-directory fingers-core
+ifneq ($(CELLS_seq),)
+	@bash .ci/stage.sh "stage 2: sequential cells: netlists, layouts, LEF, extraction" $(MAKE) --no-print-directory drawn-seq
+	@bash .ci/stage.sh "stage 2: sequential cells: characterisation at tt and ss" $(MAKE) --no-print-directory char-seq
+	@bash .ci/stage.sh "stage 2: sequential cells: signoff -D stage=seq" $(MAKE) --no-print-directory judge-seq
+	@bash .ci/stage.sh "stage 2: sequential cells: finger check" $(MAKE) --no-print-directory fingers-seq
+else
 	@bash .ci/stage.sh "stage 2: sequential cells" echo "no sequential cell is built yet: their brief:cell rows stand in signoff/pending"
+endif
 	@bash .ci/stage.sh "stage 3: more cells" echo "no cell of stage 3 is built yet: their brief:cell rows stand in signoff/pending"
 	@bash .ci/stage.sh "study: COC sweep, delay check, device choice, rule decisions, plots" $(MAKE) --no-print-directory -B study plots
 	@bash .ci/stage.sh "study: split against unsplit" $(MAKE) --no-print-directory split

@@ -1,7 +1,7 @@
 namespace eval ::char {
     variable here [file dirname [file normalize [info script]]]
     variable root [file normalize [file join $here ..]]
-    variable settle 3               ;# window past the ramp, in calibrated delays plus transitions
+    variable settle 3               ;# window past the input edge, in calibrated delays plus transitions
     variable steps 200              ;# steps per calibrated delay plus transition, at most
     variable calibration_windows 40 ;# calibration window, in slowest grid transitions
     variable power VDD
@@ -10,6 +10,7 @@ namespace eval ::char {
 source [file join $::char::root sim sim.tcl]
 source [file join $::char::root sim cells.tcl]
 source [file join $::char::here grid.tcl]
+source [file join $::char::here waveform.tcl]
 source [file join $::char::here liberty.tcl]
 
 # LOGIC
@@ -113,9 +114,22 @@ proc ::char::number {x} { return [format %.6g $x] }
 # INPUT EDGE
 
 # PWL points of one input edge from level FROM to level TO, starting at START, for a table transition
-# TRANSITION (20% to 80%). Each argument is a number or an ngspice expression without braces.
+# TRANSITION (20% to 80%): the [models] waveform of the configuration, the one signoff drives.
+# Each argument is a number or an ngspice expression without braces.
 proc ::char::edge_pwl {start transition from to} {
-    return "{$start} {$from} {$start+($transition)/0.6} {$to}"
+    set points {}
+    foreach point [edge_shape] {
+        lassign $point time share
+        lappend points [expr {$time == 0 ? "{$start}" : "{$start+($transition)*[format %.10g $time]}"}]
+        if {$share == 0} {
+            lappend points "{$from}"
+        } elseif {$share == 1} {
+            lappend points "{$to}"
+        } else {
+            lappend points "{($from)+(($to)-($from))*[format %.10g $share]}"
+        }
+    }
+    return [join $points " "]
 }
 
 # DECK
@@ -171,9 +185,10 @@ proc ::char::deck {cell corner info ports netlist} {
     # circuit
     set lines {}
     lappend lines [sim::header $corner "$cell at $corner: characterisation deck written by char/char.tcl"]
+    set length [format %.10g [edge_length]]
     lappend lines ".include $netlist"
-    lappend lines "* tr: 20% to 80% time of the input ramp; the ramp lasts tr / 0.6"
-    lappend lines ".param tr=$fastest tramp={tr/0.6} cl=$load_min t1=[number [expr {$window / 100}]] t2=$window"
+    lappend lines "* tr: 20% to 80% time of the input edge, which lasts $length tr"
+    lappend lines ".param tr=$fastest cl=$load_min t1=[number [expr {$window / 100}]] t2=$window"
     set levels {}
     foreach pin $inputs { lappend levels "${pin}_0=0" "${pin}_1=0" }
     lappend lines ".param [join $levels { }]"
@@ -228,7 +243,7 @@ proc ::char::deck {cell corner info ports netlist} {
             set slew1 "trig v($output) val=$from1 $edge1=1 targ v($output) val=$to1 $edge1=1"
 
             # calibration
-            lappend lines "* calibration: fastest ramp, largest load, long windows"
+            lappend lines "* calibration: fastest edge, largest load, long windows"
             lappend lines "alterparam tr=$fastest" "alterparam cl=$load_max" "alterparam t1=[number [expr {$window / 100}]]" "alterparam t2=$window" "reset"
             lappend lines "tran [number [expr {$window / 2000}]] [number [expr {2.01 * $window}]] 0 [number [expr {$window / 2000}]]"
             lappend lines "meas tran m_cd1 $delay1" "meas tran m_cs1 $slew1"
@@ -244,8 +259,8 @@ proc ::char::deck {cell corner info ports netlist} {
             lappend lines "  foreach tr $trans"
             lappend lines "    let m_s = \$cal$arc * (\$cl + $load_min) / ($load_max + $load_min)"
             lappend lines "    let m_t1 = m_s / 10"
-            lappend lines "    let m_t2 = m_t1 + \$tr / 0.6 + $settle * m_s"
-            lappend lines "    let m_t3 = m_t2 + \$tr / 0.6 + $settle * m_s"
+            lappend lines "    let m_t2 = m_t1 + \$tr * $length + $settle * m_s"
+            lappend lines "    let m_t3 = m_t2 + \$tr * $length + $settle * m_s"
             lappend lines "    let m_tmax = m_s / $steps"
             lappend lines "    alterparam cl=\$cl" "    alterparam tr=\$tr" "    alterparam t1=\$&m_t1" "    alterparam t2=\$&m_t2" "    reset"
             lappend lines "    let m_tstop = m_t3 + 2 * m_tmax"
@@ -269,7 +284,7 @@ proc ::char::deck {cell corner info ports netlist} {
         }
     }
     lappend lines ".endc" ".end"
-    return [dict create deck [join $lines \n] plan $plan vdd $vdd trans $trans loads $loads]
+    return [dict create deck [join $lines \n] plan $plan vdd $vdd trans $trans loads $loads crossing [edge_crossing]]
 }
 
 # REDUCTION
@@ -317,6 +332,7 @@ proc ::char::reduce {cell corner info run out} {
     set plan [dict get $run plan]
     set trans [dict get $run trans]
     set loads [dict get $run loads]
+    set crossing [dict get $run crossing]
     set inputs [dict get $info inputs]
 
     # echoed lines
@@ -362,7 +378,7 @@ proc ::char::reduce {cell corner info run out} {
             for {set it 0} {$it < [llength $trans]} {incr it} {
                 if {![dict exists $points $arc $it $il]} { error "char: arc $arc ($pin to [dict get $entry out]) has no point $it $il" }
                 lassign [dict get $points $arc $it $il] d1 s1 d2 s2 i1 i2 q1 q2 y1 y2 t1 t2 t3
-                set ramp [expr {[lindex $trans $it] / 0.6}]
+                set middle [expr {[lindex $trans $it] * $crossing}]
 
                 # output at its rail at the end of each window
                 foreach {level edge time} [list $y1 $edge1 $t2 $y2 $edge2 $t3] {
@@ -373,8 +389,8 @@ proc ::char::reduce {cell corner info run out} {
                 }
 
                 # internal energy
-                set energy1 [energy $vdd [expr {-$i1}] $leak_low $leak_high $t1 [expr {$t1 + $ramp / 2}] $t2 [expr {$edge1 eq "rise" ? $load : 0}]]
-                set energy2 [energy $vdd [expr {-$i2}] $leak_high $leak_low $t2 [expr {$t2 + $ramp / 2}] $t3 [expr {$edge2 eq "rise" ? $load : 0}]]
+                set energy1 [energy $vdd [expr {-$i1}] $leak_low $leak_high $t1 [expr {$t1 + $middle}] $t2 [expr {$edge1 eq "rise" ? $load : 0}]]
+                set energy2 [energy $vdd [expr {-$i2}] $leak_high $leak_low $t2 [expr {$t2 + $middle}] $t3 [expr {$edge2 eq "rise" ? $load : 0}]]
                 set point [dict create]
                 dict set point $edge1 [dict create delay $d1 slew $s1 energy $energy1]
                 dict set point $edge2 [dict create delay $d2 slew $s2 energy $energy2]

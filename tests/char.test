@@ -15,6 +15,13 @@ proc write {name text} {
     return $path
 }
 
+# Decks are made with a straight-ramp waveform, which keeps the hand figures short. Tests 1.26 to 1.28
+# and 5.19 take other waveforms.
+set project_config $sim::config
+set ramp_config [write ramp.toml "\[spice\]\noptions = \"[sim::spice_options]\"\n\n\[models\]\nwaveform = \[\[0, 0\], \[1, 1\]\]\n"]
+set three_config [write three.toml "\[spice\]\noptions = \"[sim::spice_options]\"\n\n\[models\]\nwaveform = \[\[0, 0\], \[1, 0.7\], \[3, 1\]\]\n"]
+set sim::config $ramp_config
+
 set inv [dict create stage core inputs A outputs Y functions {Y !A}]
 set inv_ports {A Y VDD VSS}
 set buffer [dict create stage core inputs A outputs Y functions {Y A}]
@@ -68,13 +75,13 @@ test char-1.5 {one session: alterparam and reset in loops, one tran per grid poi
     list [regexp -all -line {^\s*tran } $deck] [regexp -all -line {^\s*reset$} $deck] [regexp -all -line {^\s*alterparam tr=\$tr$} $deck]
 } -result {2 4 1}
 
-test char-1.6 {each window follows the calibration, scaled by load: 3 times it past the ramp, steps of 1/200} -body {
+test char-1.6 {each window follows the calibration, scaled by load: 3 times it past the input edge, steps of 1/200} -body {
     lines_of [dict get [inv_deck tt] deck] {let m_(?:s|t1|t2|t3|tmax|tstop) =}
-} -result {{let m_s = $cal1 * ($cl + 5e-15) / (8e-14 + 5e-15)} {let m_t1 = m_s / 10} {let m_t2 = m_t1 + $tr / 0.6 + 3 * m_s} {let m_t3 = m_t2 + $tr / 0.6 + 3 * m_s} {let m_tmax = m_s / 200} {let m_tstop = m_t3 + 2 * m_tmax}}
+} -result {{let m_s = $cal1 * ($cl + 5e-15) / (8e-14 + 5e-15)} {let m_t1 = m_s / 10} {let m_t2 = m_t1 + $tr * 1.666666667 + 3 * m_s} {let m_t3 = m_t2 + $tr * 1.666666667 + 3 * m_s} {let m_tmax = m_s / 200} {let m_tstop = m_t3 + 2 * m_tmax}}
 
-test char-1.7 {the straight ramp lasts the transition over 0.6 (20% to 80%)} -body {
-    regexp -line {^\.param tr=\S+ tramp=\{tr/0.6\}} [dict get [inv_deck tt] deck]
-} -result 1
+test char-1.7 {a straight ramp lasts the transition over 0.6 (20% to 80%)} -body {
+    lines_of [dict get [inv_deck tt] deck] {\* tr:}
+} -result {{* tr: 20% to 80% time of the input edge, which lasts 1.666666667 tr}}
 
 test char-1.8 {a netlist without the cell's port VSS fails} -body {
     char::deck pts_inv_std tt $inv {A Y VDD} x.spice
@@ -138,11 +145,11 @@ test char-1.19 {supply energy, pin charge and the output's level are taken over 
     lines_of [dict get [inv_deck tt] deck] {meas tran m_[eqy][12] }
 } -result {{meas tran m_e1 integ i(vVDD) from=$&m_t1 to=$&m_t2} {meas tran m_e2 integ i(vVDD) from=$&m_t2 to=$&m_t3} {meas tran m_q1 integ i(vin_A) from=$&m_t1 to=$&m_t2} {meas tran m_q2 integ i(vin_A) from=$&m_t2 to=$&m_t3} {meas tran m_y1 find v(Y) at=$&m_t2} {meas tran m_y2 find v(Y) at=$&m_t3}}
 
-test char-1.20 {calibration: fastest ramp, largest load, windows of 40 times the slowest transition (500 us at tt)} -body {
+test char-1.20 {calibration: fastest edge, largest load, windows of 40 times the slowest transition (500 us at tt)} -body {
     set deck [dict get [inv_deck tt] deck]
     list [lines_of $deck {\.param tr=}] [lines_of $deck {alterparam (?:tr|cl|t1|t2)=[0-9]}] [lines_of $deck {tran [0-9]}] \
         [lines_of $deck {meas tran m_c[ds]2 }]
-} -result {{{.param tr=1e-07 tramp={tr/0.6} cl=5e-15 t1=5e-06 t2=0.0005}} {{alterparam tr=1e-07} {alterparam cl=8e-14} {alterparam t1=5e-06} {alterparam t2=0.0005}} {{tran 2.5e-07 0.001005 0 2.5e-07}} {{meas tran m_cd2 trig v(A) val=0.15 fall=1 td=0.0005 targ v(Y) val=0.15 rise=1 td=0.0005} {meas tran m_cs2 trig v(Y) val=0.06 rise=1 td=0.0005 targ v(Y) val=0.24 rise=1 td=0.0005}}}
+} -result {{{.param tr=1e-07 cl=5e-15 t1=5e-06 t2=0.0005}} {{alterparam tr=1e-07} {alterparam cl=8e-14} {alterparam t1=5e-06} {alterparam t2=0.0005}} {{tran 2.5e-07 0.001005 0 2.5e-07}} {{meas tran m_cd2 trig v(A) val=0.15 fall=1 td=0.0005 targ v(Y) val=0.15 rise=1 td=0.0005} {meas tran m_cs2 trig v(Y) val=0.06 rise=1 td=0.0005 targ v(Y) val=0.24 rise=1 td=0.0005}}}
 
 test char-1.21 {NAND2 leakage: one operating point per state, A the more significant; power is -i(VDD) x 0.3 V} -body {
     set run [deck_of $nand2]
@@ -159,10 +166,36 @@ test char-1.22 {NAND2: the arc of B holds A high and swings B from 0 to 0.3 V} -
     lrange [lines_of [string range $deck $start end] {alterparam [AB]_}] 0 3
 } -result {{alterparam A_0=0.3} {alterparam A_1=0.3} {alterparam B_0=0} {alterparam B_1=0.3}}
 
-test char-1.23 {inverter circuit: supplies, the input's ramp between its two levels, the cell and its load} -body {
+test char-1.23 {inverter circuit: supplies, the input's edges between its two levels, the cell and its load} -body {
     set deck [dict get [char::deck pts_inv_std tt $inv $inv_ports x.spice] deck]
     split [string range $deck [string first ".include" $deck] [expr {[string first ".control" $deck] - 2}]] \n
-} -result {{.include x.spice} {* tr: 20% to 80% time of the input ramp; the ramp lasts tr / 0.6} {.param tr=1e-07 tramp={tr/0.6} cl=5e-15 t1=5e-06 t2=0.0005} {.param A_0=0 A_1=0} {VVDD VDD 0 {vdd}} {VVSS VSS 0 0} {Vin_A A 0 PWL(0 {A_0} {t1} {A_0} {t1+(tr)/0.6} {A_1} {t2} {A_1} {t2+(tr)/0.6} {A_0})} {Xdut A Y VDD VSS pts_inv_std} {Cload_Y Y 0 {cl}}}
+} -result {{.include x.spice} {* tr: 20% to 80% time of the input edge, which lasts 1.666666667 tr} {.param tr=1e-07 cl=5e-15 t1=5e-06 t2=0.0005} {.param A_0=0 A_1=0} {VVDD VDD 0 {vdd}} {VVSS VSS 0 0} {Vin_A A 0 PWL(0 {A_0} {t1} {A_0} {t1+(tr)*1.666666667} {A_1} {t2} {A_1} {t2+(tr)*1.666666667} {A_0})} {Xdut A Y VDD VSS pts_inv_std} {Cload_Y Y 0 {cl}}}
+
+test char-1.26 {three-point waveform: each input edge takes its points, and the windows its length of 2.172 transitions} -setup {
+    set sim::config $three_config
+} -body {
+    set deck [dict get [char::deck pts_inv_std tt $inv $inv_ports x.spice] deck]
+    list [lines_of $deck {Vin_A }] [lines_of $deck {let m_t2 =}]
+} -cleanup {
+    set sim::config $ramp_config
+} -result {{{Vin_A A 0 PWL(0 {A_0} {t1} {A_0} {t1+(tr)*0.724137931} {(A_0)+((A_1)-(A_0))*0.7} {t1+(tr)*2.172413793} {A_1} {t2} {A_1} {t2+(tr)*0.724137931} {(A_1)+((A_0)-(A_1))*0.7} {t2+(tr)*2.172413793} {A_0})}} {{let m_t2 = m_t1 + $tr * 2.172413793 + 3 * m_s}}}
+
+test char-1.27 {the project's deck drives the input with the configuration's waveform} -setup {
+    set sim::config $project_config
+} -body {
+    set deck [dict get [char::deck pts_inv_std tt $inv $inv_ports x.spice] deck]
+    string equal [lindex [lines_of $deck {Vin_A }] 0] "Vin_A A 0 PWL(0 {A_0} [char::edge_pwl t1 tr A_0 A_1] [char::edge_pwl t2 tr A_1 A_0])"
+} -cleanup {
+    set sim::config $ramp_config
+} -result 1
+
+test char-1.28 {a configuration without a waveform fails the deck} -setup {
+    set sim::config [write no_waveform.toml "\[spice\]\noptions = \"[sim::spice_options]\"\n"]
+} -body {
+    inv_deck tt
+} -cleanup {
+    set sim::config $ramp_config
+} -returnCodes error -match glob -result {*no \[models\] waveform*}
 
 test char-1.24 {inverter grid loop: loads outside, transitions inside, one echoed line a point in the order reduce reads} -body {
     set deck [dict get [inv_deck tt] deck]
@@ -345,6 +378,17 @@ test char-5.3 {inverter energy at 500 ns and 35 fF, each edge by hand} -body {
     energies [reduced $inv] 1 2
 } -result {7.65583e-16 3.29642e-15}
 
+test char-5.19 {three-point waveform: leakage splits at the input's 50% crossing, 0.5172 transitions into the edge} -setup {
+    set sim::config $three_config
+} -body {
+    # crossing 500 ns x 0.5172 = 258.62 ns, rest of each window 19.741 us
+    # fall: 3.336 fJ less 1 pW x 258.62 ns and 2 pW x 19.741 us
+    # rise: 3.936 fJ less 2 pW x 258.62 ns, 1 pW x 19.741 us and 3.15 fJ
+    energies [reduced $inv] 1 2
+} -cleanup {
+    set sim::config $ramp_config
+} -result {7.65741e-16 3.29626e-15}
+
 test char-5.4 {buffer energy at 500 ns and 35 fF: the load term falls on the first edge} -body {
     # rise: 3.336 fJ less 1 pW x 416.67 ns, 2 pW x 19.583 us and 3.15 fJ
     # fall: 3.936 fJ less 2 pW x 416.67 ns and 1 pW x 19.583 us
@@ -446,4 +490,5 @@ test char-6.3 {a missing corner argument fails} -body {
     exec tclsh char/char.tcl pts_inv_std
 } -returnCodes error -match glob -result {usage: *}
 
+set sim::config $project_config
 cleanupTests

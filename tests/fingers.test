@@ -257,7 +257,7 @@ test fingers-8.1 {every built cell with a schematic passes against its schematic
     set cells [lmap cell [::cells::of_stage all] { expr {[file exists [file join $root xschem $cell.sch]] ? $cell : [continue]} }]
     set lines [split $output \n]
     set bad [lsearch -all -inline -not -regexp $lines {^fingers: \S+: \d+ groups, pass( \(.*\))?$}]
-    list $status [llength $lines] [llength $cells] $bad
-} -match glob -result {0 6 6 {}}
+    list $status [expr {[llength $lines] == [llength $cells]}] [expr {[llength $cells] >= 6}] $bad
+} -result {0 1 1 {}}
 
 cleanupTests

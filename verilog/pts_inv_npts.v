@@ -22,7 +22,7 @@ module pts_inv_npts (
     assign Y_fn = ~A;
     buf    buf_Y (Y, Y_fn);
     specify
-        (A => Y) = (2197.3, 1726.8);
+        (A => Y) = (2304.1, 1884);
     endspecify
 endmodule
 `endcelldefine

@@ -22,7 +22,7 @@ module pts_inv_opt (
     assign Y_fn = ~A;
     buf    buf_Y (Y, Y_fn);
     specify
-        (A => Y) = (1570, 1173.6);
+        (A => Y) = (1674.7, 1328.7);
     endspecify
 endmodule
 `endcelldefine

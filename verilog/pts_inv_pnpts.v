@@ -22,7 +22,7 @@ module pts_inv_pnpts (
     assign Y_fn = ~A;
     buf    buf_Y (Y, Y_fn);
     specify
-        (A => Y) = (1542.9, 1708);
+        (A => Y) = (1647.6, 1865.4);
     endspecify
 endmodule
 `endcelldefine

@@ -51,6 +51,15 @@ namespace eval ::pts {
         m1.4        0.03    MK  "met1 enclosure of mcon"
         m1.5        0.06    MK  "met1 enclosure of mcon on one of two opposite sides"
         m1.6        0.083   MK  "met1 area (um2)"
+        via.1a      0.15    MK  "via1 width and length (M: cut 0.15 in a via1 area grown by via.4a)"
+        via.2       0.17    MK  "via1 spacing"
+        via.4a      0.055   MK  "met1 enclosure of via1"
+        via.5a      0.085   MK  "met1 enclosure of via1 on one of two opposite sides"
+        m2.1        0.14    MK  "met2 width"
+        m2.2        0.14    MK  "met2 spacing"
+        m2.4        0.055   MK  "met2 enclosure of via1"
+        m2.5        0.085   MK  "met2 enclosure of via1 on one of two opposite sides"
+        m2.6        0.0676  MK  "met2 area (um2)"
     }
 
     variable rules [dict create]

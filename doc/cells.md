@@ -12,7 +12,8 @@ A cell that is not built yet has a `brief:cell:` row in `signoff/pending`. A rul
 | `pts_inv_npts` | the nfet as 8 fingers of 0.42 um, 4.60 um wide | as above | built |
 | `pts_inv_pnpts` | both split (8 x 0.42 um and 2 x 0.52 um), 4.60 um wide | as above | built |
 | `pts_inv_opt` | as `results/decisions.tsv` decides: the nfet kept at 3.36 um (nfet_01v8_lvt has no W_INWE), the pfet split into 2 x 0.52 um. It is the same circuit and layout as `pts_inv_ppts`, built as its own cell all the same | as above | built |
-| `pts_nand2_en` | ring enable, its two inputs sized unequally so that swapping them changes the arcs | logic, arcs | not built |
+| `pts_nand2_en` | ring enable Y = !(A & EN), its two inputs sized unequally (below), 2.76 um wide | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the own finger check | built |
+| `pts_abut_nand2` | abutment array of `pts_inv_std` and `pts_nand2_en`, 4.14 um wide, ports A0 A1 EN1 Y0 Y1 VDD VSS | as above, with drc of the shared edge | built |
 | `pts_tff` | toggle flop with reset, the divider's stage | logic, arcs | not built |
 | `pts_ring_std` … `pts_ring_opt`, `pts_ring_hd` | 19 stages and a divide-by-16 tap of four `pts_tff` on its own supply pin (VDD_DIV) | bench `ring_V` | not built |
 | `pts_dff_det_std`, `pts_dff_det_opt`, `pts_dff_det2` | transmission-gate dual-edge flops, the 2-bit one sharing its clock inverters | logic, arcs, own constraint check | not built |
@@ -21,6 +22,35 @@ A cell that is not built yet has a `brief:cell:` row in `signoff/pending`. A rul
 | `pts_chain_std`, `pts_chain_opt` | 32 dual-edge flops closed through one inverter (a twisted ring), clocked by an on-chip ring or, through a clock-select input, an external clock pin | benches `chain_V` and `chain_fmax_V` | not built |
 | `pts_lshift` | level shifter from the 0.3 V core to the die's 1.8 V I/O supply, with an output driver for a stated 10 pF pad load | logic at both supplies, bench `lshift` | not built |
 | `pts_top` | every ring and chain behind a tree of `pts_mux4_tg`, ending in `pts_lshift` | bench `top` | not built |
+
+## The enable NAND2
+
+The enable NAND2 is sized unequally on purpose. A, the ring's feedback, drives the upper nfet next to Y
+(one 3.36 um nfet_01v8_lvt gate) and a 1.04 um pfet_01v8, so it presents the standard inverter's input
+and its rise matches the inverter's (2.28 us against 2.24 us at tt, 500 ns input transition, 15 fF).
+EN is static while the ring runs. Its nfet sits at the bottom of the stack as two 3.36 um legs, which
+cuts the stack's resistance, and its pfet is the least, 0.42 um, because it only holds Y high while the
+ring is stopped. The nfets are whole gates rather than 0.42 um fingers, because the rule keeps
+nfet_01v8_lvt unsplit and 3.36 um is the widest gate the slice holds. We did not double A's nfet,
+since that would double the load on the stage ahead of the NAND2, so A's fall is about 1.5 times that
+of `pts_inv_std`. With the inputs swapped, A's rise delay grows 1.4 to 2.7 times at tt and 1.6 to 3.9
+times at ss, which the planted swap fault relies on.
+
+## The toggle flop
+
+`pts_tff` is a transmission-gate master-slave flop whose input is its own output through a NAND2
+(d = !(sb & resetb)), so Q toggles on each rising CLK, and RESET (active high) forces Q low. Every
+device that drives a storage node or the output has the standard inverter's size (nfet_01v8_lvt
+3.36 um, pfet_01v8 1.04 um): both transmission gates, the forward inverters, the NAND2, the output
+inverter and the two reset devices. The keepers are clocked inverters of minimum-width devices (0.42 um,
+two in series each side). We clock them because a plain minimum keeper is too strong at 0.3 V: one
+0.42 um pfet_01v8 gives about 1.1 nA at tt, while the pull-down through a standard nfet and a
+transmission gate gives about 1.2 to 1.4 nA. A clocked keeper is off while its transmission gate is on,
+so it meets the gate only during clock skew. The reset acts on the storage nodes (m pulled up, s pulled
+down, each against its keeper only) rather than through NOR gates in the loops, because the toggle
+input disagrees with the reset state and a NOR-only reset races the weak keeper when RESET falls while
+CLK is high. The NAND2 holds d high during reset, so the master's reset device never fights the
+transmission gate. The flop has 28 devices.
 
 ## Rules for the unbuilt parts
 
