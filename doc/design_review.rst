@@ -16,7 +16,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - The characteriser wrote ``liberty/`` in place, so the rebuilt check compared a file with itself and a fault build re-characterised the faulty cell.
      - high
      - Views are built under ``build/`` and only ``make views`` copies them into the committed folders. A fault build never re-characterises.
-     - Tests ``views-1.1``, ``views-1.2`` and ``views-1.3``. The whole ``signoff run`` judges the rebuilt views. The NAND2 and falling-edge faults come in step 4 (``brief:fault:nand2_inputs_swapped``) and step 7 (``brief:fault:det_fall_phase_inverted``).
+     - Tests ``views-1.1``, ``views-1.2`` and ``views-1.3``. The whole ``signoff run`` judges the rebuilt views. The whole ``signoff run`` catches ``nand2_inputs_swapped`` on arcs against the committed Liberty, whose build never re-characterises. The falling-edge fault comes in step 7 (``brief:fault:det_fall_phase_inverted``).
    * - O2
      - The COC of nfet_01v8_lvt rises with W, so it has no W_INWE and the N-PTS, PN-PTS and K sizings had no finger width.
      - high
@@ -56,7 +56,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - Three planted faults would pass. A P-PTS split of K = 1 merges to itself, a re-characterising build hides the NAND2 swap and the falling-edge fault, and deleting a middle finger on shared diffusion shorts Y to VSS.
      - high
      - The standard size gives K of at least 2 on the split side (K_N = 8, K_P = 2). Fault builds never re-characterise. The N-PTS patch deletes the end finger with its diffusion.
-     - Tests ``size-1.4``, ``size-2.5``, ``fingers-2.3`` and ``fingers-8.1``. The whole ``signoff run`` catches ``npts_finger_deleted`` by lvs and ``ppts_fingers_merged`` by the own finger check. The NAND2 fault comes in step 4 (``brief:fault:nand2_inputs_swapped``) and the falling-edge fault in step 7 (``brief:fault:det_fall_phase_inverted``).
+     - Tests ``size-1.4``, ``size-2.5``, ``fingers-2.3`` and ``fingers-8.1``. The whole ``signoff run`` catches ``npts_finger_deleted`` by lvs and ``ppts_fingers_merged`` by the own finger check. The NAND2 swap is caught on arcs. The falling-edge fault comes in step 7 (``brief:fault:det_fall_phase_inverted``).
    * - L5
      - Model width-bin edges put steps into COC. nfet_01v8 at ss jumps from 10.6 pA to 16.7 pA across the 0.55 um edge, and the W_INWE of pfet_01v8 moves across it from tt to ss.
      - medium
@@ -141,4 +141,4 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - A straight-ramp input understates in-circuit delay. ``pts_inv_std`` into 10 fF at tt fell in 2.76 us from a ramp and in 3.41 us when driven by a ``pts_inv_std``.
      - medium
      - One stated input edge, ``[models] waveform``, taken from the standard inverter's output, for the characteriser and ``signoff`` alike.
-     - One stage driven by a real stage against its table, per edge, within 5%, and the rings' Liberty-predicted periods in ``results/rings.md``, in step 5 (``brief:study:ring_report``). The characteriser still drives a straight ramp (``char-1.7``).
+     - Test ``waveform-5.2`` (``pts_inv_std`` driven by a real stage against its table at tt, rise +0.27% and fall -2.87%, where the ramp-made table read -7.16% and -15.87%, ``results/waveform.md``), ``waveform-2.3`` and ``char-1.27`` (the characteriser drives the stated edge, scaled as ``signoff`` scales it). The whole ``signoff run`` passes arcs on every cell with it. The rings' Liberty-predicted periods come in step 5 (``brief:study:ring_report``).
