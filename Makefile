@@ -71,10 +71,18 @@ $(CELLS_seq:%=build/char/$(1)/%.lib): build/char/$(1)/%.lib: build/extracted/%.s
 
 build/lib/pts_$(1).lib: $(CELLS:%=build/char/$(1)/%.lib) $(CELLS:%=build/lef/%.lef) $(CHAR)
 	tclsh char/liberty.tcl $(1)
+
+build/lib/pts_core_$(1).lib: $(CELLS_core:%=build/char/$(1)/%.lib) $(CELLS_core:%=build/lef/%.lef) $(CHAR)
+	tclsh char/liberty.tcl $(1) core
+
+build/lib/pts_seq_$(1).lib: $(CELLS_seq:%=build/char/$(1)/%.lib) $(CELLS_seq:%=build/lef/%.lef) $(CHAR)
+	tclsh char/liberty.tcl $(1) seq
 endef
 $(foreach c,$(CORNERS),$(eval $(call corner_rules,$(c))))
 
-lib: $(CORNERS:%=build/lib/pts_%.lib)
+# the whole library per corner, and one per stage that the stage runs read
+STAGES := core $(if $(CELLS_seq),seq)
+lib: $(CORNERS:%=build/lib/pts_%.lib) $(foreach stage,$(STAGES),$(CORNERS:%=build/lib/pts_$(stage)_%.lib))
 
 build/verilog/%.v: build/lib/pts_tt.lib char/verilog.tcl $(CHAR)
 	tclsh char/verilog.tcl $*
@@ -124,12 +132,12 @@ tests:
 drawn-core: $(CELLS_core:%=build/extracted/%.spice) $(CELLS_core:%=build/lef/%.lef)
 char-core: drawn-core $(foreach corner,$(CORNERS),$(CELLS_core:%=build/char/$(corner)/%.lib))
 judge-core: drawn-core char-core
-	signoff run signoff/pts.toml -D stage=core --only $(STAGE_CHECKS) | tee build/signoff-core.txt
+	signoff run signoff/pts.toml -D stage=core -D libset=_core --only $(STAGE_CHECKS) | tee build/signoff-core.txt
 
 drawn-seq: $(CELLS_seq:%=build/extracted/%.spice) $(CELLS_seq:%=build/lef/%.lef)
 char-seq: drawn-seq $(foreach corner,$(CORNERS),$(CELLS_seq:%=build/char/$(corner)/%.lib))
 judge-seq: drawn-seq char-seq
-	signoff run signoff/pts.toml -D stage=seq --only $(STAGE_CHECKS) | tee build/signoff-seq.txt
+	signoff run signoff/pts.toml -D stage=seq -D libset=_seq --only $(STAGE_CHECKS) | tee build/signoff-seq.txt
 
 # netgen merges parallel devices, so LVS cannot tell K fingers from one device of their total W.
 fingers: $(CELLS:%=build/extracted/%.spice) $(CELLS:%=build/schematic/%.spice)

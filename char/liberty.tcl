@@ -3,6 +3,7 @@ namespace eval ::liberty {
     variable root [file normalize [file join $here ..]]
     variable delay_template pts_delay
     variable energy_template pts_energy
+    variable constraint_template pts_constraint
     # The Verilog specify delays are the table entries at this point, counted from 0. At tt it is a
     # 500 ns transition, the grid value nearest the fall transition of pts_inv_std at fan-out 1
     # (0.54 us), and a 15 fF load, fan-out 3 of pts_inv_std. Neither index is at the edge of its table.
@@ -11,6 +12,7 @@ namespace eval ::liberty {
 source [file join $::liberty::root sim sim.tcl]
 source [file join $::liberty::root sim cells.tcl]
 source [file join $::liberty::here grid.tcl]
+source [file join $::liberty::here waveform.tcl]
 
 proc ::liberty::number {x what} {
     if {![string is double -strict $x]} { error "liberty: $what is not a number: '$x'" }
@@ -191,6 +193,210 @@ proc ::liberty::cell_group {record} {
     return $text
 }
 
+# SEQUENTIAL RECORD
+
+# The record that char/seq.tcl writes for a flop with a clear.
+proc ::liberty::read_seq_record {path} {
+    set record [dict create arcs {} functions {} leakage {} caps {} constraints {}]
+    set seen {}
+    set line_number 0
+    foreach line [split [sim::read_text $path] \n] {
+        incr line_number
+        if {$line eq "" || [string match #* $line]} continue
+        set fields [split $line \t]
+        set key [lindex $fields 0]
+        set where "$path line $line_number"
+        switch -- $key {
+            cell - corner {
+                if {[llength $fields] != 2} { error "liberty: $where: garbled $key" }
+                dict set record $key [lindex $fields 1]
+            }
+            vdd {
+                if {[llength $fields] != 2} { error "liberty: $where: garbled vdd" }
+                dict set record vdd [number [lindex $fields 1] "$where: vdd"]
+            }
+            inputs - outputs { dict set record $key [lindex $fields 1] }
+            trans - loads {
+                set values [lindex $fields 1]
+                if {[llength $fields] != 2 || ![llength $values]} { error "liberty: $where: garbled $key" }
+                foreach x $values { number $x "$where: $key" }
+                dict set record $key $values
+            }
+            function {
+                if {[llength $fields] != 3} { error "liberty: $where: garbled function" }
+                dict set record functions [lindex $fields 1] [lindex $fields 2]
+            }
+            flop {
+                if {[llength $fields] != 6} { error "liberty: $where: garbled flop" }
+                dict set record flop [dict create state [lindex $fields 1] inverted [lindex $fields 2] \
+                    next_state [lindex $fields 3] clocked_on [lindex $fields 4] clear [lindex $fields 5]]
+            }
+            leakage {
+                if {[llength $fields] != 3} { error "liberty: $where: garbled leakage" }
+                dict set record leakage [lindex $fields 1] [number [lindex $fields 2] "$where: leakage"]
+            }
+            capacitance {
+                if {[llength $fields] != 4} { error "liberty: $where: garbled capacitance" }
+                dict set record caps [lindex $fields 1] [dict create \
+                    rise [number [lindex $fields 2] "$where: capacitance"] fall [number [lindex $fields 3] "$where: capacitance"]]
+            }
+            arc {
+                if {[llength $fields] != 10} { error "liberty: $where: garbled arc line" }
+                lassign $fields - pin out type it il edge delay slew energy
+                if {$type ni {rising_edge clear}} { error "liberty: $where: garbled timing type $type" }
+                if {$edge ni {rise fall} || ($type eq "clear" && $edge ne "fall")} { error "liberty: $where: garbled edge $edge" }
+                if {![string is digit -strict $it] || ![string is digit -strict $il]} { error "liberty: $where: garbled index" }
+                foreach x [list $delay $slew $energy] { number $x "$where: arc figure" }
+                if {$slew <= 0} { error "liberty: $where: transition $slew s is not positive" }
+                dict set record arcs [list $pin $out $type] grid $it $il $edge [dict create delay $delay slew $slew energy $energy]
+            }
+            constraint {
+                if {[llength $fields] != 8} { error "liberty: $where: garbled constraint" }
+                lassign $fields - kind pin related edge it value fail
+                if {$kind ni {recovery removal pulse_clock_high pulse_clock_low pulse_reset_high}} { error "liberty: $where: garbled constraint kind $kind" }
+                if {$edge ni {rise fall}} { error "liberty: $where: garbled edge $edge" }
+                if {![string is digit -strict $it]} { error "liberty: $where: garbled index" }
+                number $value "$where: constraint value"
+                if {$fail ne "none"} { number $fail "$where: failing trial" }
+                dict set record constraints $kind pin $pin
+                dict set record constraints $kind related $related
+                dict set record constraints $kind edge $edge
+                dict set record constraints $kind values $it $value
+            }
+            seconds { }
+            default { error "liberty: $where: unknown line '$key'" }
+        }
+        lappend seen $key
+    }
+    foreach key {cell corner vdd inputs outputs trans loads function flop leakage capacitance arc constraint} {
+        if {$key ni $seen} { error "liberty: $path has no $key" }
+    }
+
+    # every table full, every pin with a capacitance, both states with a leakage
+    set flop [dict get $record flop]
+    set output [lindex [dict get $record outputs] 0]
+    set count_trans [llength [dict get $record trans]]
+    foreach {type edges} {rising_edge {rise fall} clear fall} {
+        set pin [dict get $flop [expr {$type eq "clear" ? "clear" : "clocked_on"}]]
+        if {![dict exists $record arcs [list $pin $output $type]]} { error "liberty: $path has no $type arc from $pin to $output" }
+        set entry [dict get $record arcs [list $pin $output $type]]
+        for {set it 0} {$it < $count_trans} {incr it} {
+            for {set il 0} {$il < [llength [dict get $record loads]]} {incr il} {
+                foreach edge $edges {
+                    if {![dict exists $entry grid $it $il $edge]} { error "liberty: $path: $type arc lacks $edge at point $it $il" }
+                }
+            }
+        }
+    }
+    foreach kind {recovery removal pulse_clock_high pulse_clock_low pulse_reset_high} {
+        if {![dict exists $record constraints $kind]} { error "liberty: $path has no $kind constraint" }
+        for {set it 0} {$it < $count_trans} {incr it} {
+            if {![dict exists $record constraints $kind values $it]} { error "liberty: $path: $kind lacks transition $it" }
+        }
+    }
+    foreach pin [dict get $record inputs] {
+        if {![dict exists $record caps $pin]} { error "liberty: $path: input $pin has no capacitance" }
+    }
+    foreach when [list !$output $output] {
+        if {![dict exists $record leakage $when]} { error "liberty: $path: no leakage for state $when" }
+    }
+    if {[dict size [dict get $record leakage]] != 2} { error "liberty: $path: [dict size [dict get $record leakage]] leakage states, want 2" }
+    return $record
+}
+
+# one constraint table over the related pin's transition, in ns
+proc ::liberty::constraint_table {indent name record kind} {
+    variable constraint_template
+    set trans {}
+    foreach x [dict get $record trans] { lappend trans [format_value [expr {$x * 1e9}]] }
+    set row {}
+    for {set it 0} {$it < [llength $trans]} {incr it} {
+        lappend row [format_value [expr {[dict get $record constraints $kind values $it] * 1e9}]]
+    }
+    set pad [string repeat " " $indent]
+    return "$pad$name ($constraint_template) \{\n$pad  index_1 ([quoted_list $trans]);\n$pad  values ([quoted_list $row]);\n$pad\}\n"
+}
+
+proc ::liberty::input_pin {record pin extra} {
+    set rise [expr {[dict get $record caps $pin rise] * 1e15}]
+    set fall [expr {[dict get $record caps $pin fall] * 1e15}]
+    set text "  pin ($pin) \{\n    direction : input;\n$extra    related_power_pin : VDD;\n    related_ground_pin : VSS;\n"
+    append text "    capacitance : [format_value [expr {($rise + $fall) / 2}]];\n    rise_capacitance : [format_value $rise];\n    fall_capacitance : [format_value $fall];\n"
+    return $text
+}
+
+proc ::liberty::constraint_group {record related type tables} {
+    set text "    timing () \{\n      related_pin : \"$related\";\n      timing_type : $type;\n"
+    foreach {name kind} $tables { append text [constraint_table 6 $name $record $kind] }
+    append text "    \}\n"
+    return $text
+}
+
+# cell group of a flop with a clear, without area
+proc ::liberty::seq_cell_group {record} {
+    variable delay_template
+    variable energy_template
+    set cell [dict get $record cell]
+    set flop [dict get $record flop]
+    set clock [dict get $flop clocked_on]
+    set clear [dict get $flop clear]
+    set output [lindex [dict get $record outputs] 0]
+    set text "cell ($cell) \{\n"
+    append text "  /* Constraints are bisected in ngspice on the smallest load, both pins at the index_1 transition,\n"
+    append text "   * and taken between 50% crossings. Each value is the shortest trial that worked, and a trial that\n"
+    append text "   * failed lies less than 30% of it (or a tenth of the least CLK-to-Q delay) below it. Recovery:\n"
+    append text "   * RESET falls, then CLK rises, and Q must toggle. Removal: CLK rises, then RESET falls, and Q\n"
+    append text "   * must stay low. Pulse width: the shortest pulse after which Q has toggled (CLK) or cleared\n"
+    append text "   * (RESET). A pulse that works with no plateau is given as its own edge. */\n"
+
+    # leakage in pW per state of Q, the cell's the mean
+    set sum 0.0
+    dict for {when value} [dict get $record leakage] { set sum [expr {$sum + $value}] }
+    append text "  cell_leakage_power : [format_value [expr {$sum / [dict size [dict get $record leakage]] * 1e12}]];\n"
+    dict for {when value} [dict get $record leakage] {
+        append text "  leakage_power () \{\n    when : \"$when\";\n    value : [format_value [expr {$value * 1e12}]];\n    related_pg_pin : VDD;\n  \}\n"
+    }
+    append text "  pg_pin (VDD) \{\n    pg_type : primary_power;\n    voltage_name : \"VDD\";\n  \}\n"
+    append text "  pg_pin (VSS) \{\n    pg_type : primary_ground;\n    voltage_name : \"VSS\";\n  \}\n"
+    append text "  ff ([dict get $flop state], [dict get $flop inverted]) \{\n    next_state : \"[dict get $flop next_state]\";\n"
+    append text "    clocked_on : \"$clock\";\n    clear : \"$clear\";\n  \}\n"
+
+    # clock: high and low pulse widths
+    append text [input_pin $record $clock "    clock : true;\n"]
+    append text [constraint_group $record $clock min_pulse_width {rise_constraint pulse_clock_high fall_constraint pulse_clock_low}]
+    append text "  \}\n"
+
+    # clear: recovery and removal on its falling edge, high pulse width
+    append text [input_pin $record $clear ""]
+    append text [constraint_group $record $clock recovery_rising {fall_constraint recovery}]
+    append text [constraint_group $record $clock removal_rising {fall_constraint removal}]
+    append text [constraint_group $record $clear min_pulse_width {rise_constraint pulse_reset_high}]
+    append text "  \}\n"
+
+    # output: delays in ns, energies in fJ
+    set load_max [format_value [expr {[lindex [dict get $record loads] end] * 1e15}]]
+    append text "  pin ($output) \{\n    direction : output;\n    function : \"[dict get $record functions $output]\";\n"
+    append text "    related_power_pin : VDD;\n    related_ground_pin : VSS;\n    max_capacitance : $load_max;\n"
+    set edge_arc [dict get $record arcs [list $clock $output rising_edge]]
+    append text "    timing () \{\n      related_pin : \"$clock\";\n      timing_type : rising_edge;\n"
+    append text [table 6 cell_rise $delay_template $record $edge_arc delay rise 1e9]
+    append text [table 6 rise_transition $delay_template $record $edge_arc slew rise 1e9]
+    append text [table 6 cell_fall $delay_template $record $edge_arc delay fall 1e9]
+    append text [table 6 fall_transition $delay_template $record $edge_arc slew fall 1e9]
+    append text "    \}\n"
+    # RESET rising makes Q fall, so the clear arc is negative unate.
+    set clear_arc [dict get $record arcs [list $clear $output clear]]
+    append text "    timing () \{\n      related_pin : \"$clear\";\n      timing_sense : negative_unate;\n      timing_type : clear;\n"
+    append text [table 6 cell_fall $delay_template $record $clear_arc delay fall 1e9]
+    append text [table 6 fall_transition $delay_template $record $clear_arc slew fall 1e9]
+    append text "    \}\n"
+    append text "    internal_power () \{\n      related_pin : \"$clock\";\n"
+    append text [table 6 rise_power $energy_template $record $edge_arc energy rise 1e15]
+    append text [table 6 fall_power $energy_template $record $edge_arc energy fall 1e15]
+    append text "    \}\n  \}\n\}\n"
+    return $text
+}
+
 # SIZE W BY H of the cell's MACRO, in um^2
 proc ::liberty::lef_area {path cell} {
     set text [sim::read_text $path]
@@ -202,9 +408,11 @@ proc ::liberty::lef_area {path cell} {
     return [format %.6g [expr {$width * $height}]]
 }
 
-proc ::liberty::header {corner command} {
+# SEQUENTIAL adds the constraint template and names the flop's writer, only where a flop is present.
+proc ::liberty::header {corner command {sequential 0}} {
     variable delay_template
     variable energy_template
+    variable constraint_template
     variable verilog_point
     set conditions [sim::corner $corner]
     set vdd [dict get $conditions vdd]
@@ -219,10 +427,11 @@ proc ::liberty::header {corner command} {
  * Generated by: $command (from build/char/$corner/CELL.lib, written by tclsh char/char.tcl CELL $corner
  * on the netlist of signoff extract, and the area of build/lef/CELL.lef).
  * Thresholds: delay from 50% of the input to 50% of the output; transition from 20% to 80% of the
- * supply (80% to 20% falling). Driver: a straight ramp from rail to rail lasting transition / 0.6.
+ * supply (80% to 20% falling). Driver: the \[models\] waveform of signoff/pts.toml, which goes from rail
+ * to rail in [format %.4g [char::edge_length]] transitions.
  * Internal energy (rise_power, fall_power, fJ): the energy that VDD gives over the edge, less leakage,
  * less the load's C x VDD^2 where VDD charges the load. Leakage with the configuration's gmin.
- * Verilog specify delays are the entries at index_1 number [expr {$row + 1}], index_2 number [expr {$column + 1}]. */
+ * Verilog specify delays are the entries at index_1 number [expr {$row + 1}], index_2 number [expr {$column + 1}].[expr {$sequential ? "\n * Flops: build/char/$corner/CELL.lib written by tclsh char/seq.tcl CELL $corner." : ""}] */
 library (pts_$corner) \{
   technology (cmos);
   delay_model : table_lookup;
@@ -270,14 +479,21 @@ library (pts_$corner) \{
     index_1 ($trans);
     index_2 ($loads);
   \}
-"]
+[expr {$sequential ? "  lu_table_template ($constraint_template) \{\n    variable_1 : related_pin_transition;\n    index_1 ($trans);\n  \}\n" : ""}]"]
 }
 
 proc ::liberty::library {corner cells fragments lefs command} {
-    set text [header $corner $command]
+    variable constraint_template
+    set texts {}
+    set sequential 0
     foreach cell $cells {
+        set fragment [sim::read_text [file join $fragments $cell.lib]]
+        if {[string first "($constraint_template)" $fragment] >= 0} { set sequential 1 }
+        lappend texts $fragment
+    }
+    set text [header $corner $command $sequential]
+    foreach cell $cells fragment $texts {
         set path [file join $fragments $cell.lib]
-        set fragment [sim::read_text $path]
         if {![regexp "^cell \\($cell\\) \\\{\n" $fragment]} { error "liberty: $path does not start with the cell group of $cell" }
         if {[string index [string trimright $fragment] end] ne "\}"} { error "liberty: $path is cut short" }
         set area [lef_area [file join $lefs $cell.lef] $cell]
@@ -385,14 +601,23 @@ proc ::liberty::values {table} {
 
 # COMMAND LINE
 
+# The whole library, or with STAGE the library of that stage's cells, which the stage's sign-off run
+# reads, because signoff judges every cell of the libraries it is given.
 proc ::liberty::main {arguments} {
     variable root
-    if {[llength $arguments] != 1} { error "usage: tclsh char/liberty.tcl CORNER" }
-    set corner [lindex $arguments 0]
-    set cells [cells::of_stage all]
-    set text [library $corner $cells [file join $root build char $corner] [file join $root build lef] "tclsh char/liberty.tcl $corner"]
-    write_file [file join $root build lib pts_$corner.lib] $text
-    puts "liberty: wrote build/lib/pts_$corner.lib ([llength $cells] cells)"
+    if {[llength $arguments] < 1 || [llength $arguments] > 2} { error "usage: tclsh char/liberty.tcl CORNER ?STAGE?" }
+    lassign $arguments corner stage
+    if {$stage eq ""} {
+        set cells [cells::of_stage all]
+        set name pts_$corner.lib
+    } else {
+        set cells [cells::of_stage $stage]
+        set name pts_${stage}_$corner.lib
+    }
+    if {![llength $cells]} { error "liberty: stage $stage has no cell" }
+    set text [library $corner $cells [file join $root build char $corner] [file join $root build lef] [string trim "tclsh char/liberty.tcl $corner $stage"]]
+    write_file [file join $root build lib $name] $text
+    puts "liberty: wrote build/lib/$name ([llength $cells] cells)"
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

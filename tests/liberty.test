@@ -343,6 +343,120 @@ test liberty-4.5 {continued values are read as rows of numbers} -body {
     liberty::values [lindex [liberty::children $library t] 0]
 } -result {{1 2} {3 4.5e-1}}
 
+# FLOP
+
+set flop_record [file join $cases seq_tff_tt.tsv]
+proc flop_cell {} {
+    set library [liberty::parse "library (x) \{\n[liberty::seq_cell_group [liberty::read_seq_record $::flop_record]]\}\n"]
+    lindex [liberty::children $library cell pts_tff] 0
+}
+proc flop_with {name pattern replacement} {
+    set text [read_text $::flop_record]
+    if {![regsub -line -- $pattern $text $replacement text]} { error "test: pattern $pattern matched nothing" }
+    return [write $name $text]
+}
+proc pin_of {cell name} { lindex [liberty::children $cell pin $name] 0 }
+# the one timing group of a pin with this type
+proc timing_typed {pin type} {
+    set found {}
+    foreach timing [liberty::children $pin timing] { if {[liberty::attr $timing timing_type] eq $type} { lappend found $timing } }
+    if {[llength $found] != 1} { error "test: [llength $found] $type groups" }
+    return [lindex $found 0]
+}
+
+test liberty-6.1 {the ff group: state IQ and IQN, next state !IQ, clocked on CLK, cleared by RESET; Q is IQ} -body {
+    set cell [flop_cell]
+    set ff [lindex [liberty::children $cell ff] 0]
+    list [dict get $ff args] [liberty::attr $ff next_state] [liberty::attr $ff clocked_on] [liberty::attr $ff clear] \
+        [liberty::attr [pin_of $cell Q] function] [liberty::attr [pin_of $cell CLK] clock]
+} -result {{IQ IQN} !IQ CLK RESET IQ true}
+
+test liberty-6.2 {timing types and related pins of every group} -body {
+    set cell [flop_cell]
+    lmap name {CLK RESET Q} {
+        lmap timing [liberty::children [pin_of $cell $name] timing] { list $name [liberty::attr $timing related_pin] [liberty::attr $timing timing_type] }
+    }
+} -result {{{CLK CLK min_pulse_width}} {{RESET CLK recovery_rising} {RESET CLK removal_rising} {RESET RESET min_pulse_width}} {{Q CLK rising_edge} {Q RESET clear}}}
+
+test liberty-6.3 {the clock-to-Q tables hold the record's rise and fall at each point, in ns} -body {
+    set timing [timing_typed [pin_of [flop_cell] Q] rising_edge]
+    list [table_of $timing cell_rise] [lindex [table_of $timing cell_fall] 2 1] [lindex [table_of $timing rise_transition] 3 0] [lindex [table_of $timing fall_transition] 0 3]
+} -result {{{10010 10110 10210 10310} {11010 11110 11210 11310} {12010 12110 12210 12310} {13010 13110 13210 13310}} 12120 2301 2032}
+
+test liberty-6.4 {the clear arc: negative unate (RESET rising makes Q fall), fall tables only} -body {
+    set timing [timing_typed [pin_of [flop_cell] Q] clear]
+    list [liberty::attr $timing timing_sense] [lmap child [dict get $timing children] { dict get $child type }] \
+        [lindex [table_of $timing cell_fall] 1 2] [lindex [table_of $timing fall_transition] 2 1]
+} -result {negative_unate {cell_fall fall_transition} 5123 2213}
+
+test liberty-6.5 {each constraint at its place, in ns over the CLK transition} -body {
+    set cell [flop_cell]
+    set clock [timing_typed [pin_of $cell CLK] min_pulse_width]
+    set reset [pin_of $cell RESET]
+    list [table_of [timing_typed $reset recovery_rising] fall_constraint] [table_of [timing_typed $reset removal_rising] fall_constraint] \
+        [table_of $clock rise_constraint] [table_of $clock fall_constraint] [table_of [timing_typed $reset min_pulse_width] rise_constraint] \
+        [liberty::attr [lindex [liberty::children $clock rise_constraint] 0] index_1]
+} -result {{{-801 -811 -821 -831}} {{1020 1120 1220 1320}} {{4030 4130 4230 4330}} {{3040 3140 3240 3340}} {{2050 2150 2250 2350}} {{100, 500, 2500, 12500}}}
+
+test liberty-6.6 {recovery and removal have only a fall constraint (RESET falling), the reset pulse only a rise one} -body {
+    set reset [pin_of [flop_cell] RESET]
+    lmap type {recovery_rising removal_rising min_pulse_width} { lmap child [dict get [timing_typed $reset $type] children] { dict get $child type } }
+} -result {fall_constraint fall_constraint rise_constraint}
+
+test liberty-6.7 {leakage per state of Q and the mean; pin capacitances; internal power related to CLK} -body {
+    set cell [flop_cell]
+    set power [lindex [liberty::children [pin_of $cell Q] internal_power] 0]
+    list [liberty::attr $cell cell_leakage_power] \
+        [lmap group [liberty::children $cell leakage_power] { list [liberty::attr $group when] [liberty::attr $group value] }] \
+        [liberty::attr [pin_of $cell CLK] capacitance] [liberty::attr [pin_of $cell RESET] rise_capacitance] \
+        [liberty::attr $power related_pin] [lindex [table_of $power rise_power] 1 1] [lindex [table_of $power fall_power] 3 2]
+} -result {4.72 {{!Q 4.61} {Q 4.83}} 2.09 1.42 CLK 3.111 3.322}
+
+test liberty-6.8 {a record without one clear point fails} -body {
+    liberty::read_seq_record [flop_with f1.tsv {^arc\tRESET\tQ\tclear\t2\t3\tfall\t.*$} ""]
+} -returnCodes error -match glob -result {*clear arc lacks fall at point 2 3*}
+
+test liberty-6.9 {a record without one removal value fails} -body {
+    liberty::read_seq_record [flop_with f2.tsv {^constraint\tremoval\t.*\t3\t.*$} ""]
+} -returnCodes error -match glob -result {*removal lacks transition 3*}
+
+test liberty-6.10 {a record without the flop line fails} -body {
+    liberty::read_seq_record [flop_with f3.tsv {^flop\t.*$} ""]
+} -returnCodes error -match glob -result {*has no flop}
+
+test liberty-6.11 {a garbled constraint value fails} -body {
+    liberty::read_seq_record [flop_with f4.tsv {^(constraint\trecovery\tRESET\tCLK\tfall\t1\t)\S+} {\1-8.1.1e-07}]
+} -returnCodes error -match glob -result {*constraint value is not a number*}
+
+test liberty-6.12 {an unknown constraint kind fails} -body {
+    liberty::read_seq_record [flop_with f5.tsv {^constraint\tremoval\t(.*\t0\t)} "constraint\thold\t\\1"]
+} -returnCodes error -match glob -result {*garbled constraint kind hold*}
+
+test liberty-6.13 {a clear arc with a rising edge fails} -body {
+    liberty::read_seq_record [flop_with f6.tsv {^(arc\tRESET\tQ\tclear\t0\t0\t)fall} {\1rise}]
+} -returnCodes error -match glob -result {*garbled edge rise*}
+
+test liberty-6.14 {a missing state of Q fails} -body {
+    liberty::read_seq_record [flop_with f7.tsv {^leakage\tQ\t.*$} ""]
+} -returnCodes error -match glob -result {*no leakage for state Q}
+
+test liberty-6.15 {the header adds the constraint template only for a flop, with the corner's transitions} -body {
+    set plain [liberty::header tt "tclsh char/liberty.tcl tt"]
+    set library [liberty::parse "[liberty::header tt {tclsh char/liberty.tcl tt} 1]\}\n"]
+    set template [lindex [liberty::children $library lu_table_template pts_constraint] 0]
+    list [string first pts_constraint $plain] [liberty::attr $template variable_1] [liberty::attr $template index_1]
+} -result {-1 related_pin_transition {{100, 500, 2500, 12500}}}
+
+test liberty-6.16 {a library of the inverter and the flop reads whole, with the template and both areas} -body {
+    write pts_tff.lib [liberty::seq_cell_group [liberty::read_seq_record $flop_record]]
+    write pts_tff.lef "MACRO pts_tff\n  SIZE 8.28 BY 6.9 ;\nEND pts_tff\n"
+    file copy -force [file join $cases liberty_inv.lef] [file join $scratch pts_inv_std.lef]
+    write pts_inv_std.lib [liberty::cell_group [liberty::read_record $record]]
+    set library [liberty::parse [liberty::library tt {pts_inv_std pts_tff} $scratch $scratch "tclsh char/liberty.tcl tt"]]
+    list [llength [liberty::children $library lu_table_template pts_constraint]] \
+        [lmap cell [liberty::children $library cell] { liberty::attr $cell area }]
+} -result {1 {9.522 57.132}}
+
 # COMMAND LINE
 
 test liberty-5.1 {a missing corner argument fails} -body {

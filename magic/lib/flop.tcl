@@ -1,13 +1,12 @@
 source [file join [file dirname [info script]] paint.tcl]
 
-# Toggle flop slice. Devices sit in short sections along the row, each a pair of diffusion strips
-# with its own contact columns, and sections are two pitches apart. Positions count half pitches
-# from the left edge: contact columns at even positions, gate lines at odd ones.
+# Toggle flop slice. Devices sit in short sections, each an nfet and a pfet strip with shared
+# contact columns, two pitches apart. Positions count half pitches from the left edge, contact
+# columns at even positions and gate lines at odd ones.
 #
-# Poly contacts in the contact row stand at least three positions apart, because two pads one
-# pitch apart break poly.2. Each signal leaves its column through an mcon and a met1 landing with
-# a via1 onto a horizontal met2 track. A net's tracks are joined by met1 jumpers in the empty
-# position between two sections, where no met1 stands within one pitch.
+# Poly pads in the contact row stand at least three positions apart, because pads one pitch apart
+# break poly.2. A signal leaves its column through an mcon and via1 onto a horizontal met2 track,
+# and a net's tracks are joined by met1 jumpers in the empty position between two sections.
 namespace eval ::pts::flop {
     namespace path ::pts
 
@@ -50,9 +49,11 @@ namespace eval ::pts::flop {
     variable pads {3 {} 6 5 11 {} 14 13 19 {} 24 25 31 {} 36 37 39 {} 45 {} 48 47 54 53 60 {59 61} 64 63}
 
     # ROUTING
-    # land POS SLOT: column mcon, via1 and met1 landing
-    # via POS SLOT: via1 and landing on a pad's own met1
-    # stub POS SLOT: met1 from the contact row pad down or up to a via1 at SLOT
+    # land POS SLOT: mcon on the column's li1, via1 and landing
+    # via POS SLOT: via1 and landing on a pad's own mcon
+    # stub POS SLOT: met1 from the contact row pad to a via1 at SLOT
+    # column POS SLOT SLOT: met1 along a column with an mcon and via1 at each end
+    # bottom POS SLOT: pad below a lowered nfet, centred on SLOT
     # jumper POS SLOT SLOT: met1 between two vias in a gap
     # track SLOT FROM TO: met2
     variable routes {
@@ -65,7 +66,7 @@ namespace eval ::pts::flop {
             track M 48 54
         }
         clkb {
-            top 3 P3  stub 19 N8  column 26 N6 P3  land 26 N8  bottom 39 N6
+            via 3 P3  stub 19 N8  column 26 N6 P3  land 26 N8  bottom 39 N6
             track P3 3 26  track N8 19 26  track N6 26 39
         }
         m {
@@ -147,17 +148,23 @@ proc ::pts::flop::strip_bottom {row placement W rows} {
 
 # PAINTING
 
-proc ::pts::flop::met1 {position y1 y2} {
-    set half [landing_half]
+# Met1 and met2 run at their least width between landings, to keep the coupling between tracks low.
+proc ::pts::flop::met1 {position y1 y2 {half ""}} {
+    if {$half eq ""} { set half [expr {[rule m1.1] / 2.0}] }
     set center [x $position]
     paint_rect metal1 [snap [expr {$center - $half}]] [snap $y1] [snap [expr {$center + $half}]] [snap $y2]
 }
 
+# met1 landing for a via1 or an mcon
+proc ::pts::flop::landing {position y} {
+    set half [expr {[via_side] / 2.0}]
+    met1 $position [expr {$y - $half}] [expr {$y + $half}] [landing_half]
+}
+
 proc ::pts::flop::via {position y} {
-    set side [via_side]
     set center [x $position]
-    set half [expr {$side / 2.0}]
-    met1 $position [expr {$y - $half}] [expr {$y + $half}]
+    set half [expr {[via_side] / 2.0}]
+    landing $position $y
     paint_rect metal2 [snap [expr {$center - [landing_half]}]] [snap [expr {$y - $half}]] \
                       [snap [expr {$center + [landing_half]}]] [snap [expr {$y + $half}]]
     paint_rect via1 [snap [expr {$center - $half}]] [snap [expr {$y - $half}]] \
@@ -170,9 +177,8 @@ proc ::pts::flop::mcon {position y} {
 
 proc ::pts::flop::track {slot from to} {
     set y [slot $slot]
-    set half [expr {[via_side] / 2.0}]
-    paint_rect metal2 [snap [expr {[x $from] - [landing_half]}]] [snap [expr {$y - $half}]] \
-                      [snap [expr {[x $to] + [landing_half]}]] [snap [expr {$y + $half}]]
+    set half [expr {[rule m2.1] / 2.0}]
+    paint_rect metal2 [x $from] [snap [expr {$y - $half}]] [x $to] [snap [expr {$y + $half}]]
 }
 
 proc ::pts::flop::poly_line {position y1 y2 L} {
@@ -253,6 +259,7 @@ proc ::pts::flop::paint {devices ports} {
     }
 
     # gate lines
+    set below [dict create]
     foreach {position extent} $lines {
         set has_n [dict exists $n_extent $position]
         set has_p [dict exists $p_extent $position]
@@ -280,12 +287,10 @@ proc ::pts::flop::paint {devices ports} {
                     paint_poly_contact [x $position] $licon
                     poly_line $position $p_top $licon $L
                     mcon $position [expr {$licon + [rule licon.1] / 2.0}]
-                    dict set ends $position top [expr {$licon + [rule licon.1] / 2.0}]
                 } else {
                     # pfet gate on the contact row pad, nfet gate on a pad below the nfet
                     poly_line $position $row_poly_bottom $p_bottom $L
-                    set licon_top [snap [expr {$n_bottom - [rule licon.14]}]]
-                    dict set ends $position bottom $licon_top
+                    dict set below $position [snap [expr {$n_bottom - [rule licon.14]}]]
                 }
             }
             default { error "pts::flop: line $position has extent '$extent'" }
@@ -304,7 +309,6 @@ proc ::pts::flop::paint {devices ports} {
     }
 
     # routes
-    set half [expr {[via_side] / 2.0}]
     dict for {net route} $routes {
         set i 0
         while {$i < [llength $route]} {
@@ -321,16 +325,11 @@ proc ::pts::flop::paint {devices ports} {
                     via $position [slot $slot]
                     incr i 3
                 }
-                top {
-                    lassign [lrange $route $i+1 $i+2] position slot
-                    via $position [slot $slot]
-                    incr i 3
-                }
                 bottom {
                     lassign [lrange $route $i+1 $i+2] position slot
                     set y [slot $slot]
                     set licon_bottom [snap [expr {$y - [rule licon.1] / 2.0}]]
-                    if {$licon_bottom + [rule licon.1] > [dict get $ends $position bottom] + 1e-9} {
+                    if {$licon_bottom + [rule licon.1] > [dict get $below $position] + 1e-9} {
                         error "pts::flop: slot $slot is too high for the pad below line $position"
                     }
                     paint_poly_contact [x $position] $licon_bottom
@@ -342,7 +341,8 @@ proc ::pts::flop::paint {devices ports} {
                 stub {
                     lassign [lrange $route $i+1 $i+2] position slot
                     set y [slot $slot]
-                    met1 $position [expr {min($y, $row_center) - $half}] [expr {max($y, $row_center) + $half}]
+                    landing $position $row_center
+                    met1 $position [expr {min($y, $row_center)}] [expr {max($y, $row_center)}]
                     via $position $y
                     incr i 3
                 }
@@ -350,7 +350,7 @@ proc ::pts::flop::paint {devices ports} {
                     lassign [lrange $route $i+1 $i+3] position from to
                     set y1 [slot $from]
                     set y2 [slot $to]
-                    met1 $position [expr {min($y1, $y2) - $half}] [expr {max($y1, $y2) + $half}]
+                    met1 $position [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
                     foreach y [list $y1 $y2] {
                         mcon $position $y
                         via $position $y
@@ -361,7 +361,7 @@ proc ::pts::flop::paint {devices ports} {
                     lassign [lrange $route $i+1 $i+3] position from to
                     set y1 [slot $from]
                     set y2 [slot $to]
-                    met1 $position [expr {min($y1, $y2) - $half}] [expr {max($y1, $y2) + $half}]
+                    met1 $position [expr {min($y1, $y2)}] [expr {max($y1, $y2)}]
                     via $position $y1
                     via $position $y2
                     incr i 4

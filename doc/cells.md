@@ -14,7 +14,7 @@ A cell that is not built yet has a `brief:cell:` row in `signoff/pending`. A rul
 | `pts_inv_opt` | as `results/decisions.tsv` decides: the nfet kept at 3.36 um (nfet_01v8_lvt has no W_INWE), the pfet split into 2 x 0.52 um. It is the same circuit and layout as `pts_inv_ppts`, built as its own cell all the same | as above | built |
 | `pts_nand2_en` | ring enable Y = !(A & EN), its two inputs sized unequally (below), 2.76 um wide | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the own finger check | built |
 | `pts_abut_nand2` | abutment array of `pts_inv_std` and `pts_nand2_en`, 4.14 um wide, ports A0 A1 EN1 Y0 Y1 VDD VSS | as above, with drc of the shared edge | built |
-| `pts_tff` | toggle flop with reset, the divider's stage | logic, arcs | not built |
+| `pts_tff` | toggle flop with asynchronous reset, the divider's stage (below), 15.18 um wide | drc, lvs, pex, lef, original, logic, liberty (clock-to-Q, clear, recovery, removal, pulse widths), arcs, rebuilt, the own finger check | built |
 | `pts_ring_std` … `pts_ring_opt`, `pts_ring_hd` | 19 stages and a divide-by-16 tap of four `pts_tff` on its own supply pin (VDD_DIV) | bench `ring_V` | not built |
 | `pts_dff_det_std`, `pts_dff_det_opt`, `pts_dff_det2` | transmission-gate dual-edge flops, the 2-bit one sharing its clock inverters | logic, arcs, own constraint check | not built |
 | `pts_mux4_tg` | 4:1 transmission-gate output-select mux, buffered output | logic, arcs | not built |
@@ -50,7 +50,16 @@ so it meets the gate only during clock skew. The reset acts on the storage nodes
 down, each against its keeper only) rather than through NOR gates in the loops, because the toggle
 input disagrees with the reset state and a NOR-only reset races the weak keeper when RESET falls while
 CLK is high. The NAND2 holds d high during reset, so the master's reset device never fights the
-transmission gate. The flop has 28 devices.
+transmission gate. The flop has 28 devices, all unsplit.
+
+The layout places nine sections of one nfet strip and one pfet strip each, 2 P apart, and routes every
+signal on its own met2 track, joined between sections by met1. Where a keeper carries different gate
+nets on its nfet and pfet, one of its strips is moved off the poly contact row (the master pfet keeper
+up, the slave nfet keeper down), so that its poly contact keeps poly.2 from its neighbours. Wire
+capacitance of 3.6 to 4.5 fF on each inner net makes the extracted flop about 30% slower than its
+schematic (clock-to-Q 6.9 to 7.7 us at tt and 22.6 to 25.3 us at ss into 5 fF at a 20 us and 60 us
+clock), and it needs RESET released earlier before a rising CLK than the schematic did. The published
+recovery, removal and pulse widths are the characteriser's, on the extracted netlist.
 
 ## Rules for the unbuilt parts
 
