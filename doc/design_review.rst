@@ -130,8 +130,8 @@ Every finding of the plan's design review and of its two later rounds is kept he
    * - T4
      - A falling-edge clock-to-Q table 20% low passes logic and OpenSTA in stage 2, so the later cells are built and judged on that flop before stage 4 fails.
      - low
-     - Stage runs include the arcs of their cells, and the whole run repeats them.
-     - A patch scaling the falling-edge table by 0.8 must stop ``make test`` in stage 2, in step 6 (``brief:view:det_liberty_both_edges``).
+     - Stage runs include the arcs of their cells, and the whole run repeats them. Each stage run reads a library of its own cells (``liberty/pts_seq_tt.lib`` for stage 2), because signoff judges every cell of the libraries it reads.
+     - Run at 4c84017: a clean clone with ``tests/faults/tff_clock_to_q_scaled.patch`` applied (the ``pts_tff`` CLK-to-Q fall table scaled by 0.8) stopped ``make test`` in stage 2 on arcs (33 of 34) after 5.2 min wall, ``results/ci_budget.md``. The dual-edge flops' falling-edge tables come in step 6 (``brief:view:det_liberty_both_edges``).
    * - T5
      - Every nfet_01v8_lvt is kept, and a kept W_opt of 0.62 um built as 0.42 um loses 35% of its drive (0.31 against 0.47 nA), which skews rise against fall by about 1.7.
      - medium

@@ -461,7 +461,15 @@ test liberty-6.16 {a library of the inverter and the flop reads whole, with the 
 
 test liberty-5.1 {a missing corner argument fails} -body {
     exec tclsh char/liberty.tcl
-} -returnCodes error -result {usage: tclsh char/liberty.tcl CORNER}
+} -returnCodes error -result {usage: tclsh char/liberty.tcl CORNER ?STAGE?}
+
+test liberty-5.3 {a stage without a cell writes no library} -body {
+    exec tclsh char/liberty.tcl tt more
+} -returnCodes error -result {liberty: stage more has no cell}
+
+test liberty-5.4 {an unknown stage fails} -body {
+    exec tclsh char/liberty.tcl tt fast
+} -returnCodes error -result {cells: stage 'fast' is not all, core, seq or more}
 
 test liberty-5.2 {a file is written whole, with no part file left} -body {
     set path [file join $scratch written out.lib]

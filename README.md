@@ -47,13 +47,14 @@ A SKY130 subthreshold cell library for a shuttle test corner. At 0.3 V, does spl
 | `magic/lib/`, `magic/cells/` | the paint library and one layout script per slice |
 | `sim/` | the one place that writes and runs ngspice decks and reads their measures |
 | `sim/cells.tcl` | the one reader of `cells.tsv`, for the Makefile, the netlister and the characteriser |
-| `study/coc/` | the COC sweep and the device choice |
-| `char/` | the characteriser and the Liberty and Verilog writers |
-| `liberty/`, `lef/`, `verilog/` | generated views, committed, each naming its generator |
+| `study/coc/`, `study/rule/`, `study/split/` | the COC sweep, delay check and device choice; Logical Effort, the split-or-keep rule and its decisions; split against unsplit |
+| `checks/` | the own finger check of extracted netlists |
+| `char/` | the characterisers (`char.tcl` for combinational cells, `seq.tcl` for the toggle flop), the stated input edge (`waveform.tcl`), and the Liberty and Verilog writers |
+| `liberty/`, `lef/`, `verilog/` | generated views, committed, each naming its generator. `pts_tt.lib` and `pts_ss.lib` hold every cell; `pts_core_*.lib` and `pts_seq_*.lib` hold one stage's cells for that stage's sign-off run, because signoff judges every cell of the libraries it reads |
 | `signoff/` | `pts.toml`, the locked `pts.limits.toml`, the per-stage cell lists, `pending` |
 | `results/` | short reports, in which every figure names the run that made it |
 | `doc/` | the slice conventions (`slice.md`), the cells and their rules (`cells.md`) and the review table (`design_review.rst`) |
-| `tests/` | tcltest suites (`tclsh tests/all.tcl`), with their inputs under `tests/cases/` |
+| `tests/` | tcltest suites (`tclsh tests/all.tcl`), with their inputs under `tests/cases/` and planted faults under `tests/faults/` |
 
 ## Adding a cell
 
@@ -65,4 +66,6 @@ A new cell CELL of stage STAGE (core, seq or more) needs the following.
 | `magic/cells/CELL.tcl` | the layout script, calling the procedures of `magic/lib` |
 | a line in `cells.tsv` | cell, stage, inputs, outputs and the Liberty function of each output |
 | a `[[cell]]` entry in `signoff/cells-STAGE.toml` | the cell's name and ports in the stage's list, which `signoff/cells-all.toml` includes |
-| a Make dependency, where the build needs one | written by hand in the `Makefile` (the abutment array `pts_inv_std_x2` depends on the built slice it places) |
+| a Make dependency, where the build needs one | written by hand in the `Makefile` (an abutment array such as `pts_inv_std_x2` depends on the built slices it places) |
+
+A cell of stage seq is characterised by `char/seq.tcl`, which knows the toggle flop's arcs and constraints. Any other sequential cell needs its own characterisation before it is listed.
