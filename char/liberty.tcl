@@ -29,6 +29,43 @@ proc ::liberty::write_file {path text} {
 
 # RECORD
 
+# the lines every record shares; 0 for a key that is not one of them
+proc ::liberty::common_field {record_name key fields where} {
+    upvar 1 $record_name record
+    switch -- $key {
+        cell - corner {
+            if {[llength $fields] != 2} { error "liberty: $where: garbled $key" }
+            dict set record $key [lindex $fields 1]
+        }
+        vdd {
+            if {[llength $fields] != 2} { error "liberty: $where: garbled vdd" }
+            dict set record vdd [number [lindex $fields 1] "$where: vdd"]
+        }
+        inputs - outputs { dict set record $key [lindex $fields 1] }
+        trans - loads {
+            set values [lindex $fields 1]
+            if {[llength $fields] != 2 || ![llength $values]} { error "liberty: $where: garbled $key" }
+            foreach x $values { number $x "$where: $key" }
+            dict set record $key $values
+        }
+        function {
+            if {[llength $fields] != 3} { error "liberty: $where: garbled function" }
+            dict set record functions [lindex $fields 1] [lindex $fields 2]
+        }
+        leakage {
+            if {[llength $fields] != 3} { error "liberty: $where: garbled leakage" }
+            dict set record leakage [lindex $fields 1] [number [lindex $fields 2] "$where: leakage"]
+        }
+        capacitance {
+            if {[llength $fields] != 4} { error "liberty: $where: garbled capacitance" }
+            dict set record caps [lindex $fields 1] [dict create \
+                rise [number [lindex $fields 2] "$where: capacitance"] fall [number [lindex $fields 3] "$where: capacitance"]]
+        }
+        default { return 0 }
+    }
+    return 1
+}
+
 proc ::liberty::read_record {path} {
     set record [dict create arcs {} functions {} leakage {} caps {}]
     set seen {}
@@ -40,34 +77,6 @@ proc ::liberty::read_record {path} {
         set key [lindex $fields 0]
         set where "$path line $line_number"
         switch -- $key {
-            cell - corner {
-                if {[llength $fields] != 2} { error "liberty: $where: garbled $key" }
-                dict set record $key [lindex $fields 1]
-            }
-            vdd {
-                if {[llength $fields] != 2} { error "liberty: $where: garbled vdd" }
-                dict set record vdd [number [lindex $fields 1] "$where: vdd"]
-            }
-            inputs - outputs { dict set record $key [lindex $fields 1] }
-            trans - loads {
-                set values [lindex $fields 1]
-                if {[llength $fields] != 2 || ![llength $values]} { error "liberty: $where: garbled $key" }
-                foreach x $values { number $x "$where: $key" }
-                dict set record $key $values
-            }
-            function {
-                if {[llength $fields] != 3} { error "liberty: $where: garbled function" }
-                dict set record functions [lindex $fields 1] [lindex $fields 2]
-            }
-            leakage {
-                if {[llength $fields] != 3} { error "liberty: $where: garbled leakage" }
-                dict set record leakage [lindex $fields 1] [number [lindex $fields 2] "$where: leakage"]
-            }
-            capacitance {
-                if {[llength $fields] != 4} { error "liberty: $where: garbled capacitance" }
-                dict set record caps [lindex $fields 1] [dict create \
-                    rise [number [lindex $fields 2] "$where: capacitance"] fall [number [lindex $fields 3] "$where: capacitance"]]
-            }
             arc {
                 if {[llength $fields] != 10} { error "liberty: $where: garbled arc line" }
                 lassign $fields - pin out sense it il edge delay slew energy
@@ -81,7 +90,9 @@ proc ::liberty::read_record {path} {
                 dict set record arcs $arc grid $it $il $edge [dict create delay $delay slew $slew energy $energy]
             }
             seconds { }
-            default { error "liberty: $where: unknown line '$key'" }
+            default {
+                if {![common_field record $key $fields $where]} { error "liberty: $where: unknown line '$key'" }
+            }
         }
         lappend seen $key
     }
@@ -207,38 +218,10 @@ proc ::liberty::read_seq_record {path} {
         set key [lindex $fields 0]
         set where "$path line $line_number"
         switch -- $key {
-            cell - corner {
-                if {[llength $fields] != 2} { error "liberty: $where: garbled $key" }
-                dict set record $key [lindex $fields 1]
-            }
-            vdd {
-                if {[llength $fields] != 2} { error "liberty: $where: garbled vdd" }
-                dict set record vdd [number [lindex $fields 1] "$where: vdd"]
-            }
-            inputs - outputs { dict set record $key [lindex $fields 1] }
-            trans - loads {
-                set values [lindex $fields 1]
-                if {[llength $fields] != 2 || ![llength $values]} { error "liberty: $where: garbled $key" }
-                foreach x $values { number $x "$where: $key" }
-                dict set record $key $values
-            }
-            function {
-                if {[llength $fields] != 3} { error "liberty: $where: garbled function" }
-                dict set record functions [lindex $fields 1] [lindex $fields 2]
-            }
             flop {
                 if {[llength $fields] != 6} { error "liberty: $where: garbled flop" }
                 dict set record flop [dict create state [lindex $fields 1] inverted [lindex $fields 2] \
                     next_state [lindex $fields 3] clocked_on [lindex $fields 4] clear [lindex $fields 5]]
-            }
-            leakage {
-                if {[llength $fields] != 3} { error "liberty: $where: garbled leakage" }
-                dict set record leakage [lindex $fields 1] [number [lindex $fields 2] "$where: leakage"]
-            }
-            capacitance {
-                if {[llength $fields] != 4} { error "liberty: $where: garbled capacitance" }
-                dict set record caps [lindex $fields 1] [dict create \
-                    rise [number [lindex $fields 2] "$where: capacitance"] fall [number [lindex $fields 3] "$where: capacitance"]]
             }
             arc {
                 if {[llength $fields] != 10} { error "liberty: $where: garbled arc line" }
@@ -264,7 +247,9 @@ proc ::liberty::read_seq_record {path} {
                 dict set record constraints $kind values $it $value
             }
             seconds { }
-            default { error "liberty: $where: unknown line '$key'" }
+            default {
+                if {![common_field record $key $fields $where]} { error "liberty: $where: unknown line '$key'" }
+            }
         }
         lappend seen $key
     }

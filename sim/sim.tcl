@@ -206,3 +206,10 @@ proc ::sim::device {name drain gate source body model width length} {
     return "X$name $drain $gate $source $body sky130_fd_pr__$model L=$length W=$width nf=1\
 ad=\{$width*$extent\} as=\{$width*$extent\} pd=\{2*($width+$extent)\} ps=\{2*($width+$extent)\}"
 }
+
+# a run's name: the commit, and whether the work tree differs from it
+proc ::sim::commit_name {root} {
+    if {[catch {exec git -C $root rev-parse --short HEAD} head]} { error "sim: not a git work tree: $head" }
+    set dirty [expr {[string trim [exec git -C $root status --porcelain]] ne ""}]
+    return [expr {$dirty ? "$head with uncommitted changes" : $head}]
+}

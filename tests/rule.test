@@ -182,7 +182,7 @@ test rule-5.3 {a garbled table file (a word for a number) fails} -body {
     rule::decide pfet_01v8 0.42 [coc::read_table $path]
 } -returnCodes error -match glob -result {*not a number*}
 
-test rule-5.4 {a garbled COC in a table built by hand fails} -body {
+test rule-5.4 {a garbled COC in a table built in the test fails} -body {
     set garbled $pfet
     rule::decide pfet_01v8 0.42 [dict set garbled pfet_01v8 0.46 coc_per_s fast]
 } -returnCodes error -match glob -result {*COC that is not a positive number: 'fast'*}

@@ -185,12 +185,12 @@ test sweep-1.10 {the run is named by its commit, and a new or changed file is sa
     exec git -C $repo -c user.name=test -c user.email=test@localhost commit -q -m one
 } -body {
     set head [exec git -C $repo rev-parse --short HEAD]
-    set states [list [sweep::git_state $repo]]
+    set states [list [sim::commit_name $repo]]
     set handle [open [file join $repo b.txt] w]; puts $handle new; close $handle
-    lappend states [sweep::git_state $repo]
+    lappend states [sim::commit_name $repo]
     file delete [file join $repo b.txt]
     set handle [open [file join $repo a.txt] w]; puts $handle two; close $handle
-    lappend states [sweep::git_state $repo]
+    lappend states [sim::commit_name $repo]
     string map [list $head HEAD] $states
 } -result {HEAD {HEAD with uncommitted changes} {HEAD with uncommitted changes}}
 
@@ -198,7 +198,7 @@ test sweep-1.11 {a folder outside any git work tree fails} -setup {
     set env(GIT_CEILING_DIRECTORIES) $build
     file mkdir [file join $build plain]
 } -body {
-    sweep::git_state [file join $build plain]
+    sim::commit_name [file join $build plain]
 } -cleanup {
     unset env(GIT_CEILING_DIRECTORIES)
 } -returnCodes error -match glob -result {*not a git work tree*}

@@ -15,11 +15,6 @@ namespace eval ::sweep {
 
 # RUN NAME
 
-proc ::sweep::git_state {root} {
-    if {[catch {exec git -C $root rev-parse --short HEAD} head]} { error "sweep: not a git work tree: $head" }
-    set dirty [expr {[string trim [exec git -C $root status --porcelain]] ne ""}]
-    return [expr {$dirty ? "$head with uncommitted changes" : $head}]
-}
 
 # WIDTHS
 
@@ -742,7 +737,7 @@ proc ::sweep::main {} {
     set start [clock milliseconds]
     if {![file exists $delay_script]} { error "sweep: no delay check at $delay_script" }
     cd $root
-    set run_name [git_state $root]
+    set run_name [sim::commit_name $root]
     check_bin_edges
     set widths [widths]
     set run_folder [file join $root build coc]

@@ -32,12 +32,6 @@ proc ::split::read_text {path} {
     return $text
 }
 
-proc ::split::git_state {} {
-    variable root
-    if {[catch {exec git -C $root rev-parse --short HEAD} head]} { error "split: not a git work tree: $head" }
-    set dirty [expr {[string trim [exec git -C $root status --porcelain]] ne ""}]
-    return [expr {$dirty ? "$head with uncommitted changes" : $head}]
-}
 
 # a path relative to the work tree where it lies inside it
 proc ::split::shown {path} {
@@ -530,7 +524,7 @@ proc ::split::main {arguments} {
             default    { error $usage }
         }
     }
-    set state [git_state]
+    set state [sim::commit_name $root]
 
     # pairs and their netlists
     set rows [read_decisions $decisions]

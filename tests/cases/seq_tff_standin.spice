@@ -1,5 +1,5 @@
 * seq_tff_standin: test stand-in for pts_tff, a transmission-gate master-slave toggle flop with an active-high reset
-* Written by hand for the tests of char/seq.tcl, and not the drawn cell, whose subcircuit name it
+* Written for the tests of char/seq.tcl, and not the drawn cell, whose subcircuit name it
 * takes. Q toggles on each rising CLK and RESET high holds Q low. nfet_01v8_lvt 0.84 um, pfet_01v8 0.42 um.
 .subckt pts_tff CLK RESET Q VDD VSS
 

@@ -66,6 +66,6 @@ A new cell CELL of stage STAGE (core, seq or more) needs the following.
 | `magic/cells/CELL.tcl` | the layout script, calling the procedures of `magic/lib` |
 | a line in `cells.tsv` | cell, stage, inputs, outputs and the Liberty function of each output |
 | a `[[cell]]` entry in `signoff/cells-STAGE.toml` | the cell's name and ports in the stage's list, which `signoff/cells-all.toml` includes |
-| a Make dependency, where the build needs one | written by hand in the `Makefile` (an abutment array such as `pts_inv_std_x2` depends on the built slices it places) |
+| a Make dependency, where the build needs one | stated in the `Makefile` (an abutment array such as `pts_inv_std_x2` depends on the built slices it places) |
 
 A cell of stage seq is characterised by `char/seq.tcl`, which knows the toggle flop's arcs and constraints. Any other sequential cell needs its own characterisation before it is listed.
