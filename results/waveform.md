@@ -23,11 +23,11 @@ Signoff drives both directions with one shape, and the rising input of a cell co
 
 | table | output edge | input transition (ns) | table delay (ns) | ngspice delay (ns) | error |
 | --- | --- | ---: | ---: | ---: | ---: |
-| curved edge (this change) | fall | 2487.4 | 2766.3 | 2848.0 | -2.87% |
-| curved edge (this change) | rise | 1286.0 | 2834.3 | 2826.7 | +0.27% |
+| curved edge (commit 65a46cc) | fall | 2487.4 | 2766.3 | 2848.0 | -2.87% |
+| curved edge (commit 65a46cc) | rise | 1286.0 | 2834.3 | 2826.7 | +0.27% |
 | straight ramp (commit 27ebf3a) | fall | 2487.4 | 2395.9 | 2848.0 | -15.87% |
 | straight ramp (commit 27ebf3a) | rise | 1286.0 | 2624.3 | 2826.7 | -7.16% |
 
 ## Sign-off
 
-The runs were made in a clone of commit 27ebf3a with this change in its working tree: `tclsh char/waveform.tcl`, `make -j2 lib verilog`, `make views`, then `signoff run signoff/pts.toml --only arcs,liberty,logic,rebuilt`. Arcs passed 278 of 278 items for the six core cells at tt and ss, and liberty (74), logic (29) and rebuilt (14) passed. The largest table error against signoff's ngspice was 1.04% at tt and 1.14% at ss. With the tables of commit 27ebf3a put back and the same waveform, arcs passed 159 of 278 items, with transitions up to 29% short. The ramp-table rows above come from the same procedures of `tests/waveform.test`, run on `git show 27ebf3a:liberty/pts_tt.lib`.
+The runs were made in a clone of commit 27ebf3a with the waveform change, which landed at 65a46cc, in its working tree: `tclsh char/waveform.tcl`, `make -j2 lib verilog`, `make views`, then `signoff run signoff/pts.toml --only arcs,liberty,logic,rebuilt`. Arcs passed 278 of 278 items for the six core cells at tt and ss, and liberty (74), logic (29) and rebuilt (14) passed. The largest table error against signoff's ngspice was 1.04% at tt and 1.14% at ss. With the tables of commit 27ebf3a put back and the same waveform, arcs passed 159 of 278 items, with transitions up to 29% short. The ramp-table rows above come from the same procedures of `tests/waveform.test`, run on `git show 27ebf3a:liberty/pts_tt.lib`.
