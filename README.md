@@ -36,6 +36,8 @@ A SKY130 subthreshold cell library for a shuttle test corner. At 0.3 V, does spl
 | `signoff` | the project's sign-off |
 | tclsh 8.6 with tcllib (tcltest), GNU make, gawk | the flow and the own tests (Debian packages `tcl`, `tcllib`, `make`, `gawk`) |
 | Python 3 with docutils | the review table's test (Debian package `python3-docutils`, run as `/usr/bin/python3`) |
+| gnuplot | `make plots` (Debian package `gnuplot-nox`) |
+| Icarus Verilog | the Verilog models' tests |
 | the sky130A kit under `$PDK_ROOT` | device models (`libs.tech/combined/sky130.lib.spice`), rules, symbols |
 
 ## Layout of the tree
