@@ -29,6 +29,19 @@ proc ::liberty::write_file {path text} {
 
 # RECORD
 
+# every line of a record but blanks and comments: where, key, tab-separated fields
+proc ::liberty::record_lines {path} {
+    set result {}
+    set line_number 0
+    foreach line [split [sim::read_text $path] \n] {
+        incr line_number
+        if {$line eq "" || [string match #* $line]} continue
+        set fields [split $line \t]
+        lappend result "$path line $line_number" [lindex $fields 0] $fields
+    }
+    return $result
+}
+
 # the lines every record shares; 0 for a key that is not one of them
 proc ::liberty::common_field {record_name key fields where} {
     upvar 1 $record_name record
@@ -69,13 +82,7 @@ proc ::liberty::common_field {record_name key fields where} {
 proc ::liberty::read_record {path} {
     set record [dict create arcs {} functions {} leakage {} caps {}]
     set seen {}
-    set line_number 0
-    foreach line [split [sim::read_text $path] \n] {
-        incr line_number
-        if {$line eq "" || [string match #* $line]} continue
-        set fields [split $line \t]
-        set key [lindex $fields 0]
-        set where "$path line $line_number"
+    foreach {where key fields} [record_lines $path] {
         switch -- $key {
             arc {
                 if {[llength $fields] != 10} { error "liberty: $where: garbled arc line" }
@@ -210,13 +217,7 @@ proc ::liberty::cell_group {record} {
 proc ::liberty::read_seq_record {path} {
     set record [dict create arcs {} functions {} leakage {} caps {} constraints {}]
     set seen {}
-    set line_number 0
-    foreach line [split [sim::read_text $path] \n] {
-        incr line_number
-        if {$line eq "" || [string match #* $line]} continue
-        set fields [split $line \t]
-        set key [lindex $fields 0]
-        set where "$path line $line_number"
+    foreach {where key fields} [record_lines $path] {
         switch -- $key {
             flop {
                 if {[llength $fields] != 6} { error "liberty: $where: garbled flop" }
