@@ -210,6 +210,7 @@ ad=\{$width*$extent\} as=\{$width*$extent\} pd=\{2*($width+$extent)\} ps=\{2*($w
 # a run's name: the commit, and whether the work tree differs from it
 proc ::sim::commit_name {root} {
     if {[catch {exec git -C $root rev-parse --short HEAD} head]} { error "sim: not a git work tree: $head" }
-    set dirty [expr {[string trim [exec git -C $root status --porcelain]] ne ""}]
-    return [expr {$dirty ? "$head with uncommitted changes" : $head}]
+    # An if, not expr, because expr returns a hash such as 0818e27 as the number 8.18e+27.
+    if {[string trim [exec git -C $root status --porcelain]] ne ""} { return "$head with uncommitted changes" }
+    return $head
 }

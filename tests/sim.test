@@ -147,4 +147,34 @@ test sim-4.7 {an extra file with another gmin is refused, naming the file} -body
     sim::check_options $sourcing [dict create divider.cir $circuit other.cir "* other\n.option gmin=1e-12\n"]
 } -returnCodes error -match glob -result {sim: other.cir states*}
 
+# COMMIT NAME
+
+# a stand-in git on PATH that reports HASH for rev-parse and a clean tree
+proc fake_git {hash} {
+    set folder [file join $::scratch fakegit]
+    file mkdir $folder
+    set path [file join $folder git]
+    set handle [open $path w]
+    puts $handle "#!/bin/sh\ncase \"\$*\" in *rev-parse*) echo $hash ;; *status*) ;; esac"
+    close $handle
+    file attributes $path -permissions 0755
+    return $folder
+}
+
+test sim-5.1 {a hash that reads as a number is kept as written} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) "[fake_git 0818e27]:$saved"
+    set name [sim::commit_name $root]
+    set ::env(PATH) $saved
+    set name
+} -result 0818e27
+
+test sim-5.2 {a plain hash is kept as written} -body {
+    set saved $::env(PATH)
+    set ::env(PATH) "[fake_git 1234567]:$saved"
+    set name [sim::commit_name $root]
+    set ::env(PATH) $saved
+    set name
+} -result 1234567
+
 cleanupTests
