@@ -21,6 +21,14 @@ proc ::fingers::show {path} {
     return $path
 }
 
+proc ::fingers::read_text {path} {
+    if {![file readable $path]} { error "cannot read [show $path]" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 proc ::fingers::number {text} {
     return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
 }
@@ -40,10 +48,7 @@ proc ::fingers::same {a b} {
 # One entry {number text} per card. Comments are dropped before continuation lines are joined,
 # as ngspice does, so that a comment between a card and its '+' line cannot cut the card short.
 proc ::fingers::cards_of {path} {
-    if {![file readable $path]} { error "cannot read [show $path]" }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set cards {}
     set number 0
     foreach line [split $text \n] {
@@ -386,10 +391,7 @@ proc ::fingers::compare_fingers {ours theirs {use_length 1}} {
 
 # rows of results/decisions.tsv, each with its built form as K and W
 proc ::fingers::read_decisions {path} {
-    if {![file readable $path]} { error "cannot read [show $path]" }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
+    set text [read_text $path]
     set header {}
     set rows {}
     set number 0

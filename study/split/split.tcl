@@ -24,15 +24,6 @@ source [file join $::split::root sim sim.tcl]
 
 # INPUTS
 
-proc ::split::read_text {path} {
-    if {![file readable $path]} { error "split: cannot read $path" }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-
 # a path relative to the work tree where it lies inside it
 proc ::split::shown {path} {
     variable root
@@ -44,7 +35,7 @@ proc ::split::shown {path} {
 # rows of results/decisions.tsv as dicts of the columns this study needs
 proc ::split::read_decisions {path} {
     variable columns
-    set lines [lsearch -all -inline -not -regexp [split [read_text $path] \n] {^(#|\s*$)}]
+    set lines [lsearch -all -inline -not -regexp [split [sim::read_text $path] \n] {^(#|\s*$)}]
     if {[llength $lines] < 2} { error "split: $path has no rows" }
     set header [split [lindex $lines 0] \t]
     foreach column $columns {
@@ -76,7 +67,7 @@ proc ::split::read_decisions {path} {
 proc ::split::read_netlist {path} {
     set cell ""
     set devices {}
-    foreach line [split [read_text $path] \n] {
+    foreach line [split [sim::read_text $path] \n] {
         if {[regexp {^\.subckt\s+(\S+)\s+(.*)$} $line -> name ports]} {
             if {$cell ne ""} { error "split: $path holds more than one subcircuit" }
             set cell $name
@@ -177,7 +168,7 @@ proc ::split::check_pair {pair netlists} {
 
 # the first values of a cell's cell_rise and cell_fall tables, in seconds
 proc ::split::liberty_delays {path cell} {
-    set text [read_text $path]
+    set text [sim::read_text $path]
     if {![regexp {time_unit\s*:\s*"1([num]?s)"} $text -> unit]} { error "split: $path states no time unit of 1 ns, 1 us or 1 ms" }
     set scale [dict get {ns 1e-9 us 1e-6 ms 1e-3 s 1} $unit]
     set start [string first "cell ($cell)" $text]
@@ -465,7 +456,7 @@ proc ::split::report {runs pairs paths state seconds} {
 # dict rule split unsplit faster difference chose. A missing, repeated or garbled row is an error,
 # as is a faster form or verdict that does not follow from the delays.
 proc ::split::read_report {path rows {corners {tt ss}}} {
-    set text [read_text $path]
+    set text [sim::read_text $path]
     set corner ""
     set entries [dict create]
     foreach line [split $text \n] {
