@@ -18,6 +18,11 @@ cells_of = $(strip $(shell tclsh sim/cells.tcl list $(1))$(if $(filter-out 0,$(.
 CELLS := $(call cells_of,all)
 CELLS_core := $(call cells_of,core)
 CELLS_seq := $(call cells_of,seq)
+CELLS_more := $(call cells_of,more)
+# cells with Liberty; the rest (oscillators) are judged by their benches
+liberty_of = $(strip $(shell tclsh sim/cells.tcl liberty $(1))$(if $(filter-out 0,$(.SHELLSTATUS)),$(error sim/cells.tcl liberty $(1) failed)))
+CELLS_lib := $(call liberty_of,all)
+CELLS_bench := $(filter-out $(CELLS_lib),$(CELLS))
 ifeq ($(CELLS),)
 $(error sim/cells.tcl lists no cell)
 endif
@@ -31,7 +36,8 @@ CELL_LIST := cells.tsv sim/cells.tcl
 CHAR := char/char.tcl char/waveform.tcl char/liberty.tcl char/grid.tcl $(SIM) $(CELL_LIST) signoff/pts.toml signoff/pts.limits.toml
 
 .PHONY: all schematics layouts extracted lib lef verilog views study plots split test tests \
-        drawn-core char-core judge-core drawn-seq char-seq judge-seq judge-all fingers fingers-core fingers-seq pending clean
+        drawn-core char-core judge-core drawn-seq char-seq judge-seq drawn-more judge-more judge-all \
+        fingers fingers-core fingers-seq fingers-more rings-report pending clean
 
 all: lib lef verilog study results/split.md
 
@@ -48,6 +54,19 @@ build/gds/pts_inv_std_x2.gds build/mag/pts_inv_std_x2.mag build/lef/pts_inv_std_
 build/schematic/pts_inv_std_x2.spice: xschem/pts_inv_std.sch xschem/pts_inv_std.sym
 build/gds/pts_abut_nand2.gds build/mag/pts_abut_nand2.mag build/lef/pts_abut_nand2.lef: build/mag/pts_inv_std.mag build/lef/pts_inv_std.lef build/mag/pts_nand2_en.mag build/lef/pts_nand2_en.lef
 build/schematic/pts_abut_nand2.spice: xschem/pts_inv_std.sch xschem/pts_inv_std.sym xschem/pts_nand2_en.sch xschem/pts_nand2_en.sym
+
+# rings: the enable NAND2, 18 inverters of one sizing, and the divider (two buffers and four toggle flops)
+RING_SLICES := pts_nand2_en pts_inv_std pts_inv_min pts_tff
+define ring_rules
+build/gds/pts_ring_$(1).gds build/mag/pts_ring_$(1).mag build/lef/pts_ring_$(1).lef: $(foreach slice,$(RING_SLICES) $(2),build/mag/$(slice).mag build/lef/$(slice).lef)
+build/schematic/pts_ring_$(1).spice: $(foreach slice,$(RING_SLICES) $(2),xschem/$(slice).sch xschem/$(slice).sym)
+endef
+$(eval $(call ring_rules,std,))
+$(eval $(call ring_rules,ppts,pts_inv_ppts))
+$(eval $(call ring_rules,npts,pts_inv_npts))
+$(eval $(call ring_rules,pnpts,pts_inv_pnpts))
+$(eval $(call ring_rules,opt,pts_inv_opt))
+$(eval $(call ring_rules,hd,))
 
 # Cells are characterised on signoff's own extraction, because that is the netlist its checks simulate.
 build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice signoff/pts.toml $(wildcard signoff/cells-*.toml)
@@ -69,7 +88,7 @@ build/char/$(1)/%.lib: build/extracted/%.spice $(CHAR)
 $(CELLS_seq:%=build/char/$(1)/%.lib): build/char/$(1)/%.lib: build/extracted/%.spice char/seq.tcl $(CHAR)
 	tclsh char/seq.tcl $$* $(1)
 
-build/lib/pts_$(1).lib: $(CELLS:%=build/char/$(1)/%.lib) $(CELLS:%=build/lef/%.lef) $(CHAR)
+build/lib/pts_$(1).lib: $(CELLS_lib:%=build/char/$(1)/%.lib) $(CELLS_lib:%=build/lef/%.lef) $(CHAR)
 	tclsh char/liberty.tcl $(1)
 
 build/lib/pts_core_$(1).lib: $(CELLS_core:%=build/char/$(1)/%.lib) $(CELLS_core:%=build/lef/%.lef) $(CHAR)
@@ -85,6 +104,12 @@ STAGES := core $(if $(CELLS_seq),seq)
 lib: $(CORNERS:%=build/lib/pts_%.lib) $(foreach stage,$(STAGES),$(CORNERS:%=build/lib/pts_$(stage)_%.lib))
 
 build/verilog/%.v: build/lib/pts_tt.lib char/verilog.tcl $(CHAR)
+	tclsh char/verilog.tcl $*
+
+# The rings' behavioural models take their period from the committed results of an earlier run,
+# so results/rings.tsv is never a target here.
+RING_STUDY := study/rings/sta.tcl study/rings/table.tcl char/liberty.tcl $(SIM) $(CELL_LIST)
+$(CELLS_bench:%=build/verilog/%.v): build/verilog/%.v: results/rings.tsv study/rings/table.tcl char/verilog.tcl $(SIM) $(CELL_LIST)
 	tclsh char/verilog.tcl $*
 
 verilog: $(CELLS:%=build/verilog/%.v)
@@ -115,6 +140,19 @@ results/split.md: $(SPLIT)
 
 split: $(SPLIT)
 	tclsh study/split/split.tcl
+
+# RINGS
+
+# the ring periods that the committed Liberty predicts, against the benches of the whole run
+build/rings/sta.tsv: $(RING_STUDY) liberty/pts_tt.lib liberty/pts_ss.lib
+	tclsh study/rings/sta.tcl
+
+# RINGS_OUT=build/rings writes the report beside the build instead of over the committed one
+RINGS_OUT := results
+rings-report: build/rings/sta.tsv study/rings/report.tcl $(RING_STUDY) signoff/pts.limits.toml signoff/benches.toml
+	test -s build/signoff/pts-all/report.json
+	mkdir -p $(RINGS_OUT)
+	tclsh study/rings/report.tcl -md $(RINGS_OUT)/rings.md -tsv $(RINGS_OUT)/rings.tsv
 
 # COC against W, one PNG per corner under build/plots (not committed)
 plots: study/coc/plot.tcl results/coc_tt.csv results/coc_ss.csv
@@ -149,6 +187,17 @@ fingers-core: $(CELLS_core:%=build/extracted/%.spice) $(CELLS_core:%=build/schem
 fingers-seq: $(CELLS_seq:%=build/extracted/%.spice) $(CELLS_seq:%=build/schematic/%.spice)
 	tclsh checks/fingers.tcl $(CELLS_seq) | tee build/fingers-seq.txt
 
+# The rings have no logic or Liberty: stage 3 judges their drawn checks, and their benches stand in
+# for the rest in the whole run.
+MORE_CHECKS := lock,drc,lvs,lef,original
+
+drawn-more: $(CELLS_more:%=build/extracted/%.spice) $(CELLS_more:%=build/lef/%.lef)
+judge-more: drawn-more
+	signoff run signoff/pts.toml -D stage=more --only $(MORE_CHECKS) | tee build/signoff-more.txt
+
+fingers-more: $(CELLS_more:%=build/extracted/%.spice) $(CELLS_more:%=build/schematic/%.spice)
+	tclsh checks/fingers.tcl $(CELLS_more) | tee build/fingers-more.txt
+
 judge-all: all
 	signoff run signoff/pts.toml | tee build/signoff-all.txt
 
@@ -170,10 +219,17 @@ ifneq ($(CELLS_seq),)
 else
 	@bash .ci/stage.sh "stage 2: sequential cells" echo "no sequential cell is built yet: their brief:cell rows stand in signoff/pending"
 endif
+ifneq ($(CELLS_more),)
+	@bash .ci/stage.sh "stage 3: more cells: netlists, layouts, LEF, extraction" $(MAKE) --no-print-directory drawn-more
+	@bash .ci/stage.sh "stage 3: more cells: signoff -D stage=more" $(MAKE) --no-print-directory judge-more
+	@bash .ci/stage.sh "stage 3: more cells: finger check" $(MAKE) --no-print-directory fingers-more
+else
 	@bash .ci/stage.sh "stage 3: more cells" echo "no cell of stage 3 is built yet: their brief:cell rows stand in signoff/pending"
+endif
 	@bash .ci/stage.sh "study: COC sweep, delay check, device choice, rule decisions, plots" $(MAKE) --no-print-directory -B study plots
 	@bash .ci/stage.sh "study: split against unsplit" $(MAKE) --no-print-directory split
 	@bash .ci/stage.sh "stage 4: whole sign-off" $(MAKE) --no-print-directory judge-all
+	@bash .ci/stage.sh "ring report from the whole sign-off, under build/rings" $(MAKE) --no-print-directory rings-report RINGS_OUT=build/rings
 	@$(MAKE) --no-print-directory pending
 	@bash .ci/stage.sh "own tests" $(MAKE) --no-print-directory tests
 

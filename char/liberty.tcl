@@ -594,10 +594,10 @@ proc ::liberty::main {arguments} {
     if {[llength $arguments] < 1 || [llength $arguments] > 2} { error "usage: tclsh char/liberty.tcl CORNER ?STAGE?" }
     lassign $arguments corner stage
     if {$stage eq ""} {
-        set cells [cells::of_stage all]
+        set cells [cells::of_stage all "" liberty]
         set name pts_$corner.lib
     } else {
-        set cells [cells::of_stage $stage]
+        set cells [cells::of_stage $stage "" liberty]
         set name pts_${stage}_$corner.lib
     }
     if {![llength $cells]} { error "liberty: stage $stage has no cell" }

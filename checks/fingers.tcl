@@ -11,6 +11,7 @@ namespace eval ::fingers {
     # 0.005 um grid is not left to floating-point rounding.
     variable unit 1e-4
     variable tolerance 25   ;# half the 0.005 um grid, in units
+    variable standard_cells sky130_fd_sc_hd__
 }
 
 # path relative to the project, for messages
@@ -31,6 +32,12 @@ proc ::fingers::read_text {path} {
 
 proc ::fingers::number {text} {
     return [regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
+}
+
+# The kit's netlist is written for a scale of 1e-6, so its 650000u reads as 0.65 um.
+proc ::fingers::kit_length {text} {
+    if {![regexp {^(.+)[uU]$} $text -> value] || ![number $value]} { return "" }
+    return [expr {$value * 1e-6}]
 }
 
 proc ::fingers::units {um} {
@@ -70,8 +77,8 @@ proc ::fingers::words {line} {
     return [regexp -all -inline {[^\s=]+='[^']*'|[^\s=]+=\{[^\}]*\}|\S+} $line]
 }
 
-# .subckt NAME -> {ports {...} cards {{where words} ...}}
-proc ::fingers::read_netlist {path} {
+# .subckt NAME -> {ports {...} cards {{where words} ...}}, the cards not parsed yet
+proc ::fingers::read_subckts {path} {
     set subckts [dict create]
     set current ""
     foreach card [cards_of $path] {
@@ -115,19 +122,78 @@ proc ::fingers::read_netlist {path} {
         }
     }
     if {$current ne ""} { error "[show $path]: $current has no .ends" }
+    return $subckts
+}
+
+# the last word before the parameters, which names the model or the called subcircuit
+proc ::fingers::model_of {words} {
+    set model ""
+    foreach word [lrange $words 1 end] {
+        if {[string match *=* $word]} break
+        set model $word
+    }
+    return $model
+}
+
+# .subckt NAME -> {ports {...} cards {...} kit 0|1} with every card parsed. Calls of the kit's
+# standard cells that the file does not define are taken from KIT_NETLIST ("" for the kit's own
+# under PDK_ROOT, "none" to refuse them).
+proc ::fingers::read_netlist {path {kit_netlist none}} {
+    set subckts [read_subckts $path]
     if {![dict size $subckts]} { error "[show $path] holds no .subckt" }
+    dict for {name body} $subckts { dict set subckts $name kit 0 }
+    if {$kit_netlist ne "none"} { set subckts [add_kit_cells $subckts $kit_netlist] }
 
     # Calls may name a subcircuit defined further down, so cards are read once all are known.
     dict for {name body} $subckts {
         set parsed {}
-        foreach card [dict get $body cards] { lappend parsed [parse_card {*}$card $subckts] }
+        foreach card [dict get $body cards] { lappend parsed [parse_card {*}$card $subckts [dict get $body kit]] }
         dict set subckts $name cards $parsed
     }
     return $subckts
 }
 
-# one X card: a kit MOSFET or a call of a subcircuit of the same file
-proc ::fingers::parse_card {where words subckts} {
+proc ::fingers::pdk_netlist {} {
+    global env
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} { error "PDK_ROOT is not set" }
+    return [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+}
+
+proc ::fingers::add_kit_cells {subckts kit_netlist} {
+    variable standard_cells
+    set kit {}
+    set loaded 0
+    set queue [dict keys $subckts]
+    while {[llength $queue]} {
+        set queue [lassign $queue name]
+        foreach card [dict get $subckts $name cards] {
+            lassign $card where words
+            set model [model_of $words]
+            if {![string match $standard_cells* $model] || [dict exists $subckts $model]} continue
+
+            # the kit's netlist, read once at the first standard cell called
+            if {!$loaded} {
+                if {[catch {
+                    if {$kit_netlist eq ""} { set kit_netlist [pdk_netlist] }
+                    read_subckts $kit_netlist
+                } kit]} {
+                    error "$where: [lindex $words 0]: '$model' is a kit standard cell, and the kit's netlist cannot be read: $kit"
+                }
+                set loaded 1
+            }
+
+            if {![dict exists $kit $model]} {
+                error "$where: [lindex $words 0]: '$model' is neither a subcircuit of this file nor a cell of [show $kit_netlist]"
+            }
+            dict set subckts $model [dict merge [dict get $kit $model] {kit 1}]
+            lappend queue $model
+        }
+    }
+    return $subckts
+}
+
+# one X card: a kit MOSFET or a subcircuit call. SCALED cards come from the kit's netlist.
+proc ::fingers::parse_card {where words subckts {scaled 0}} {
     variable kit
     variable models
     set name [lindex $words 0]
@@ -165,8 +231,14 @@ proc ::fingers::parse_card {where words subckts} {
     foreach key {w l} {
         if {![dict exists $parameters $key]} { error "$where: $name has no [string toupper $key]" }
         set value [dict get $parameters $key]
-        if {![number $value] || $value <= 0} { error "$where: $name [string toupper $key] = '$value' is not a length in um" }
-        dict set sizes $key $value
+        if {$scaled} {
+            set length [kit_length $value]
+            if {$length eq "" || $length <= 0} { error "$where: $name [string toupper $key] = '$value' is not a length in the kit's form (650000u for 0.65 um)" }
+        } else {
+            set length $value
+            if {![number $length] || $length <= 0} { error "$where: $name [string toupper $key] = '$value' is not a length in um" }
+        }
+        dict set sizes $key $length
     }
     if {[dict exists $parameters nf] && !([number [dict get $parameters nf]] && [dict get $parameters nf] == 1)} {
         error "$where: $name has nf = [dict get $parameters nf]; fingers are drawn as devices or with m, never nf"
@@ -194,23 +266,25 @@ proc ::fingers::parse_card {where words subckts} {
 proc ::fingers::flatten {subckts cell} {
     if {![dict exists $subckts $cell]} { error "no .subckt $cell" }
     set calls 0
-    set devices [expand $subckts $cell "" {} [list $cell] calls]
-    return [list $devices $calls]
+    set kit_calls 0
+    set devices [expand $subckts $cell "" {} [list $cell] calls kit_calls]
+    return [list $devices $calls $kit_calls]
 }
 
-proc ::fingers::expand {subckts name prefix mapping stack calls_name} {
-    upvar 1 $calls_name calls
+proc ::fingers::expand {subckts name prefix mapping stack calls_name kit_calls_name} {
+    upvar 1 $calls_name calls $kit_calls_name kit_calls
     set devices {}
     foreach card [dict get $subckts $name cards] {
         if {[dict get $card kind] eq "call"} {
             set child [dict get $card subckt]
             if {$child in $stack} { error "$child calls itself through [join $stack { -> }]" }
             incr calls
+            if {[dict get $subckts $child kit]} { incr kit_calls }
             set nets [lmap net [dict get $card nets] { outer_net $net $prefix $mapping }]
             set child_mapping [dict create]
             foreach port [dict get $subckts $child ports] net $nets { dict set child_mapping $port $net }
             lappend stack $child
-            lappend devices {*}[expand $subckts $child $prefix[dict get $card name]/ $child_mapping $stack calls]
+            lappend devices {*}[expand $subckts $child $prefix[dict get $card name]/ $child_mapping $stack calls kit_calls]
             set stack [lrange $stack 0 end-1]
             continue
         }
@@ -437,13 +511,15 @@ proc ::fingers::fingers_of {groups key} {
 }
 
 # Raises an error for an input it cannot read; returns whether the cell passed and the lines to print.
-proc ::fingers::check_cell {cell schematic_path extracted_path rows} {
+# The schematic may call the kit's standard cells, read from KIT_NETLIST ("" for the one under
+# PDK_ROOT). The extraction may not, because a call there would stand for layout nobody extracted.
+proc ::fingers::check_cell {cell schematic_path extracted_path rows {kit_netlist ""}} {
     set sides {}
-    foreach path [list $schematic_path $extracted_path] {
-        set subckts [read_netlist $path]
-        lassign [flatten $subckts $cell] devices calls
+    foreach path [list $schematic_path $extracted_path] kit [list $kit_netlist none] {
+        set subckts [read_netlist $path $kit]
+        lassign [flatten $subckts $cell] devices calls kit_calls
         if {![llength $devices]} { error "[show $path]: $cell holds no device" }
-        lappend sides [dict create ports [dict get $subckts $cell ports] devices $devices calls $calls]
+        lappend sides [dict create ports [dict get $subckts $cell ports] devices $devices calls $calls kit_calls $kit_calls]
     }
     lassign $sides schematic_side extracted_side
     set ports [dict get $schematic_side ports]
@@ -514,7 +590,12 @@ proc ::fingers::check_cell {cell schematic_path extracted_path rows} {
     if {[llength $lines]} { return [list 0 $lines] }
     set notes {}
     set calls [dict get $schematic_side calls]
-    if {$calls} { lappend notes "$calls subcircuit calls of the schematic flattened" }
+    set kit_calls [dict get $schematic_side kit_calls]
+    if {$kit_calls} {
+        lappend notes "$calls subcircuit calls of the schematic flattened, $kit_calls of them kit standard cells"
+    } elseif {$calls} {
+        lappend notes "$calls subcircuit calls of the schematic flattened"
+    }
     if {[llength $cell_rows]} { lappend notes "[llength $cell_rows] decisions rows" }
     set line "fingers: $cell: [llength $keys] groups, pass"
     if {[llength $notes]} { append line " ([join $notes {, }])" }
@@ -525,9 +606,9 @@ proc ::fingers::check_cell {cell schematic_path extracted_path rows} {
 
 proc ::fingers::main {arguments} {
     variable root
-    set usage "usage: tclsh checks/fingers.tcl ?-schematic DIR? ?-extracted DIR? ?-decisions PATH? ?-cells PATH? -all | CELL ?CELL ...?"
+    set usage "usage: tclsh checks/fingers.tcl ?-schematic DIR? ?-extracted DIR? ?-decisions PATH? ?-cells PATH? ?-kit PATH? -all | CELL ?CELL ...?"
     set options [dict create -schematic [file join $root build schematic] -extracted [file join $root build extracted] \
-                     -decisions [file join $root results decisions.tsv] -cells [file join $root cells.tsv]]
+                     -decisions [file join $root results decisions.tsv] -cells [file join $root cells.tsv] -kit ""]
     set all 0
     set cells {}
     while {[llength $arguments]} {
@@ -563,7 +644,7 @@ proc ::fingers::main {arguments} {
     foreach cell $cells {
         set schematic [file join [dict get $options -schematic] $cell.spice]
         set extracted [file join [dict get $options -extracted] $cell.spice]
-        if {[catch {check_cell $cell $schematic $extracted $rows} result]} {
+        if {[catch {check_cell $cell $schematic $extracted $rows [dict get $options -kit]} result]} {
             puts "fingers: $cell: $result"
             set passed 0
             continue

@@ -15,14 +15,25 @@ proc ::cells::read_list {{path ""}} {
         incr number
         if {[string trim $line] eq "" || [string match #* $line]} continue
         set fields [split $line \t]
-        if {[llength $fields] != 5} { error "cells: $path line $number: want 5 tab-separated columns, have [llength $fields]" }
-        lassign $fields cell stage inputs outputs functions
+        if {[llength $fields] ni {5 6}} { error "cells: $path line $number: want 5 or 6 tab-separated columns, have [llength $fields]" }
+        lassign $fields cell stage inputs outputs functions supplies
         if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $cell]} { error "cells: $path line $number: garbled cell name '$cell'" }
         if {$stage ni {core seq more}} { error "cells: $path line $number: stage '$stage' is not core, seq or more" }
         if {[dict exists $cells $cell]} { error "cells: $path line $number: $cell is listed twice" }
         set inputs [names $inputs]
         set outputs [names $outputs]
         if {![llength $inputs] || ![llength $outputs]} { error "cells: $path line $number: no inputs or no outputs" }
+        if {[llength $fields] == 5} { set supplies "VDD VSS" }
+        set supplies [names $supplies]
+        if {"VDD" ni $supplies || "VSS" ni $supplies} { error "cells: $path line $number: supplies '[join $supplies { }]' lack VDD or VSS" }
+        foreach supply $supplies {
+            if {$supply in [concat $inputs $outputs] || [llength [lsearch -all -exact $supplies $supply]] > 1} { error "cells: $path line $number: supply $supply is named twice" }
+        }
+        set bench [expr {[string trim $functions] eq "bench"}]
+        if {$bench} {
+            dict set cells $cell [dict create stage $stage inputs $inputs outputs $outputs functions {} supplies $supplies bench 1]
+            continue
+        }
         set table [dict create]
         foreach item [split $functions ";,"] {
             set item [string trim $item]
@@ -33,7 +44,7 @@ proc ::cells::read_list {{path ""}} {
         foreach output $outputs {
             if {![dict exists $table $output]} { error "cells: $path line $number: output $output has no function" }
         }
-        dict set cells $cell [dict create stage $stage inputs $inputs outputs $outputs functions $table]
+        dict set cells $cell [dict create stage $stage inputs $inputs outputs $outputs functions $table supplies $supplies bench 0]
     }
     return $cells
 }
@@ -50,11 +61,18 @@ proc ::cells::cell {cell {path ""}} {
     return [dict get $cells $cell]
 }
 
-proc ::cells::of_stage {stage {path ""}} {
+proc ::cells::of_stage {stage {path ""} {which all}} {
     if {$stage ni {all core seq more}} { error "cells: stage '$stage' is not all, core, seq or more" }
     set result {}
     dict for {cell info} [read_list $path] {
-        if {$stage eq "all" || [dict get $info stage] eq $stage} { lappend result $cell }
+        if {$stage ne "all" && [dict get $info stage] ne $stage} continue
+        switch -- $which {
+            all {}
+            liberty { if {[dict get $info bench]} continue }
+            bench { if {![dict get $info bench]} continue }
+            default { error "cells: '$which' is not all, liberty or bench" }
+        }
+        lappend result $cell
     }
     return $result
 }
@@ -62,7 +80,7 @@ proc ::cells::of_stage {stage {path ""}} {
 # subcircuit port order: inputs, outputs, supplies
 proc ::cells::ports {cell {path ""}} {
     set info [cell $cell $path]
-    return [concat [dict get $info inputs] [dict get $info outputs] VDD VSS]
+    return [concat [dict get $info inputs] [dict get $info outputs] [dict get $info supplies]]
 }
 
 # COMMAND LINE
@@ -73,16 +91,17 @@ proc ::cells::main {arguments} {
         set arguments [lrange $arguments 2 end]
     }
     switch -- [lindex $arguments 0] {
-        list {
-            if {[llength $arguments] > 2} { error "usage: tclsh sim/cells.tcl ?-file PATH? list ?STAGE?" }
+        list - liberty - bench {
+            if {[llength $arguments] > 2} { error "usage: tclsh sim/cells.tcl ?-file PATH? [lindex $arguments 0] ?STAGE?" }
             set stage [expr {[llength $arguments] == 2 ? [lindex $arguments 1] : "all"}]
-            puts [join [of_stage $stage $path] \n]
+            set which [dict get {list all liberty liberty bench bench} [lindex $arguments 0]]
+            puts [join [of_stage $stage $path $which] \n]
         }
         ports {
             if {[llength $arguments] != 2} { error "usage: tclsh sim/cells.tcl ?-file PATH? ports CELL" }
             puts [join [ports [lindex $arguments 1] $path] " "]
         }
-        default { error "usage: tclsh sim/cells.tcl ?-file PATH? list ?STAGE? | ports CELL" }
+        default { error "usage: tclsh sim/cells.tcl ?-file PATH? list|liberty|bench ?STAGE? | ports CELL" }
     }
 }
 

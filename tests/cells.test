@@ -29,6 +29,7 @@ proc toml_cells {path} {
 set core_line "pts_inv_std\tcore\tA\tY\tY=!A\n"
 set seq_line "pts_latch\tseq\tD,G\tQ\tQ=D\n"
 set nand_line "pts_nand2\tcore\tA,B\tY\tY=!(A&B)\n"
+set ring_line "pts_ring\tmore\tEN\tTAP\tbench\tVDD VDD_DIV VSS\n"
 
 # CELL LIST AND SIGNOFF
 
@@ -40,6 +41,11 @@ test cells-1.2 {the whole run judges every cell of cells.tsv} -body {
     expr {[lsort [cells::of_stage all]] eq [toml_cells signoff/cells-all.toml]}
 } -result 1
 
+test cells-1.4 {stages seq and more: cells.tsv and their signoff cell lists agree} -body {
+    list [expr {[lsort [cells::of_stage seq]] eq [toml_cells signoff/cells-seq.toml]}] \
+        [expr {[lsort [cells::of_stage more]] eq [toml_cells signoff/cells-more.toml]}]
+} -result {1 1}
+
 test cells-1.3 {the cell list gives pts_inv_std's pins and function} -body {
     set info [cells::cell pts_inv_std]
     list [dict get $info stage] [dict get $info inputs] [dict get $info outputs] [dict get $info functions]
@@ -49,7 +55,34 @@ test cells-1.3 {the cell list gives pts_inv_std's pins and function} -body {
 
 test cells-2.1 {a line of four columns fails} -body {
     cells::read_list [write four.tsv "pts_x\tcore\tA\tY\n"]
-} -returnCodes error -match glob -result {*line 1: want 5 tab-separated columns, have 4}
+} -returnCodes error -match glob -result {*line 1: want 5 or 6 tab-separated columns, have 4}
+
+test cells-2.12 {a line of seven columns fails} -body {
+    cells::read_list [write seven.tsv "pts_ring\tmore\tEN\tTAP\tbench\tVDD VSS\tx\n"]
+} -returnCodes error -match glob -result {*line 1: want 5 or 6 tab-separated columns, have 7}
+
+test cells-2.13 {a bench cell has no functions, its own supplies, and ports in order} -body {
+    set path [write ring.tsv "$core_line$ring_line"]
+    set info [cells::cell pts_ring $path]
+    list [dict get $info bench] [dict get $info functions] [dict get $info supplies] [cells::ports pts_ring $path] \
+        [dict get [cells::cell pts_inv_std $path] bench] [dict get [cells::cell pts_inv_std $path] supplies]
+} -result {1 {} {VDD VDD_DIV VSS} {EN TAP VDD VDD_DIV VSS} 0 {VDD VSS}}
+
+test cells-2.14 {supplies without VSS fail} -body {
+    cells::read_list [write novss.tsv [string map {"VDD VDD_DIV VSS" "VDD VDD_DIV"} $ring_line]]
+} -returnCodes error -match glob -result {*line 1: supplies 'VDD VDD_DIV' lack VDD or VSS}
+
+test cells-2.15 {a supply named twice, or as a pin, fails} -body {
+    list [catch {cells::read_list [write twice_supply.tsv [string map {"VDD VDD_DIV VSS" "VDD VSS VDD"} $ring_line]]} one] $one \
+        [catch {cells::read_list [write pin_supply.tsv [string map {"VDD VDD_DIV VSS" "VDD TAP VSS"} $ring_line]]} two] $two
+} -match glob -result {1 {*supply VDD is named twice} 1 {*supply TAP is named twice}}
+
+test cells-2.16 {of_stage splits Liberty cells from bench cells, in the file's order either way} -body {
+    set first [write ring_first.tsv "$ring_line$core_line$nand_line"]
+    set last [write ring_last.tsv "$core_line$ring_line$nand_line"]
+    list [cells::of_stage all $first liberty] [cells::of_stage all $first bench] [cells::of_stage all $last] \
+        [cells::of_stage more $last liberty] [catch {cells::of_stage all $last some} message] $message
+} -result {{pts_inv_std pts_nand2} pts_ring {pts_inv_std pts_ring pts_nand2} {} 1 {cells: 'some' is not all, liberty or bench}}
 
 test cells-2.2 {an unknown stage fails} -body {
     cells::read_list [write stage.tsv "# cells\n$core_line[string map {core fast} $nand_line]"]
@@ -103,6 +136,11 @@ test cells-3.1 {list core prints the core cells, one a line} -body {
 test cells-3.2 {list core on cells.tsv prints its core cells, one a line, in the file's order} -body {
     expr {[exec tclsh sim/cells.tcl list core] eq [join [cells::of_stage core] \n]}
 } -result 1
+
+test cells-3.7 {liberty and bench print the two kinds of cell} -body {
+    set path [write kinds.tsv "$core_line$ring_line$seq_line"]
+    list [exec tclsh sim/cells.tcl -file $path liberty] [exec tclsh sim/cells.tcl -file $path bench more] [exec tclsh sim/cells.tcl -file $path bench core]
+} -result [list "pts_inv_std\npts_latch" pts_ring {}]
 
 test cells-3.3 {ports prints the port order} -body {
     exec tclsh sim/cells.tcl ports pts_inv_std_x2

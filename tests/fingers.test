@@ -7,10 +7,12 @@ source $check
 set cases [file join $root tests cases fingers]
 set scratch [file join $root build tests fingers]
 
-proc check {cell schematic extracted {decisions ""}} {
+# KIT names a netlist of standard cells among the cases, "" the kit's own under PDK_ROOT
+proc check {cell schematic extracted {decisions ""} {kit ""}} {
     set rows {}
     if {$decisions ne ""} { set rows [::fingers::read_decisions [file join $::cases $decisions]] }
-    ::fingers::check_cell $cell [file join $::cases $schematic] [file join $::cases $extracted] $rows
+    if {$kit ne ""} { set kit [file join $::cases $kit] }
+    ::fingers::check_cell $cell [file join $::cases $schematic] [file join $::cases $extracted] $rows $kit
 }
 
 # exit status and output of the command line
@@ -24,14 +26,27 @@ proc run_check {args} {
     return [list 0 $output]
 }
 
-# a folder pair for the command line: schematic/inv.spice and extracted/inv.spice
-proc case_folder {name schematic extracted} {
+# a folder pair for the command line: schematic/CELL.spice and extracted/CELL.spice
+proc case_folder {name schematic extracted {cell inv}} {
     set folder [file join $::scratch $name]
     file delete -force $folder
     file mkdir [file join $folder schematic] [file join $folder extracted]
-    file copy [file join $::cases $schematic] [file join $folder schematic inv.spice]
-    file copy [file join $::cases $extracted] [file join $folder extracted inv.spice]
+    file copy [file join $::cases $schematic] [file join $folder schematic $cell.spice]
+    file copy [file join $::cases $extracted] [file join $folder extracted $cell.spice]
     return $folder
+}
+
+# the command line on a case folder of cell hd, with PDK_ROOT set to ROOT or unset when ROOT is empty
+proc run_hd {name root} {
+    set saved [array get ::env PDK_ROOT]
+    if {$root eq ""} { unset -nocomplain ::env(PDK_ROOT) } else { set ::env(PDK_ROOT) $root }
+    set folder [case_folder $name s_hd.spice e_hd.spice hd]
+    try {
+        return [run_check -schematic $folder/schematic -extracted $folder/extracted -decisions $::cases/d_rows.tsv hd]
+    } finally {
+        unset -nocomplain ::env(PDK_ROOT)
+        array set ::env $saved
+    }
 }
 
 set nfet "nfet_01v8_lvt gate A Y/VSS body VSS"
@@ -249,6 +264,59 @@ test fingers-7.6 {a pass and a difference together exit 1} -body {
 } -result [list 1 [join [list "fingers: kept: 2 groups, pass (2 decisions rows)" \
                               "fingers: inv: $pfet: schematic 2 x 0.52 um, extracted 1 x 1.04 um" \
                               "fingers: inv: M2 $pfet: decisions 2 x 0.52 um, extracted 1 x 1.04 um"] \n]]
+
+# KIT STANDARD CELLS
+
+set hvt "pfet_01v8_hvt gate mid Y/VDD body VDD"
+
+test fingers-9.1 {kit cells are read at their 1e-6 scale, with the kit cells they call, and flattened} -body {
+    check kit s_kit.spice e_kit.spice "" k_cells.spice
+} -result {1 {{fingers: kit: 6 groups, pass (4 subcircuit calls of the schematic flattened, 4 of them kit standard cells)}}}
+
+test fingers-9.2 {an extracted finger a factor 1e6 off the kit's size fails} -body {
+    check kit s_kit.spice e_kit_unscaled.spice "" k_cells.spice
+} -result [list 0 [list "fingers: kit: $hvt: schematic 1 x 1.26 um, extracted 1 x 1.26e+06 um"]]
+
+test fingers-9.3 {a called cell missing from the kit's netlist is an error} -body {
+    check kit s_kit_missing.spice e_kit.spice "" k_cells.spice
+} -returnCodes error -match glob -result "*s_kit_missing.spice line 4: x2: 'sky130_fd_sc_hd__test_inv_2' is neither a subcircuit of this file nor a cell of *k_cells.spice"
+
+test fingers-9.4 {a kit netlist that cannot be read is an error} -body {
+    check kit s_kit.spice e_kit.spice "" k_none.spice
+} -returnCodes error -match glob -result "*s_kit.spice line 3: x1: 'sky130_fd_sc_hd__test_buf' is a kit standard cell, and the kit's netlist cannot be read: cannot read *k_none.spice"
+
+test fingers-9.5 {a garbled size in the kit's netlist is an error} -body {
+    check kit s_kit.spice e_kit.spice "" k_garbled.spice
+} -returnCodes error -match glob -result "*k_garbled.spice line 5: X0 W = '42o000u' is not a length in the kit's form (650000u for 0.65 um)"
+
+test fingers-9.6 {a size in the kit's netlist without its scale suffix is an error} -body {
+    check kit s_kit.spice e_kit.spice "" k_plain.spice
+} -returnCodes error -match glob -result "*k_plain.spice line 5: X0 W = '0.42' is not a length in the kit's form (650000u for 0.65 um)"
+
+test fingers-9.7 {an extraction that calls kit cells it does not define is an error} -body {
+    check kit s_kit.spice e_kit_call.spice "" k_cells.spice
+} -returnCodes error -match glob -result "*e_kit_call.spice line 3: X1: 'sky130_fd_sc_hd__test_buf' is neither a kit device nor a subcircuit of this file"
+
+test fingers-9.8 {sky130_fd_sc_hd__inv_1 is read from the kit under PDK_ROOT} -body {
+    check hd s_hd.spice e_hd.spice
+} -result {1 {{fingers: hd: 4 groups, pass (2 subcircuit calls of the schematic flattened, 2 of them kit standard cells)}}}
+
+test fingers-9.9 {-kit names the kit's netlist on the command line} -body {
+    set folder [case_folder kit s_kit.spice e_kit.spice kit]
+    run_check -schematic $folder/schematic -extracted $folder/extracted -decisions $cases/d_rows.tsv -kit $cases/k_cells.spice kit
+} -result {0 {fingers: kit: 6 groups, pass (4 subcircuit calls of the schematic flattened, 4 of them kit standard cells)}}
+
+test fingers-9.10 {PDK_ROOT unset exits 1 and says so} -body {
+    run_hd pdk_unset ""
+} -result {1 {fingers: hd: build/tests/fingers/pdk_unset/schematic/hd.spice line 3: x1: 'sky130_fd_sc_hd__inv_1' is a kit standard cell, and the kit's netlist cannot be read: PDK_ROOT is not set}}
+
+test fingers-9.11 {PDK_ROOT without the kit exits 1 and names the file it looked for} -body {
+    run_hd pdk_wrong [file join $scratch no_pdk]
+} -result {1 {fingers: hd: build/tests/fingers/pdk_wrong/schematic/hd.spice line 3: x1: 'sky130_fd_sc_hd__inv_1' is a kit standard cell, and the kit's netlist cannot be read: cannot read build/tests/fingers/no_pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice}}
+
+test fingers-9.12 {PDK_ROOT set passes the same folder} -body {
+    run_hd pdk_set $env(PDK_ROOT)
+} -result {0 {fingers: hd: 4 groups, pass (2 subcircuit calls of the schematic flattened, 2 of them kit standard cells)}}
 
 # THE BUILT CELLS
 

@@ -1,0 +1,307 @@
+source [file join [file dirname [file normalize [info script]]] .. sim cells.tcl]
+
+namespace eval ::ring {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable generator "tclsh benches/ring.tcl"
+    variable ports {EN TAP VDD VDD_DIV VSS}
+
+    # COUNTS
+    # Every time in a deck follows from the ring period that the deck measures in its first runs,
+    # so one deck serves tt and ss alike.
+    variable stages 19          ;# the NAND2 and 18 inverters
+    variable window 32          ;# ring periods of the divide, swing and energy window
+    variable divide 16          ;# so the tap's first rise comes within this many ring periods
+    variable steps 10           ;# largest time step: a stage delay over this
+    variable calibration 3.5    ;# estimated ring periods of the period run
+    variable start_fall 3       ;# the window opens at this falling edge of r18
+    variable margin 1           ;# ring periods from the window's end to the enable's fall
+    variable settle 2           ;# ring periods from the enable's fall to the stop window
+    variable quiet 1            ;# ring periods of the stop window
+    variable first_span 1e-6    ;# edge search: the first run lasts twice this
+    variable doublings 20       ;# edge search: runs at most
+    variable search_points 100  ;# edge search: time steps of each run
+    variable mask 10            ;# volts pushed onto samples outside a window, far beyond the supply
+}
+
+# rings of the cell list, one bench each
+proc ::ring::variants {{list ""}} {
+    variable ports
+    set result {}
+    foreach cell [cells::of_stage all $list bench] {
+        if {![regexp {^pts_ring_(\w+)$} $cell -> variant]} continue
+        if {[cells::ports $cell $list] ne $ports} {
+            error "ring: $cell has ports '[cells::ports $cell $list]', not '$ports'"
+        }
+        lappend result $variant
+    }
+    if {![llength $result]} { error "ring: the cell list holds no pts_ring_* bench cell" }
+    return $result
+}
+
+# ring nodes r0 ... r18, under an instance prefix such as xdut.
+proc ::ring::nodes {prefix} {
+    variable stages
+    set result {}
+    for {set stage 0} {$stage < $stages} {incr stage} { lappend result ${prefix}r$stage }
+    return $result
+}
+
+# POWER-UP
+# The ring starts with exactly one stage in the wrong state: r18 and every even node low, so the
+# NAND2 output r0 rises first. r18 rises a half period later, and clk, two buffers on, rises with it.
+# With every flop holding Q low in its clock-low state (m and s low), that first clk edge ripples up
+# to TAP, so the tap rises on the first ring edge that reaches it.
+proc ::ring::initial {prefix flops} {
+    set values {}
+    set stage 0
+    foreach node [nodes $prefix] {
+        lappend values "v($node)=[expr {$stage % 2 ? "{vdd}" : "0"}]"
+        incr stage
+    }
+    foreach flop $flops {
+        foreach {node value} {m 0 mb {{vdd}} s 0 sb {{vdd}}} { lappend values "v($prefix$flop.$node)=$value" }
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $values]} {incr index 8} {
+        lappend lines [expr {$index ? "+ " : ".ic "}][join [lrange $values $index [expr {$index + 7}]] " "]
+    }
+    return [join $lines \n]
+}
+
+# CONTROL BLOCK
+
+# Counted edges of a node in the current plot: vector name, node, fall or rise.
+proc ::ring::count {name node direction} {
+    set pair [expr {$direction eq "fall" ? "high\[0,n-2\] - high\[1,n-1\]" : "high\[1,n-1\] - high\[0,n-2\]"}]
+    return "let high = v($node) gt half\nlet $name = mean(($pair) gt 0)*(n-1)"
+}
+
+# Largest max - min of the nodes over the samples where vector gate is 1, into vector name.
+proc ::ring::swing {name nodes gate} {
+    variable mask
+    set line "let swing = vecmax(v(\$node) - $mask*(1 - $gate)) - vecmin(v(\$node) + $mask*(1 - $gate))"
+    return [join [list "let $name = 0" "foreach node $nodes" "  $line" "  if swing > $name" "    let $name = swing" "  end" "end"] \n]
+}
+
+proc ::ring::indent {text} {
+    return [join [lmap line [split $text \n] { expr {$line eq "" ? "" : "  $line"} }] \n]
+}
+
+# The edge search doubles a short run until r18 has fallen once, half a ring period after the
+# start, and the tap has risen once. A run of a fixed count of stage delays then measures the period,
+# which sets the step and stop time of the one long run. tap is the tap node, or "" for the stages
+# alone (no tap, no enable fall, no stop test).
+proc ::ring::control {label prefix tap} {
+    variable stages
+    variable window
+    variable steps
+    variable calibration
+    variable start_fall
+    variable margin
+    variable settle
+    variable quiet
+    variable first_span
+    variable doublings
+    variable search_points
+    variable divide
+    set r18 ${prefix}r[expr {$stages - 1}]
+    set delays [expr {2 * $stages}]
+    set saved [lmap node [nodes $prefix] { string cat "v($node)" }]
+    if {$tap ne ""} { lappend saved v($tap) }
+    lappend saved v(VDD) i(VDD)
+    if {$tap ne ""} { lappend saved i(VDD_DIV) }
+    set persistent {tries found half n high ring_falls tap_rises guess delay step begin enable_fall stop}
+
+    set found "ring_falls ge 1"
+    set search [count ring_falls $r18 fall]
+    set searching "found = 0 and tries < $doublings"
+    if {$tap ne ""} {
+        append found " and tap_rises ge 1"
+        append search \n[count tap_rises $tap rise]
+        append searching " and ring_falls le $divide"
+    }
+
+    set text [subst {.control
+set num_threads=1
+save [join $saved " "]
+
+* EDGE SEARCH
+* Vectors made before the first run belong to the const plot, so they outlive 'destroy all'.
+[join [lmap name $persistent { string cat "let $name = 0" }] \n]
+let span = $first_span
+while $searching
+  let tries = tries + 1
+  let span = 2*span
+  let step = span/$search_points
+  destroy all
+  tran \$&step \$&span 0 \$&step
+  let half = v(VDD)\[0\]/2
+  let n = length(time)
+[indent $search]
+  if $found
+    let found = 1
+  end
+end
+if ring_falls = 0
+  echo "Error: $label: r18 did not fall in $doublings doubled runs"
+end
+}]
+    if {$tap ne ""} {
+        append text [subst {if ring_falls > 0 and found = 0
+  echo "Error: $label: the tap did not rise while r18 fell \$&ring_falls times"
+end
+}]
+    }
+    append text "if found = 1\n"
+
+    # period run
+    set plan [subst {meas tran first_fall when v($r18)=\$&half fall=1
+let guess = 2*first_fall}]
+    if {$tap ne ""} {
+        append plan [subst {
+meas tran first_tap when v($tap)=\$&half rise=1
+let begin = first_tap}]
+    }
+    append plan [subst {
+
+* RING PERIOD
+let step = guess/$delays/$steps
+let span = $calibration*guess
+destroy all
+tran \$&step \$&span 0 \$&step
+meas tran second_fall when v($r18)=\$&half fall=[expr {$start_fall - 1}]
+meas tran third_fall when v($r18)=\$&half fall=$start_fall
+let guess = third_fall - second_fall
+let delay = guess/$delays
+let step = delay/$steps
+if third_fall > begin
+  let begin = third_fall
+end}]
+
+    # long run
+    if {$tap ne ""} {
+        append plan [subst {
+let enable_fall = begin + [expr {$window + $margin}]*guess
+let stop = enable_fall + [expr {$settle + $quiet}]*guess
+alterparam en_fall = \$&enable_fall
+alterparam en_edge = \$&delay
+alterparam en_held = 0
+reset}]
+    } else {
+        append plan "\nlet stop = begin + [expr {$window + $margin}]*guess"
+    }
+    append plan [subst {
+destroy all
+tran \$&step \$&stop 0 \$&step
+let supply = v(VDD)\[0\]
+let half = supply/2
+
+* WINDOW OF $window RING PERIODS
+meas tran ring_start when v($r18)=\$&half fall=$start_fall
+meas tran ring_end when v($r18)=\$&half fall=[expr {$start_fall + $window}]
+meas tran ring_charge integ i(VDD) from=\$&ring_start to=\$&ring_end
+let period = (ring_end - ring_start)/$window
+let period_us = 1e6*period
+let frequency_khz = 1e-3/period
+let ring_energy_fj = -1e15*supply*ring_charge/$window}]
+    if {$tap eq ""} {
+        append plan "\nprint period_us frequency_khz ring_energy_fj"
+    } else {
+        append plan [subst {
+meas tran tap_start when v($tap)=\$&half rise=1
+meas tran tap_end when v($tap)=\$&half rise=3
+meas tran divider_charge integ i(VDD_DIV) from=\$&ring_start to=\$&ring_end
+let tap_period = (tap_end - tap_start)/2
+let tap_period_us = 1e6*tap_period
+let divide_ratio = tap_period/period
+let divider_energy_fj = -1e15*supply*divider_charge/$window
+let inside = (time ge ring_start) and (time le ring_end)
+[swing tap_swing $tap inside]
+let tap_swing_pct = 100*tap_swing/supply
+
+* STOP TEST
+let still = time ge (enable_fall + $settle*guess)
+[swing stopped [concat [nodes $prefix] $tap] still]
+let stopped_swing_mv = 1e3*stopped
+if ring_end > enable_fall or tap_end > enable_fall
+  echo "Error: $label: the window ran past the enable's fall"
+end
+print divide_ratio tap_swing_pct stopped_swing_mv period_us frequency_khz tap_period_us ring_energy_fj divider_energy_fj}]
+    }
+    append text [indent $plan]\nend\n.endc
+    return $text
+}
+
+# DECKS
+
+# EN holds at vdd (en_held = 1) through the search and period runs, whatever their length, and falls
+# at en_fall only in the long run.
+proc ::ring::deck {variant} {
+    variable generator
+    set cell pts_ring_$variant
+    set bench ring_$variant
+    set flops {xd1 xd2 xd3 xd4}
+    return [join [list \
+        "* $bench: $cell with its divide-by-16 tap, written by $generator" \
+        ".param vdd=0.3" \
+        ".param en_fall=1 en_edge=1n en_held=1" \
+        "" \
+        "* SUPPLIES AND ENABLE" \
+        "VDD VDD 0 {vdd}" \
+        "VDD_DIV VDD_DIV 0 {vdd}" \
+        "VSS VSS 0 0" \
+        "VEN EN 0 PWL(0 {vdd} {en_fall} {vdd} {en_fall+en_edge} {vdd*en_held})" \
+        "xdut EN TAP VDD VDD_DIV VSS $cell" \
+        "" \
+        "* POWER-UP" \
+        [initial xdut. $flops] \
+        "" \
+        [control $bench xdut. TAP] \
+        ".end"] \n]\n
+}
+
+proc ::ring::alone_deck {} {
+    variable generator
+    variable stages
+    set lines [list \
+        "* ring_std_alone: the 19 stages of pts_ring_std without buffer or divider, written by $generator" \
+        ".param vdd=0.3" \
+        "" \
+        "* SUPPLIES AND ENABLE" \
+        "VDD VDD 0 {vdd}" \
+        "VSS VSS 0 0" \
+        "VEN EN 0 {vdd}" \
+        "" \
+        "* STAGES" \
+        "x0 r[expr {$stages - 1}] EN r0 VDD VSS pts_nand2_en"]
+    for {set stage 1} {$stage < $stages} {incr stage} {
+        lappend lines "x$stage r[expr {$stage - 1}] r$stage VDD VSS pts_inv_std"
+    }
+    lappend lines "" "* POWER-UP" [initial "" {}] "" [control ring_std_alone "" ""] ".end"
+    return [join $lines \n]\n
+}
+
+# the decks by file name
+proc ::ring::decks {{list ""}} {
+    set result [dict create]
+    foreach variant [variants $list] { dict set result ring_$variant.sp [deck $variant] }
+    dict set result ring_std_alone.sp [alone_deck]
+    return $result
+}
+
+proc ::ring::main {arguments} {
+    variable root
+    if {[llength $arguments] > 1} { error "usage: tclsh benches/ring.tcl ?FOLDER?" }
+    set folder [expr {[llength $arguments] ? [lindex $arguments 0] : [file join $root benches]}]
+    file mkdir $folder
+    dict for {name text} [decks] {
+        set handle [open [file join $folder $name] w]
+        puts -nonewline $handle $text
+        close $handle
+        puts [file join $folder $name]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {::ring::main $argv} message]} { puts stderr $message; exit 1 }
+}

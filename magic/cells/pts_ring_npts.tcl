@@ -1,0 +1,3 @@
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+source [file join $root magic lib ring.tcl]
+::pts::ring::cell pts_ring_npts pts_inv_npts $root

@@ -1,0 +1,251 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file normalize [file join [file dirname [info script]] ..]]
+cd $root
+source [file join $root benches ring.tcl]
+source [file join $root sim sim.tcl]
+set scratch [file join $root build tests benches]
+file delete -force $scratch
+file mkdir $scratch
+
+proc write {name text} {
+    set path [file join $::scratch $name]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# [[bench]] entries of a configuration file: name and deck
+proc bench_decks {path} {
+    set result [dict create]
+    set inside 0
+    set name ""
+    foreach line [split [sim::read_text $path] \n] {
+        set line [string trim $line]
+        if {[regexp {^\[} $line]} {
+            set inside [expr {$line eq {[[bench]]}}]
+            set name ""
+        } elseif {$inside && [regexp {^name\s*=\s*"([^"]+)"} $line -> value]} {
+            set name $value
+        } elseif {$inside && $name ne "" && [regexp {^deck\s*=\s*"([^"]+)"} $line -> value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+# node = value pairs of a deck's .ic lines
+proc initial_values {deck} {
+    set text [regsub -all {\n\+} [lindex [regexp -inline {\n\.ic [^\n]*(?:\n\+[^\n]*)*} $deck] 0] " "]
+    set result [dict create]
+    foreach {- node value} [regexp -all -inline {v\(([^)]+)\)=(\S+)} $text] { dict set result $node $value }
+    return $result
+}
+
+# STAND-IN RING
+# Ideal sources in place of pts_ring_std: each ring node a pulse of the given period, shifted one
+# stage delay per stage, held at its stop level (plus a given sine of that period) once EN is low.
+# The tap is a pulse of period divide times the ring's, and resistors load VDD (1 Meg) and VDD_DIV
+# (3 Meg), so the energies per period are vdd^2 P / R.
+proc standin {args} {
+    set options [dict merge {period 10e-6 divide 16 low 0 wiggle {} tap_delay 0.6} $args]
+    set period [dict get $options period]
+    set wiggle [dict get $options wiggle]
+    set lines [list ".subckt standin_ring EN TAP VDD VDD_DIV VSS" ".param delay=[expr {$period / 38.0}] half=0.15"]
+    for {set stage 0} {$stage < 19} {incr stage} {
+        lassign [expr {$stage % 2 ? {0 0.3} : {0.3 0}}] first second
+        set amplitude [expr {[dict exists $wiggle r$stage] ? [dict get $wiggle r$stage] : 0}]
+        lappend lines "Vpulse$stage pulse$stage VSS PULSE($first $second {[expr {$stage + 0.5}]*delay} {delay/20} {delay/20} {[expr {$period / 2}]-delay/20} $period)" \
+            "B$stage r$stage VSS V = v(EN) > half ? v(pulse$stage) : $first + $amplitude*sin(2*pi*time/$period)"
+    }
+    set amplitude [expr {[dict exists $wiggle TAP] ? [dict get $wiggle TAP] : 0}]
+    set tap_period [expr {[dict get $options divide] * $period}]
+    lappend lines "Vtap pulse_tap VSS PULSE([dict get $options low] 0.3 [expr {[dict get $options tap_delay] * $period}] {delay/20} {delay/20} [expr {$tap_period / 2}] $tap_period)" \
+        "Btap TAP VSS V = v(EN) > half ? v(pulse_tap) : 0.3 + $amplitude*sin(2*pi*time/$period)" \
+        "Rring VDD VSS 1Meg" "Rdivider VDD_DIV VSS 3Meg"
+    foreach flop {xd1 xd2 xd3 xd4} { lappend lines "$flop VSS standin_flop" }
+    lappend lines ".ends" ".subckt standin_flop VSS" "Rm m VSS 1Meg" "Rmb mb VSS 1Meg" "Rs s VSS 1Meg" "Rsb sb VSS 1Meg" ".ends"
+    return [join $lines \n]
+}
+
+# Ideal gates with a delay of R C ln 2 = 0.693 us each, for the stages-alone deck. Each gate draws
+# vdd / 19 Meg from VDD.
+set ideal_stages {
+.subckt pts_inv_std A Y VDD VSS
+B1 drive VSS V = 0.15*(1 - tanh(200*(v(A) - 0.15)))
+R1 drive Y 1Meg
+C1 Y VSS 1p
+Rload VDD VSS 19Meg
+.ends
+.subckt pts_nand2_en A EN Y VDD VSS
+B1 drive VSS V = 0.3 - 0.075*(1 + tanh(200*(v(A) - 0.15)))*(1 + tanh(200*(v(EN) - 0.15)))
+R1 drive Y 1Meg
+C1 Y VSS 1p
+Rload VDD VSS 19Meg
+.ends}
+
+proc run_standin {name args} {
+    set deck [string map {" pts_ring_std\n" " standin_ring\n" "\n.end\n" "\n"} [ring::deck std]]
+    append deck ".option [sim::spice_options]\n" [standin {*}$args] "\n.end\n"
+    return [sim::measures [sim::run $deck [file join $::scratch $name] 120]]
+}
+
+proc figures {values names} {
+    return [lmap name $names { format %.4g [dict get $values $name] }]
+}
+
+set ring_figures {divide_ratio tap_swing_pct stopped_swing_mv period_us frequency_khz tap_period_us ring_energy_fj divider_energy_fj}
+
+# GENERATOR
+
+test benches-1.1 {every committed deck equals the generator's output} -body {
+    set stale {}
+    dict for {name text} [ring::decks] {
+        set path [file join benches $name]
+        if {![file readable $path] || [sim::read_text $path] ne $text} { lappend stale $name }
+    }
+    set stale
+} -result {}
+
+test benches-1.2 {benches/ holds no deck that the generator does not write} -body {
+    set extra {}
+    foreach path [glob -nocomplain -directory benches *.sp] {
+        if {![dict exists [ring::decks] [file tail $path]]} { lappend extra [file tail $path] }
+    }
+    set extra
+} -result {}
+
+test benches-1.3 {each ring of the cell list has its bench on its own deck, and so do the stages alone} -body {
+    set wanted [dict create ring_std_alone benches/ring_std_alone.sp]
+    foreach variant [ring::variants] { dict set wanted ring_$variant benches/ring_$variant.sp }
+    set given [bench_decks signoff/benches.toml]
+    list [lsort -stride 2 -index 0 $given] [expr {[dict size $wanted] == 7}] [expr {[lsort -stride 2 -index 0 $wanted] eq [lsort -stride 2 -index 0 $given]}]
+} -match glob -result {* 1 1}
+
+test benches-1.4 {the cells' bench keys name benches of the configuration} -body {
+    set keys [regexp -all -inline -line {^bench\s*=\s*"([^"]+)"} [sim::read_text signoff/cells-more.toml]]
+    set names [dict keys [bench_decks signoff/benches.toml]]
+    set missing {}
+    foreach {- key} $keys { if {$key ni $names} { lappend missing $key } }
+    list [expr {[llength $keys] / 2}] $missing
+} -result {6 {}}
+
+test benches-1.5 {a ring whose ports differ from the contract fails} -body {
+    ring::variants [write other_ports.tsv "pts_ring_std\tmore\tEN\tTAP\tbench\tVDD VSS\n"]
+} -returnCodes error -match glob -result {*pts_ring_std has ports 'EN TAP VDD VSS', not 'EN TAP VDD VDD_DIV VSS'*}
+
+test benches-1.6 {a cell list without a ring fails} -body {
+    ring::variants [write no_ring.tsv "pts_inv_std\tcore\tA\tY\tY=!A\n"]
+} -returnCodes error -match glob -result {*holds no pts_ring_* bench cell*}
+
+test benches-1.7 {a ring cell with a Liberty function is not taken for a bench} -body {
+    ring::variants [write mixed.tsv "pts_ring_std\tmore\tEN\tTAP\tbench\tVDD VDD_DIV VSS\npts_ring_fast\tmore\tEN\tTAP\tTAP=EN\tVDD VDD_DIV VSS\n"]
+} -result std
+
+test benches-1.8 {every deck's title line names its generator} -body {
+    set missing {}
+    dict for {name text} [ring::decks] {
+        if {![string match "\\* *written by tclsh benches/ring.tcl" [lindex [split $text \n] 0]]} { lappend missing $name }
+    }
+    set missing
+} -result {}
+
+# DECKS
+
+test benches-2.1 {a ring deck feeds the ring and the divider from separate sources at vdd} -body {
+    set deck [ring::deck npts]
+    lmap pattern {{^xdut EN TAP VDD VDD_DIV VSS pts_ring_npts$} {^VDD VDD 0 \{vdd\}$} {^VDD_DIV VDD_DIV 0 \{vdd\}$} {^VSS VSS 0 0$}} {
+        regexp -line $pattern $deck
+    }
+} -result {1 1 1 1}
+
+test benches-2.2 {the ring nodes start alternating, r18 and the even nodes low, so clk starts low} -body {
+    set values [initial_values [ring::deck std]]
+    set levels {}
+    for {set stage 0} {$stage < 19} {incr stage} {
+        lappend levels [string map {0 low {{vdd}} high} [dict get $values xdut.r$stage]]
+    }
+    list [lsort -unique [lmap {even odd} [concat $levels none] { list $even $odd }]] [lindex $levels end]
+} -result {{{low high} {low none}} low}
+
+test benches-2.3 {every flop starts with Q low in its clock-low state: m and s low, mb and sb high} -body {
+    set values [initial_values [ring::deck hd]]
+    lsort -unique [lmap flop {xd1 xd2 xd3 xd4} {
+        lmap node {m mb s sb} { string map {0 low {{vdd}} high} [dict get $values xdut.$flop.$node] }
+    }]
+} -result {{low high low high}}
+
+test benches-2.4 {the stages alone close r18 through the NAND2 and have no divider} -body {
+    set deck [ring::alone_deck]
+    set chain 1
+    for {set stage 1} {$stage < 19} {incr stage} {
+        if {![regexp -line "^x$stage r[expr {$stage - 1}] r$stage VDD VSS pts_inv_std\$" $deck]} { set chain 0 }
+    }
+    list [regexp -line {^x0 r18 EN r0 VDD VSS pts_nand2_en$} $deck] $chain \
+        [regexp {VDD_DIV|TAP|pts_tff} $deck] [dict size [initial_values $deck]]
+} -result {1 1 0 19}
+
+test benches-2.5 {a ring deck prints each figure exactly once, and the stages alone their three} -body {
+    list [lmap name $ring_figures { regexp -all -line "^\\s*print .*\\m$name\\M" [ring::deck opt] }] \
+        [lmap name {period_us frequency_khz ring_energy_fj tap_period_us} { regexp -all -line "^\\s*print .*\\m$name\\M" [ring::alone_deck] }]
+} -result {{1 1 1 1 1 1 1 1} {1 1 1 0}}
+
+test benches-2.6 {every run of a deck is sized from the measured period, never by a stated time} -body {
+    list [regexp -all -line {^\s*tran \$&step \$&(span|stop) 0 \$&step$} [ring::deck std]] \
+        [regexp -all -line {^\s*tran } [ring::deck std]]
+} -result {3 3}
+
+# FIGURES ON AN IDEAL STAND-IN
+
+test benches-3.1 {a stand-in of period 10 us dividing by 16 gives its own figures} -body {
+    figures [run_standin nominal] $ring_figures
+} -result {16 100 0 10 100 160 900 300}
+
+test benches-3.2 {a divider that divides by 8 gives 8} -body {
+    figures [run_standin by8 divide 8] {divide_ratio tap_period_us}
+} -result {8 80}
+
+test benches-3.3 {a tap from 0.03 V to the supply swings 90%, one from 0.031 V less} -body {
+    list [figures [run_standin low30 low 0.03] tap_swing_pct] [figures [run_standin low31 low 0.031] tap_swing_pct]
+} -result {90 89.67}
+
+test benches-3.4 {the stopped swing is the greatest, on a ring node} -body {
+    figures [run_standin ring_larger wiggle {r5 0.02 TAP 0.005}] stopped_swing_mv
+} -result 40
+
+test benches-3.5 {the stopped swing is the greatest, on the tap} -body {
+    figures [run_standin tap_larger wiggle {r5 0.005 TAP 0.02}] stopped_swing_mv
+} -result 40
+
+test benches-3.6 {a tap that first rises after the window's first ring edge leaves the figures as they are} -body {
+    figures [run_standin late_tap tap_delay 2.8] {divide_ratio period_us tap_period_us ring_energy_fj}
+} -result {16 10 160 900}
+
+test benches-3.7 {a ring that never oscillates fails} -body {
+    run_standin still period 1e3
+} -returnCodes error -match glob -result {*ring_std: r18 did not fall in 20 doubled runs*}
+
+test benches-3.8 {a tap that never moves fails} -body {
+    run_standin no_tap tap_delay 1e6
+} -returnCodes error -match glob -result {*ring_std: the tap did not rise while r18 fell * times*}
+
+test benches-3.10 {a ring whose r18 first falls within the last doubled run, at 0.98 s, is measured} -body {
+    figures [run_standin slowest period 2.0 tap_delay 0.51] {divide_ratio period_us}
+} -result {16 2e+06}
+
+test benches-3.11 {a ring whose r18 first falls just after the last doubled run, at 1.07 s, fails} -body {
+    run_standin too_slow period 2.2 tap_delay 0.51
+} -returnCodes error -match glob -result {*ring_std: r18 did not fall in 20 doubled runs*}
+
+test benches-3.9 {the stages alone, as ideal gates, give a period of 38 R C ln 2 and their resistors' energy} -body {
+    set deck [string map {"\n.end\n" "\n"} [ring::alone_deck]]
+    append deck ".option [sim::spice_options]\n" $ideal_stages "\n.end\n"
+    set values [sim::measures [sim::run $deck [file join $scratch alone] 120]]
+    set period [dict get $values period_us]
+    list [expr {abs($period / (38 * log(2)) - 1) < 0.02}] \
+        [format %.4g [expr {[dict get $values ring_energy_fj] / (0.09 / 1e6 * $period * 1e-6 * 1e15)}]] \
+        [format %.4g [expr {[dict get $values frequency_khz] * $period}]]
+} -result {1 1 1000}
+
+cleanupTests

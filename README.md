@@ -44,7 +44,7 @@ A SKY130 subthreshold cell library for a shuttle test corner. At 0.3 V, does spl
 
 | path | holds |
 |---|---|
-| `cells.tsv` | the cell list: cell, stage, inputs, outputs, functions |
+| `cells.tsv` | the cell list: cell, stage, inputs, outputs, functions, and supplies where a cell has more than VDD and VSS |
 | `xschem/` | schematics and symbols, the source of every circuit |
 | `magic/lib/`, `magic/cells/` | the paint library and one layout script per slice |
 | `sim/` | the one place that writes and runs ngspice decks and reads their measures |
@@ -66,8 +66,10 @@ A new cell CELL of stage STAGE (core, seq or more) needs the following.
 |---|---|
 | `xschem/CELL.sch`, `xschem/CELL.sym` | the schematic and its symbol |
 | `magic/cells/CELL.tcl` | the layout script, calling the procedures of `magic/lib` |
-| a line in `cells.tsv` | cell, stage, inputs, outputs and the Liberty function of each output |
+| a line in `cells.tsv` | cell, stage, inputs, outputs and the Liberty function of each output (or `bench` for a cell with no Liberty, such as a ring, whose bench judges it), and a sixth column with the supplies when they are not VDD and VSS |
 | a `[[cell]]` entry in `signoff/cells-STAGE.toml` | the cell's name and ports in the stage's list, which `signoff/cells-all.toml` includes |
 | a Make dependency, where the build needs one | stated in the `Makefile` (an abutment array such as `pts_inv_std_x2` depends on the built slices it places) |
 
 A cell of stage seq is characterised by `char/seq.tcl`, which knows the toggle flop's arcs and constraints. Any other sequential cell needs its own characterisation before it is listed.
+
+A `bench` cell is never characterised. Its `[[cell]]` entry names its bench (`bench = "ring_std"`), which `signoff/benches.toml` defines, and its Verilog model is behavioural.

@@ -12,10 +12,12 @@ A cell that is not built yet has a `brief:cell:` row in `signoff/pending`. A rul
 | `pts_inv_npts` | the nfet as 8 fingers of 0.42 um, 4.60 um wide | as above | built |
 | `pts_inv_pnpts` | both split (8 x 0.42 um and 2 x 0.52 um), 4.60 um wide | as above | built |
 | `pts_inv_opt` | as `results/decisions.tsv` decides: the nfet kept at 3.36 um (nfet_01v8_lvt has no W_INWE), the pfet split into 2 x 0.52 um. It is the same circuit and layout as `pts_inv_ppts`, built as its own cell all the same | as above | built |
+| `pts_inv_min` | the least inverter (0.42 um nfet_01v8_lvt and pfet_01v8), the rings' tap buffer | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | built |
 | `pts_nand2_en` | ring enable Y = !(A & EN), its two inputs sized unequally (below), 2.76 um wide | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the own finger check | built |
 | `pts_abut_nand2` | abutment array of `pts_inv_std` and `pts_nand2_en`, 4.14 um wide, ports A0 A1 EN1 Y0 Y1 VDD VSS | as above, with drc of the shared edge | built |
 | `pts_tff` | toggle flop with asynchronous reset, the divider's stage (below), 15.18 um wide | drc, lvs, pex, lef, original, logic, liberty (clock-to-Q, clear, recovery, removal, pulse widths), arcs, rebuilt, the own finger check | built |
-| `pts_ring_std` … `pts_ring_opt`, `pts_ring_hd` | 19 stages and a divide-by-16 tap of four `pts_tff` on its own supply pin (VDD_DIV) | bench `ring_V` | not built |
+| `pts_ring_std`, `_ppts`, `_npts`, `_pnpts`, `_opt` | 19 stages (`pts_nand2_en` and 18 inverters of one sizing) and a divide-by-16 tap of four `pts_tff` behind two buffers on its own supply pin VDD_DIV (below); 92.46, 100.74, 150.42, 150.42 and 100.74 um wide | drc, lvs, pex, lef, original, the own finger check, bench `ring_V` (divide ratio, tap swing, stopped swing), rebuilt | built |
+| `pts_ring_hd` | the reference: `pts_nand2_en`, 18 × sky130_fd_sc_hd__inv_1 instanced from the kit with its tap cells, and the same divider, 82.34 um wide | as above | built |
 | `pts_dff_det_std`, `pts_dff_det_opt`, `pts_dff_det2` | transmission-gate dual-edge flops, the 2-bit one sharing its clock inverters | logic, arcs, own constraint check | not built |
 | `pts_mux4_tg` | 4:1 transmission-gate output-select mux, buffered output | logic, arcs | not built |
 | `pts_tie` | tie-high and tie-low | logic | not built |
@@ -61,6 +63,48 @@ schematic (clock-to-Q 6.9 to 7.7 us at tt and 22.6 to 25.3 us at ss into 5 fF at
 clock), and it needs RESET released earlier before a rising CLK than the schematic did. The published
 recovery, removal and pulse widths are the characteriser's, on the extracted netlist.
 
+## The rings
+
+A ring is one slice, 6.90 um tall, whose parts are the library's slices placed side by side. Its ports
+are EN, TAP, VDD, VDD_DIV and VSS.
+
+| instance | cell | pins | supply |
+|---|---|---|---|
+| x0 | `pts_nand2_en` | A = r18, EN, Y = r0 | VDD |
+| x1 … x18 | the sizing's inverter | A = r(i−1), Y = ri | VDD |
+| xb1 | `pts_inv_min`, the tap buffer | A = r18, Y = clkb | VDD_DIV |
+| xb2 | `pts_inv_std`, the clock buffer | A = clkb, Y = clk | VDD_DIV |
+| xd1 … xd4 | `pts_tff`, RESET tied to VSS | CLK = clk, q1, q2, q3; Q = q1, q2, q3, TAP | VDD_DIV |
+
+The loop has 19 inversions, so it oscillates while EN is high. A 20th stage would make it latch. The
+divider sits on VDD_DIV, so the ring's energy per cycle is read from VDD alone. The tap buffer is the
+least inverter, so r18 carries about a fifth of a stage's input more than the other nodes. With a
+`pts_inv_std` there, the standard ring drew 5.5% (tt) and 5.4% (ss) more energy per period from VDD
+than its 19 stages alone, over the 5% that finding T3 allows. Those figures come from the `ring_std`
+and `ring_std_alone` benches on the first build of the rings, which was never committed. The clock buffer behind it drives the flops, whose CLK pin has
+about twice the gate area of an inverter's input. RESET is tied low, since any start state divides by 16. The schematics name the nets
+r0 … r18, clkb, clk and q1 … q3 as above, and the extraction keeps those names, so benches can probe and set
+them (`v(xdut.r5)`).
+
+In the five library rings the inverters abut the NAND2 and each other, and each stage's Y reaches the
+next A on a met1 bar in the poly contact row (r0 on met2, because the NAND2's own A pin is in the way).
+r18 returns to the NAND2 on a met2 track at y = 4.765 um and crosses to the buffer. VDD and VDD_DIV
+have separate straps and nwells, 3 P = 1.38 um apart (nwell.2a is 1.27 um), and the VSS strap runs over
+the gap. The flop chain runs on met2 at y = 0.75 um, below the flops' own tracks, and each RESET strip
+drops into the VSS strap. `magic/lib/ring.tcl` holds these procedures.
+
+The reference ring `pts_ring_hd` places the kit's cells in two rows of nine inside the slice height:
+x1 … x9 run left to right along the upper row, and x10 … x18 run back along the lower row, mirrored.
+The lower row's VGND rail lies on the VSS strap and the upper row's VPWR on the VDD strap, and the two
+inner rails leave at opposite ends to the VSS and VDD strips. Each row has a
+sky130_fd_sc_hd__tapvpwrvgnd_1 at both ends, so no kit diffusion is more than 6.30 um from a tap, well
+inside the kit's tap distance of 13 um. The divider's nwell is 4 P from the kit's, because the kit's
+nwell reaches 0.19 um past its row. `magic/lib/kitrow.tcl` holds the kit row. The kit's inv_1 has a
+pfet_01v8_hvt pull-up, so this ring is about 90 times slower than `pts_ring_std` at 0.3 V.
+
+Stage 3 of `make test` judges the rings, although the plan lists them with the central cells of
+stage 1, because each ring holds the toggle flop of stage 2.
+
 ## Rules for the unbuilt parts
 
 These rules come from the plan and from the later rounds of its design review.
@@ -70,7 +114,5 @@ These rules come from the plan and from the later rounds of its design review.
 **A sequential figure that times the flops** (findings R1 and T1). A chain on its own ring shifts at the ring frequency over 32 whatever its flops' delay, so bench `chain_fmax_V` drives the external clock instead. It bisects in at most 6 steps for the highest frequency at which the probed flop outputs, preset to an alternating pattern, shift correctly over 6 edges, standard against OPT-PTS, at tt and ss. The chain's clock-select input is CLK_SEL and its external clock pin CLK_EXT. The on-chip clock stays for the locked rows `chain_*_errors` and `chain_*_stop`.
 
 **Dual-edge setup and hold by clock-to-Q growth** (findings R3 and T2). A constraint is the data-to-clock time at which clock-to-Q has grown by 10% over its value with early data, on each edge, and it is published at the 8% point as a guard. The own constraint check runs its own early-data clock-to-Q and then simulates each constraint at its Liberty value, where it must capture with clock-to-Q within 110% of that early value, and 30% short of it, where capture must fail or clock-to-Q exceed that bound. The grid is 2 × 2 in clock and data transition. The check is `checks/det_constraint.tcl`, with its tests in `tests/det_constraint.test`.
-
-**Ring energy without the divider** (finding T3). The divider has its own supply pin (VDD_DIV) on the die and in the bench, so that the ring's energy per cycle is read from the ring supply alone, with the divider's beside it.
 
 **A readable output off the die** (findings R4 and T1). `pts_top` ends in `pts_lshift` and its driver into 10 pF. The `top` bench runs at tt only, and a route counts only where the 1.8 V output shows the addressed tap's edge, one edge per address with the divider preset one ring period ahead.
