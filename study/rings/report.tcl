@@ -199,7 +199,7 @@ proc ::rings::report_text {measures predictions rings run state sta_path} {
         (commit [ringsta::table_commit $sta_path]).\
         Bench logs: `[shown [file join [dict get $run folder] spec]]/BENCH/CORNER/run.log`." ""
     lappend lines "Each ring has 19 stages, the enable NAND2 `pts_nand2_en` and 18 inverters of one sizing, and a\
-        divide-by-16 tap of four `pts_tff` behind a `pts_inv_std` buffer. The divider has its own supply (VDD_DIV),\
+        divide-by-16 tap of four `pts_tff` behind a tap buffer `pts_inv_min` and a clock buffer `pts_inv_std`. The divider has its own supply (VDD_DIV),\
         so the ring's energy per cycle is read from VDD alone, with the divider's beside it. `$kit` is the\
         reference ring of the kit's `sky130_fd_sc_hd__inv_1`. The benches run at 0.3 V and 25 °C." ""
 
@@ -289,7 +289,7 @@ proc ::rings::report_text {measures predictions rings run state sta_path} {
     lappend lines "## Period predicted from Liberty" ""
     lappend lines "`study/rings/sta.tcl` times the 19 stages in OpenSTA from the committed Liberty. The loop is\
         opened at the NAND2's A and driven from a port, with EN held high and r18 loaded as in the ring (a second\
-        `pts_nand2_en` A and the buffer). Each pass drives the port with r18's own transitions of the pass before.\
+        `pts_nand2_en` A and the tap buffer `pts_inv_min`). Each pass drives the port with r18's own transitions of the pass before.\
         One pass around the loop is half a period, so the predicted half period is the mean of the loop delays from\
         a rising and a falling input. Wiring between the slices is not in the prediction, because the Liberty holds\
         pin capacitance only. Design review K1 wants the prediction within $bound % of the bench's half period." ""
