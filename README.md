@@ -16,9 +16,12 @@ A SKY130 subthreshold cell library for a shuttle test corner. At 0.3 V, does spl
     make          # every view under build/ (netlists, layouts, extraction, Liberty, LEF, Verilog) and the study's reports
     make plots    # COC against W at tt and ss as PNG under build/plots (gnuplot)
     make views    # copies build/lib, build/lef and build/verilog into the committed liberty/, lef/ and verilog/
+    make rings-report   # results/rings.md and results/rings.tsv from the last whole signoff run's benches
     make test     # make, sign-off per stage and whole, signoff/pending and the own tests, ending with 'N passed, N failed'
 
 `make test` is the test command, and `.ci/run` installs what is missing and calls it. Only `make views` writes the committed view folders, so commit them after it.
+
+The rings' Verilog models take their period from the committed `results/rings.tsv`, so it comes from an earlier run and is never rewritten by the run that judges them. `make test` writes its ring report under `build/rings/`. After a change that moves the rings, run `signoff run signoff/pts.toml` (or `--only spec,goals`) on a clean clone of the commit, then `make rings-report`, `make verilog views`, and commit the three results.
 
 ## Sign-off
 
@@ -32,9 +35,9 @@ A SKY130 subthreshold cell library for a shuttle test corner. At 0.3 V, does spl
 | Magic 8.3 with the sky130A tech | layout scripts, GDS, LEF (`magic/`) |
 | netgen | LVS, run by `signoff` |
 | ngspice 45 | every simulation (`sim/`, `char/`, `study/`) |
-| OpenSTA, Yosys, KLayout | Liberty and DRC checks, run by `signoff` |
+| OpenSTA, Yosys, KLayout | Liberty and DRC checks, run by `signoff`; OpenSTA also predicts the ring periods |
 | `signoff` | the project's sign-off |
-| tclsh 8.6 with tcllib (tcltest), GNU make, gawk | the flow and the own tests (Debian packages `tcl`, `tcllib`, `make`, `gawk`) |
+| tclsh 8.6 with tcllib (tcltest, json), GNU make, gawk | the flow and the own tests (Debian packages `tcl`, `tcllib`, `make`, `gawk`) |
 | Python 3 with docutils | the review table's test (Debian package `python3-docutils`, run as `/usr/bin/python3`) |
 | gnuplot | `make plots` (Debian package `gnuplot-nox`) |
 | Icarus Verilog | the Verilog models' tests |
@@ -50,10 +53,12 @@ A SKY130 subthreshold cell library for a shuttle test corner. At 0.3 V, does spl
 | `sim/` | the one place that writes and runs ngspice decks and reads their measures |
 | `sim/cells.tcl` | the one reader of `cells.tsv`, for the Makefile, the netlister and the characteriser |
 | `study/coc/`, `study/rule/`, `study/split/` | the COC sweep, delay check and device choice; Logical Effort, the split-or-keep rule and its decisions; split against unsplit |
-| `checks/` | the own finger check of extracted netlists |
+| `study/rings/` | the rings' periods predicted by OpenSTA from the committed Liberty, and the ring report |
+| `benches/` | the ring benches that `signoff` runs (`signoff/benches.toml`), written by `tclsh benches/ring.tcl` |
+| `checks/` | the own finger check of extracted netlists, which reads the kit's standard cells where a schematic calls them |
 | `char/` | the characterisers (`char.tcl` for combinational cells, `seq.tcl` for the toggle flop), the stated input edge (`waveform.tcl`), and the Liberty and Verilog writers |
 | `liberty/`, `lef/`, `verilog/` | generated views, committed, each naming its generator. `pts_tt.lib` and `pts_ss.lib` hold every cell; `pts_core_*.lib` and `pts_seq_*.lib` hold one stage's cells for that stage's sign-off run, because signoff judges every cell of the libraries it reads |
-| `signoff/` | `pts.toml`, the locked `pts.limits.toml`, the per-stage cell lists, `pending` |
+| `signoff/` | `pts.toml`, the locked `pts.limits.toml`, the per-stage cell lists, the benches, `pending` |
 | `results/` | short reports, in which every figure names the run that made it |
 | `doc/` | the slice conventions (`slice.md`), the cells and their rules (`cells.md`) and the review table (`design_review.rst`) |
 | `tests/` | tcltest suites (`tclsh tests/all.tcl`), with their inputs under `tests/cases/` and planted faults under `tests/faults/` |
