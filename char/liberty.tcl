@@ -600,7 +600,7 @@ proc ::liberty::main {arguments} {
         set cells [cells::of_stage $stage "" liberty]
         set name pts_${stage}_$corner.lib
     }
-    if {![llength $cells]} { error "liberty: stage $stage has no cell" }
+    if {![llength $cells]} { error "liberty: stage $stage has no cell with Liberty" }
     set text [library $corner $cells [file join $root build char $corner] [file join $root build lef] [string trim "tclsh char/liberty.tcl $corner $stage"]]
     write_file [file join $root build lib $name] $text
     puts "liberty: wrote build/lib/$name ([llength $cells] cells)"

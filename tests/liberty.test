@@ -463,9 +463,9 @@ test liberty-5.1 {a missing corner argument fails} -body {
     exec tclsh char/liberty.tcl
 } -returnCodes error -result {usage: tclsh char/liberty.tcl CORNER ?STAGE?}
 
-test liberty-5.3 {a stage without a cell writes no library} -body {
+test liberty-5.3 {a stage whose cells are all judged by benches (the rings of stage more) writes no library} -body {
     exec tclsh char/liberty.tcl tt more
-} -returnCodes error -result {liberty: stage more has no cell}
+} -returnCodes error -result {liberty: stage more has no cell with Liberty}
 
 test liberty-5.4 {an unknown stage fails} -body {
     exec tclsh char/liberty.tcl tt fast

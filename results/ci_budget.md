@@ -4,37 +4,62 @@ CI must finish `.ci/run` on a clean clone, with an empty HOME, under `taskset -c
 (120 core-minutes). Core-minutes here are wall minutes times the 2 cores that CI may use, whether a step
 used one or both.
 
-Run: `d=$(mktemp -d) && git clone -q . $d/main && ln -s <shared> $d/shared && cd $d/main && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`
-at commit 58757cc, on an 8-core machine with 2 cores given to the run. It exited 0 after 11.0 minutes
-with 690 own tests passed and 0 failed. The whole `signoff run signoff/pts.toml` ended SIGNOFF OPEN, with
-only the locked bench rows open; the three faults were caught.
+Run: `d=$(mktemp -d) && git clone -q . $d/main && ln -s <shared> $d/shared && cd $d/main && HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`
+at commit 7d78810, on an 8-core machine with 2 cores given to the run (cores 2 and 3, while core 0 timed the
+benches below). It exited 0 after 15.8 minutes with 858 own tests passed and 0 failed. The whole
+`signoff run signoff/pts.toml` ended SIGNOFF OPEN, with only the locked chain and top rows open; the 18 ring
+rows and the two energy goals passed, and the three faults were caught.
 
 | step of `make test` | plan's line (core-min) | measured wall (min) | measured core-min |
 |---|---:|---:|---:|
 | install and tool check | 2 | 0.0 | 0.0 |
-| stage 1: netlists, layouts, LEF, extraction (eight core cells) | 6 | 0.1 | 0.3 |
-| stage 1: characterisation at tt and ss (one ngspice session per cell and corner, 6.6 s to 11.7 s for an inverter or the NAND2, 27 s for `pts_abut_nand2`) | 15 | 1.8 | 3.5 |
-| stage 1: `signoff run -D stage=core` on lock, drc, lvs, lef, original, logic, liberty and arcs | part of 20 and 12 | 0.3 | 0.7 |
+| stage 1: netlists, layouts, LEF, extraction (nine core cells) | 6 | 0.1 | 0.3 |
+| stage 1: characterisation at tt and ss (one ngspice session per cell and corner) | 15 | 1.6 | 3.3 |
+| stage 1: `signoff run -D stage=core` on lock, drc, lvs, lef, original, logic, liberty and arcs | part of 20 and 12 | 0.4 | 0.8 |
 | stage 1: own finger check | part of 12 | 0.0 | 0.0 |
 | stage 2: netlist, layout, LEF, extraction of `pts_tff` | 6 | 0.0 | 0.1 |
-| stage 2: characterisation of `pts_tff` at tt and ss (150 s a corner) | 15 | 2.5 | 5.0 |
-| stage 2: `signoff run -D stage=seq`, the same checks | part of 20 and 12 | 0.2 | 0.3 |
+| stage 2: characterisation of `pts_tff` at tt and ss (150 s a corner) | 15 | 2.6 | 5.1 |
+| stage 2: `signoff run -D stage=seq`, the same checks | part of 20 and 12 | 0.2 | 0.4 |
 | stage 2: own finger check | part of 12 | 0.0 | 0.0 |
-| stage 3: no cell built yet | – | 0.0 | 0.0 |
-| study: COC sweep, delay check, rule decisions, plots | 12 | 0.8 | 1.6 |
-| study: split against unsplit | part of 12 | 0.5 | 0.9 |
-| stage 4: whole `signoff run`, with the three faults | part of 20 and 12 | 1.1 | 2.1 |
-| own tests (tcltest, 690 cases) | 3 | 3.7 | 7.4 |
-| benches: rings, chains, top | 29 | not built | – |
-| total | 99 | 11.0 | 22.0 |
+| stage 3: netlists, layouts, LEF, extraction of the six rings | 6 | 0.2 | 0.4 |
+| stage 3: `signoff run -D stage=more` on lock, drc, lvs, lef and original | part of 12 | 0.2 | 0.4 |
+| stage 3: own finger check of the rings | part of 12 | 0.1 | 0.1 |
+| study: COC sweep, delay check, rule decisions, plots | 12 | 0.9 | 1.7 |
+| study: split against unsplit | part of 12 | 0.4 | 0.9 |
+| stage 4: whole `signoff run`, with the ring benches, the goals and the three faults | part of 20, 12 and 29 | 4.9 | 9.7 |
+| ring report under `build/rings` (OpenSTA prediction and tables) | part of 12 | 0.1 | 0.2 |
+| own tests (tcltest, 858 cases) | 3 | 4.1 | 8.2 |
+| benches: chains, top | 29 less the rings | not built | – |
+| total | 99 | 15.8 | 31.7 |
 
 Notes:
 
 - The own tests are over the plan's line of 3 core-minutes. `tests/seq.test` alone takes about 2.4 minutes, most of
   it in one whole characterisation of the stand-in flop that is held against a second deck (seq-5.1).
-- The characterisation lines come to 8.5 core-minutes of the plan's 15, of which the toggle flop takes 5.
-- A ring's divide ratio is taken over 2 tap periods, which are 32 ring periods. The bench line prices
-  each ring at 1 core-minute a corner until a bench measures its own.
+- The characterisation lines come to 8.4 core-minutes of the plan's 15, of which the toggle flop takes 5.1.
+- The whole sign-off runs the seven ring benches at two corners in its spec check, which took 239 s of its
+  4.9 minutes on 2 cores, beside logic and arcs.
+
+## The ring benches one at a time
+
+Run: `taskset -c 0 signoff sim signoff/pts.toml BENCH --corner CORNER` for each bench and corner in turn, on a clean
+clone of commit 5b87c9b with its layouts built, while other jobs used other cores. Each line is the wall time of
+one `signoff sim`, model loading included, on the one core.
+
+| bench | tt (min) | ss (min) |
+|---|---:|---:|
+| ring_std | 0.43 | 0.44 |
+| ring_ppts | 0.44 | 0.52 |
+| ring_npts | 0.91 | 0.77 |
+| ring_pnpts | 0.83 | 0.81 |
+| ring_opt | 0.63 | 0.68 |
+| ring_hd | 0.62 | 0.66 |
+| ring_std_alone | 0.12 | 0.12 |
+| total | 3.98 | 4.00 |
+
+The benches total 8.0 core-minutes for both corners, against the plan's 12 for the six rings. Every ring and corner
+runs the same count of points, so ss costs no more than tt. The N-PTS and PN-PTS rings take about twice as long
+as the others, because their split nfets triple the device count.
 
 ## A flop table that is wrong stops stage 2
 
