@@ -143,8 +143,8 @@ split: $(SPLIT)
 
 # RINGS
 
-# the ring periods that the committed Liberty predicts, against the benches of the whole run
-build/rings/sta.tsv: $(RING_STUDY) liberty/pts_tt.lib liberty/pts_ss.lib
+# the ring periods that the committed Liberty and the rings' wiring predict, against the benches of the whole run
+build/rings/sta.tsv: $(RING_STUDY) liberty/pts_tt.lib liberty/pts_ss.lib $(CELLS_core:%=build/extracted/%.spice) $(CELLS_more:%=build/extracted/%.spice)
 	tclsh study/rings/sta.tcl
 
 # RINGS_OUT=build/rings writes the report beside the build instead of over the committed one

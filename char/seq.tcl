@@ -223,12 +223,22 @@ proc ::seq::deck {cell corner info ports netlist} {
     lappend lines "    meas tran m_qr1 integ i(vin_$clear) from=0 to=\$&m_a1"
     lappend lines "    meas tran m_qr2 integ i(vin_$clear) from=\$&m_a6 to=\$&m_a7"
 
+    # pin charge up to each edge's own 50% crossing
+    lappend lines "    meas tran m_clock_crossing1 when v($clock)=$half rise=1 td=\$&m_a1"
+    lappend lines "    meas tran m_clock_charge1 integ i(vin_$clock) from=\$&m_a1 to=\$&m_clock_crossing1"
+    lappend lines "    meas tran m_clock_crossing2 when v($clock)=$half fall=1 td=\$&m_a2"
+    lappend lines "    meas tran m_clock_charge2 integ i(vin_$clock) from=\$&m_a2 to=\$&m_clock_crossing2"
+    lappend lines "    meas tran m_reset_crossing1 when v($clear)=$half fall=1"
+    lappend lines "    meas tran m_reset_charge1 integ i(vin_$clear) from=0 to=\$&m_reset_crossing1"
+    lappend lines "    meas tran m_reset_crossing2 when v($clear)=$half rise=1 td=\$&m_a6"
+    lappend lines "    meas tran m_reset_charge2 integ i(vin_$clear) from=\$&m_a6 to=\$&m_reset_crossing2"
+
     # output level at the end of each half period that follows a change of Q
     lappend lines "    meas tran m_y1 find v($output) at=\$&m_a2"
     lappend lines "    meas tran m_y2 find v($output) at=\$&m_a4"
     lappend lines "    meas tran m_y3 find v($output) at=\$&m_a6"
     lappend lines "    meas tran m_y4 find v($output) at=\$&m_a7"
-    lappend lines "    echo \"pt \$&m_it \$&m_il \$&m_d1 \$&m_s1 \$&m_d2 \$&m_s2 \$&m_d3 \$&m_s3 \$&m_e1 \$&m_e2 \$&m_qc1 \$&m_qc2 \$&m_qr1 \$&m_qr2 \$&m_y1 \$&m_y2 \$&m_y3 \$&m_y4 \$&m_o \$&m_h\""
+    lappend lines "    echo \"pt \$&m_it \$&m_il \$&m_d1 \$&m_s1 \$&m_d2 \$&m_s2 \$&m_d3 \$&m_s3 \$&m_e1 \$&m_e2 \$&m_qc1 \$&m_qc2 \$&m_qr1 \$&m_qr2 \$&m_y1 \$&m_y2 \$&m_y3 \$&m_y4 \$&m_o \$&m_h \$&m_clock_charge1 \$&m_clock_charge2 \$&m_reset_charge1 \$&m_reset_charge2\""
     lappend lines "    destroy all"
     lappend lines "    let m_it = m_it + 1"
     lappend lines "  end"
@@ -375,7 +385,7 @@ proc ::seq::reduce {cell corner info run out} {
                 set leak [lrange $words 1 end]
             }
             pt {
-                if {[llength $words] != 21} { error "seq: garbled line '$line'" }
+                if {[llength $words] != 25} { error "seq: garbled line '$line'" }
                 foreach x [lrange $words 1 end] { char::check_number $x "a figure of '$line'" }
                 dict set points [format %d [lindex $words 1]] [format %d [lindex $words 2]] [lrange $words 3 end]
             }
@@ -404,7 +414,8 @@ proc ::seq::reduce {cell corner info run out} {
         set load [lindex $loads $il]
         for {set it 0} {$it < [llength $trans]} {incr it} {
             if {![dict exists $points $it $il]} { error "seq: no arc point $it $il" }
-            lassign [dict get $points $it $il] d1 s1 d2 s2 d3 s3 e1 e2 qc1 qc2 qr1 qr2 y1 y2 y3 y4 origin half
+            lassign [dict get $points $it $il] d1 s1 d2 s2 d3 s3 e1 e2 qc1 qc2 qr1 qr2 y1 y2 y3 y4 origin half \
+                clock_charge1 clock_charge2 reset_charge1 reset_charge2
             foreach {level rail count} [list $y1 $vdd 2 $y2 0 4 $y3 $vdd 6 $y4 0 7] {
                 if {abs($level - $rail) > $settled * $vdd} {
                     error "seq: point $it $il: $output is at [format %.4f $level] V at [format %.3g [expr {$origin + $count * $half}]] s, not settled to $rail V; the half period is short"
@@ -418,10 +429,12 @@ proc ::seq::reduce {cell corner info run out} {
             lappend arcs [list $clock $output rising_edge $it $il rise $d1 $s1 $energy_rise]
             lappend arcs [list $clock $output rising_edge $it $il fall $d2 $s2 $energy_fall]
             lappend arcs [list $clear $output clear $it $il fall $d3 $s3 0]
-            dict lappend clock_caps rise [expr {-$qc1 / $vdd}]
-            dict lappend clock_caps fall [expr {$qc2 / $vdd}]
-            dict lappend clear_caps fall [expr {$qr1 / $vdd}]
-            dict lappend clear_caps rise [expr {-$qr2 / $vdd}]
+
+            # pin charge to its own 50% crossing, over half the swing
+            dict lappend clock_caps rise [expr {-$clock_charge1 / ($vdd / 2.0)}]
+            dict lappend clock_caps fall [expr {$clock_charge2 / ($vdd / 2.0)}]
+            dict lappend clear_caps fall [expr {$reset_charge1 / ($vdd / 2.0)}]
+            dict lappend clear_caps rise [expr {-$reset_charge2 / ($vdd / 2.0)}]
             foreach delay [list $d1 $d2] {
                 if {$least_delay eq "" || $delay < $least_delay} { set least_delay $delay }
             }

@@ -145,6 +145,11 @@ test char-1.19 {supply energy, pin charge and the output's level are taken over 
     lines_of [dict get [inv_deck tt] deck] {meas tran m_[eqy][12] }
 } -result {{meas tran m_e1 integ i(vVDD) from=$&m_t1 to=$&m_t2} {meas tran m_e2 integ i(vVDD) from=$&m_t2 to=$&m_t3} {meas tran m_q1 integ i(vin_A) from=$&m_t1 to=$&m_t2} {meas tran m_q2 integ i(vin_A) from=$&m_t2 to=$&m_t3} {meas tran m_y1 find v(Y) at=$&m_t2} {meas tran m_y2 find v(Y) at=$&m_t3}}
 
+test char-1.29 {pin charge up to the pin's own 50% crossing after each window's start: rising on the first edge, falling on the second} -body {
+    list [lines_of [dict get [inv_deck tt] deck] {meas tran m_c(?:rossing|harge)[12] }] \
+        [lines_of [dict get [deck_of $buffer] deck] {meas tran m_crossing[12] }]
+} -result {{{meas tran m_crossing1 when v(A)=0.15 rise=1 td=$&m_t1} {meas tran m_charge1 integ i(vin_A) from=$&m_t1 to=$&m_crossing1} {meas tran m_crossing2 when v(A)=0.15 fall=1 td=$&m_t2} {meas tran m_charge2 integ i(vin_A) from=$&m_t2 to=$&m_crossing2}} {{meas tran m_crossing1 when v(A)=0.15 rise=1 td=$&m_t1} {meas tran m_crossing2 when v(A)=0.15 fall=1 td=$&m_t2}}}
+
 test char-1.20 {calibration: fastest edge, largest load, windows of 40 times the slowest transition (500 us at tt)} -body {
     set deck [dict get [inv_deck tt] deck]
     list [lines_of $deck {\.param tr=}] [lines_of $deck {alterparam (?:tr|cl|t1|t2)=[0-9]}] [lines_of $deck {tran [0-9]}] \
@@ -201,7 +206,7 @@ test char-1.24 {inverter grid loop: loads outside, transitions inside, one echoe
     set deck [dict get [inv_deck tt] deck]
     set loop [string range $deck [string first "let m_il = 0" $deck] end]
     lmap line [split $loop \n] { if {[regexp {^\s*(meas|let m_(s|t1|t2|t3|tmax|tstop) )} $line]} continue; string trim $line }
-} -result {{let m_il = 0} {foreach cl 5e-15 1.5e-14 3.5e-14 8e-14} {let m_it = 0} {foreach tr 1e-07 5e-07 2.5e-06 1.25e-05} {alterparam cl=$cl} {alterparam tr=$tr} {alterparam t1=$&m_t1} {alterparam t2=$&m_t2} reset {tran $&m_tmax $&m_tstop 0 $&m_tmax} {echo "pt 1 $&m_it $&m_il $&m_d1 $&m_s1 $&m_d2 $&m_s2 $&m_e1 $&m_e2 $&m_q1 $&m_q2 $&m_y1 $&m_y2 $&m_t1 $&m_t2 $&m_t3"} {destroy all} {let m_it = m_it + 1} end {let m_il = m_il + 1} end .endc .end}
+} -result {{let m_il = 0} {foreach cl 5e-15 1.5e-14 3.5e-14 8e-14} {let m_it = 0} {foreach tr 1e-07 5e-07 2.5e-06 1.25e-05} {alterparam cl=$cl} {alterparam tr=$tr} {alterparam t1=$&m_t1} {alterparam t2=$&m_t2} reset {tran $&m_tmax $&m_tstop 0 $&m_tmax} {echo "pt 1 $&m_it $&m_il $&m_d1 $&m_s1 $&m_d2 $&m_s2 $&m_e1 $&m_e2 $&m_q1 $&m_q2 $&m_y1 $&m_y2 $&m_t1 $&m_t2 $&m_t3 $&m_charge1 $&m_charge2"} {destroy all} {let m_it = m_it + 1} end {let m_il = m_il + 1} end .endc .end}
 
 # CALIBRATION
 
@@ -322,9 +327,11 @@ test char-4.6 {a garbled energy term fails} -body {
 # A made-up ngspice output for a run. Leakage of state k is (k + 1) pW. At arc a, point it il:
 #   delay d1 = a us + it x 100 ns + il x 10 ns (or base's delay for a), d2 = d1 + 5 ns, slews twice these
 #   supply charge -(11.0 + 0.1 it + 0.01 il) fC on edge 1, -(13.0 + 0.1 it + 0.01 il) fC on edge 2
-#   pin charge -1.5 fC x rise x (1 + it/100 + il/1000) on edge 1, 1.2 fC x fall x the same on edge 2
+#   pin charge up to the pin's 50% crossing -0.66 fC x rise x (1 + it/100 + il/1000) on edge 1, 0.48 fC x fall
+#   x the same on edge 2, and over the whole edge -1.5 fC and 1.2 fC in their place, times the option whole
 #   windows from 1 us to 21 us to 41 us
-# options: charge (a -> {rise R fall F}), skip ({a it il}), y1 and y2 (output levels), base (a -> delay)
+# options: charge (a -> {rise R fall F}), whole (default 1), skip ({a it il}), y1 and y2 (output levels),
+# base (a -> delay)
 proc fake_out {run {options {}}} {
     set vdd [dict get $run vdd]
     set lines {}
@@ -334,6 +341,7 @@ proc fake_out {run {options {}}} {
         set rise 1.0
         set fall 1.0
         if {[dict exists $options charge $arc]} { dict with options charge $arc {} }
+        set whole [expr {[dict exists $options whole] ? [dict get $options whole] : 1.0}]
         for {set il 0} {$il < 4} {incr il} {
             for {set it 0} {$it < 4} {incr it} {
                 if {[dict exists $options skip] && "$arc $it $il" eq [dict get $options skip]} continue
@@ -343,11 +351,13 @@ proc fake_out {run {options {}}} {
                 set e1 [expr {-(1.1e-14 + $it * 1e-16 + $il * 1e-17)}]
                 set e2 [expr {-(1.3e-14 + $it * 1e-16 + $il * 1e-17)}]
                 set spread [expr {1 + $it / 100.0 + $il / 1000.0}]
-                set q1 [expr {-1.5e-15 * $rise * $spread}]
-                set q2 [expr {1.2e-15 * $fall * $spread}]
+                set q1 [expr {-1.5e-15 * $rise * $spread * $whole}]
+                set q2 [expr {1.2e-15 * $fall * $spread * $whole}]
+                set charge1 [expr {-0.66e-15 * $rise * $spread}]
+                set charge2 [expr {0.48e-15 * $fall * $spread}]
                 set y1 [expr {[dict exists $options y1] ? [dict get $options y1] : ($positive ? $vdd : 0)}]
                 set y2 [expr {[dict exists $options y2] ? [dict get $options y2] : ($positive ? 0 : $vdd)}]
-                lappend lines "pt $arc $it $il $d1 [format %.6g [expr {2 * $d1}]] $d2 [format %.6g [expr {2 * $d2}]] $e1 $e2 $q1 $q2 $y1 $y2 1e-6 2.1e-5 4.1e-5"
+                lappend lines "pt $arc $it $il $d1 [format %.6g [expr {2 * $d1}]] $d2 [format %.6g [expr {2 * $d2}]] $e1 $e2 $q1 $q2 $y1 $y2 1e-6 2.1e-5 4.1e-5 $charge1 $charge2"
             }
         }
     }
@@ -402,11 +412,25 @@ test char-5.5 {XOR pin B energy at 500 ns and 35 fF, from the slower side state 
     list [dict get $arc pin] [lmap edge {rise fall} { format %.6g [dict get $arc grid 1 2 $edge energy] }]
 } -result {B {7.25583e-16 3.25642e-15}}
 
-test char-5.6 {pin capacitance: charge over swing, each edge the mean over the grid} -body {
-    # rise 1.5 fC x 1.0165 / 0.3 V, fall 1.2 fC x 1.0165 / 0.3 V
+test char-5.6 {pin capacitance: charge to the pin's 50% crossing over half the swing, each edge the mean over the grid} -body {
+    # rise 0.66 fC x 1.0165 / 0.15 V, fall 0.48 fC x 1.0165 / 0.15 V
     set caps [dict get [reduced $inv] caps A]
     list [format %.6g [dict get $caps rise]] [format %.6g [dict get $caps fall]]
-} -result {5.0825e-15 4.066e-15}
+} -result {4.4726e-15 3.2528e-15}
+
+test char-5.20 {pin capacitance does not move with the charge over the whole edge, tripled or halved} -body {
+    lmap whole {3.0 0.5} {
+        set caps [dict get [reduced $inv [dict create whole $whole]] caps A]
+        list [format %.6g [dict get $caps rise]] [format %.6g [dict get $caps fall]]
+    }
+} -result {{4.4726e-15 3.2528e-15} {4.4726e-15 3.2528e-15}}
+
+test char-5.21 {a point line whose charge to the crossing is no number fails} -body {
+    set run [inv_deck tt]
+    set out [fake_out $run]
+    regexp -line {^pt 1 0 0 .*$} $out line
+    char::reduce pts_inv_std tt $inv $run [string map [list $line "[join [lrange $line 0 end-1]] none"] $out]
+} -returnCodes error -match glob -result {*a figure of 'pt 1 0 0 *' is not a number: 'none'}
 
 test char-5.7 {the larger side state's capacitance wins on each edge, in both orders} -body {
     set result {}
@@ -415,7 +439,7 @@ test char-5.7 {the larger side state's capacitance wins on each edge, in both or
         lappend result [format %.6g [dict get $caps rise]] [format %.6g [dict get $caps fall]]
     }
     set result
-} -result {1.0165e-14 6.099e-15 1.0165e-14 6.099e-15}
+} -result {8.9452e-15 4.8792e-15 8.9452e-15 4.8792e-15}
 
 test char-5.8 {a missing grid point fails} -body {
     reduced $inv {skip {1 2 3}}
@@ -432,7 +456,7 @@ test char-5.10 {a point line with one figure too many or too few fails} -body {
     regexp -line {^pt 1 0 0 .*$} $out line
     list [catch {char::reduce pts_inv_std tt $inv $run [string map [list $line "$line 0"] $out]} first] $first \
         [catch {char::reduce pts_inv_std tt $inv $run [string map [list $line [join [lrange $line 0 end-1]]] $out]} second] $second
-} -result {1 {char: garbled line 'pt 1 0 0 1e-06 2e-06 1.005e-06 2.01e-06 -1.1e-14 -1.3e-14 -1.5e-15 1.2e-15 0 0.3 1e-6 2.1e-5 4.1e-5 0'} 1 {char: garbled line 'pt 1 0 0 1e-06 2e-06 1.005e-06 2.01e-06 -1.1e-14 -1.3e-14 -1.5e-15 1.2e-15 0 0.3 1e-6 2.1e-5'}}
+} -result {1 {char: garbled line 'pt 1 0 0 1e-06 2e-06 1.005e-06 2.01e-06 -1.1e-14 -1.3e-14 -1.5e-15 1.2e-15 0 0.3 1e-6 2.1e-5 4.1e-5 -6.6e-16 4.8e-16 0'} 1 {char: garbled line 'pt 1 0 0 1e-06 2e-06 1.005e-06 2.01e-06 -1.1e-14 -1.3e-14 -1.5e-15 1.2e-15 0 0.3 1e-6 2.1e-5 4.1e-5 -6.6e-16'}}
 
 test char-5.11 {a missing leakage state fails} -body {
     set run [inv_deck tt]
@@ -474,7 +498,7 @@ test char-5.18 {the record's text is read back to the same figures} -body {
     set text [char::record_text $record 1.0]
     set back [liberty::read_record [write record.tsv $text]]
     list [lindex [split $text \n] 0] [dict get $back arcs {A Y} grid 3 1 fall delay] [dict get $back caps A] [dict get $back leakage A]
-} -result {{# generated by tclsh char/char.tcl pts_inv_std tt: record in SI units (s, F, V, W, J)} 1.31e-06 {rise 5.0825e-15 fall 4.066e-15} 2e-12}
+} -result {{# generated by tclsh char/char.tcl pts_inv_std tt: record in SI units (s, F, V, W, J)} 1.31e-06 {rise 4.4726e-15 fall 3.2528e-15} 2e-12}
 
 # COMMAND LINE
 

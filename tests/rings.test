@@ -170,13 +170,38 @@ test rings-1.7 {a cell missing from the library fails} -body {
     ringsta::table_edge $edge_library {a c}
 } -returnCodes error -result {sta: the library has 0 cell groups c}
 
-test rings-1.8 {OpenSTA on the committed Liberty: the half period is the mean of the two loop delays} -body {
-    set found [ringsta::predict pts_ring_std pts_inv_std tt [file join $root liberty pts_tt.lib] [file join $work sta]]
+test rings-1.8 {OpenSTA on the committed Liberty and the built wiring: the half period is the mean of the two loop delays} -body {
+    set wiring [ringsta::wiring pts_ring_std pts_inv_std [file join $root build extracted]]
+    set found [ringsta::predict pts_ring_std pts_inv_std tt [file join $root liberty pts_tt.lib] [file join $work sta] $wiring]
     set log [sim::read_text [file join $work sta pts_ring_std_tt.log]]
+    set script [sim::read_text [file join $work sta pts_ring_std_tt.tcl]]
     list [expr {abs([dict get $found half_period_us] * 2 - [dict get $found rising_start_us] - [dict get $found falling_start_us]) < 1e-9}] \
         [expr {[dict get $found period_us] == 2 * [dict get $found half_period_us]}] \
-        [llength [regexp -all -inline -line {^pass \d} $log]] [dict get $found table_edge_ns]
-} -result {1 1 3 12500}
+        [llength [regexp -all -inline -line {^pass \d} $log]] [dict get $found table_edge_ns] \
+        [llength [regexp -all -inline -line {^set_load } $script]]
+} -result {1 1 3 12500 19}
+
+# the rising transition at x0/Y on the path from a falling start, and that of the A arc alone
+proc nand_rise_slews {folder} {
+    set script [sim::read_text [file join $folder pts_ring_std_tt.tcl]]
+    set path [file join $folder slew.tcl]
+    set handle [open $path w]
+    puts $handle [string range $script 0 [expr {[string first "proc loop_delay" $script] - 1}]]
+    puts $handle "set_input_transition 1000 \[get_ports start\]"
+    puts $handle "report_checks -unconstrained -fall_from \[get_ports start\] -to \[get_ports r18\] -fields slew -digits 1"
+    puts $handle "report_dcalc -from \[get_pins x0/A\] -to \[get_pins x0/Y\] -digits 1"
+    close $handle
+    set report [exec sta -no_init -no_splash -exit $path 2>@1]
+    if {![regexp -line {^\s*([0-9.]+)\s+[0-9.]+\s+[0-9.]+ \^ x0/Y } $report -> on_path]} { error "no x0/Y rise in\n$report" }
+    set arc [string first "A v -> Y ^" $report]
+    if {$arc < 0 || ![regexp -start $arc {\nSlew = ([0-9.]+)} $report -> from_a]} { error "no A arc in\n$report" }
+    list $on_path $from_a
+}
+
+test rings-1.18 {OpenSTA takes x0/Y's rising transition from the A arc, not from EN} -body {
+    lassign [nand_rise_slews [file join $work sta]] on_path from_a
+    expr {$on_path == $from_a && $from_a > 0}
+} -result 1
 
 test rings-1.9 {the whole prediction: a row per ring and corner, none for the kit's ring} -body {
     set out [file join $work sta.tsv]
@@ -220,6 +245,84 @@ test rings-1.12 {a Liberty folder without pts_tt.lib, an unknown option or a lon
 sta: usage: tclsh study/rings/sta.tcl ?-out PATH? ?-folder DIR? ?-liberty DIR?
 sta: usage: tclsh study/rings/sta.tcl ?-out PATH? ?-folder DIR? ?-liberty DIR?
 0}
+
+# WIRING
+
+set extracted [file join $cases extracted]
+
+# a copy of the fixture's netlists in build/tests/rings/NAME, with CELL's replaced by TEXT, or gone if TEXT is empty
+proc extracted_with {name cell text} {
+    set folder [file join $::work $name]
+    file delete -force $folder
+    file copy [file join $::cases extracted] $folder
+    file delete [file join $folder $cell.spice]
+    if {$text ne ""} { set handle [open [file join $folder $cell.spice] w]; puts -nonewline $handle $text; close $handle }
+    return $folder
+}
+
+proc ring_with {name map} {
+    extracted_with $name pts_ring_std [string map $map [sim::read_text [file join $::cases extracted pts_ring_std.spice]]]
+}
+
+test rings-1.13 {a cell's capacitance on each net, a capacitor between two nets counted in full on both} -body {
+    set own [ringsta::net_capacitance [file join $extracted pts_inv_std.spice] pts_inv_std]
+    lmap net {A Y VDD VSS} { format %.4f [dict get $own $net] }
+} -result {0.6000 0.4000 0.9000 1.1000}
+
+test rings-1.14 {the wiring of r0 to r18 is each net's capacitance less its pins' own, coupling counted on both nets} -body {
+    set wiring [ringsta::wiring pts_ring_std pts_inv_std $extracted]
+    list [dict keys $wiring] [lmap net {r0 r1 r4 r5 r6 r7 r17 r18} { format %.4f [dict get $wiring $net] }]
+} -result {{r0 r1 r2 r3 r4 r5 r6 r7 r8 r9 r10 r11 r12 r13 r14 r15 r16 r17 r18} {0.0500 0.0500 0.0500 0.0700 0.0700 0.0500 0.0500 3.3000}}
+
+test rings-1.15 {a net with exactly its pins' own capacitance has no wiring, and one just below it fails} -body {
+    set results {}
+    foreach value {1e-15 0.999e-15} {
+        set folder [ring_with below [list "Cw1 r1 VSS 1.05e-15" "Cw1 r1 VSS $value"]]
+        if {[catch {ringsta::wiring pts_ring_std pts_inv_std $folder} wiring]} {
+            lappend results $wiring
+        } else {
+            lappend results [format %.4f [dict get $wiring r1]]
+        }
+    }
+    join $results \n
+} -result {0.0000
+sta: pts_ring_std: r1 has 0.9990 fF, less than its pins' own}
+
+test rings-1.16 {an unparsed card, a missing net or subcircuit and a missing netlist fail} -body {
+    set results {}
+    foreach {name map} {
+        short {"Cw7 r7 VSS 1.05e-15" "Cw7 r7 1.05e-15"}
+        suffix {"Cw7 r7 VSS 1.05e-15" "Cw7 r7 VSS 1.05f"}
+        resistor {"Cw7 r7 VSS 1.05e-15" "R7 r7 r7a 120"}
+        continued {"Cw7 r7 VSS 1.05e-15" "Cw7 r7 VSS\n+ 1.05e-15"}
+        negative {"Cw7 r7 VSS 1.05e-15" "Cw7 r7 VSS -1.05e-15"}
+        net {"Cw7 r7 VSS 1.05e-15" "Cw7 r7a VSS 1.05e-15"}
+        subcircuit {".subckt pts_ring_std " ".subckt pts_ring_ppts "}
+    } {
+        catch {ringsta::wiring pts_ring_std pts_inv_std [ring_with $name $map]} message
+        lappend results $message
+    }
+    foreach cell {pts_ring_std pts_inv_min} {
+        catch {ringsta::wiring pts_ring_std pts_inv_std [extracted_with gone_$cell $cell ""]} message
+        lappend results $message
+    }
+    join $results \n
+} -result {sta: build/tests/rings/short/pts_ring_std.spice line 12: cannot read 'Cw7 r7 1.05e-15'
+sta: build/tests/rings/suffix/pts_ring_std.spice line 12: cannot read 'Cw7 r7 VSS 1.05f'
+sta: build/tests/rings/resistor/pts_ring_std.spice line 12: cannot read 'R7 r7 r7a 120'
+sta: build/tests/rings/continued/pts_ring_std.spice line 12: cannot read 'Cw7 r7 VSS'
+sta: build/tests/rings/negative/pts_ring_std.spice line 12: cannot read 'Cw7 r7 VSS -1.05e-15'
+sta: build/tests/rings/net/pts_ring_std.spice has no capacitance on r7
+sta: build/tests/rings/subcircuit/pts_ring_std.spice has no .subckt pts_ring_std
+sta: cannot read build/tests/rings/gone_pts_ring_std/pts_ring_std.spice
+sta: cannot read build/tests/rings/gone_pts_inv_min/pts_inv_min.spice}
+
+test rings-1.17 {the script holds EN high, disables the NAND2s' arc from EN and loads each ring net with its wiring} -body {
+    set text [ringsta::script pts_ring_std x.lib x.v [dict create r0 0.05 r18 3.3]]
+    set before [string first "proc loop_delay" $text]
+    list [regexp -all -inline -line {^set_(?:case_analysis|disable_timing|load) .*$} $text] \
+        [expr {[string last "set_load" $text] < $before && [string first "set_disable_timing" $text] < $before}]
+} -result {{{set_case_analysis 1 [get_ports EN]} {set_disable_timing -from EN -to Y [get_cells {x0 x0_load}]} {set_load 0.0500 [get_nets r0]} {set_load 3.3000 [get_nets r18]}} 1}
 
 # REPORT
 

@@ -127,6 +127,10 @@ test seq-3.9 {a netlist without RESET fails} -body {
     seq::deck pts_tff tt $info {CLK Q VDD VSS} x.spice
 } -returnCodes error -result {seq: pts_tff has no port RESET in its netlist}
 
+test seq-3.11 {pin charge up to each edge's own 50% crossing, from each edge's start (the first reset edge starts at 0)} -body {
+    lines_matching {^    meas tran m_(?:clock|reset)_c.*$}
+} -result {{    meas tran m_clock_crossing1 when v(CLK)=0.15 rise=1 td=$&m_a1} {    meas tran m_clock_charge1 integ i(vin_CLK) from=$&m_a1 to=$&m_clock_crossing1} {    meas tran m_clock_crossing2 when v(CLK)=0.15 fall=1 td=$&m_a2} {    meas tran m_clock_charge2 integ i(vin_CLK) from=$&m_a2 to=$&m_clock_crossing2} {    meas tran m_reset_crossing1 when v(RESET)=0.15 fall=1} {    meas tran m_reset_charge1 integ i(vin_RESET) from=0 to=$&m_reset_crossing1} {    meas tran m_reset_crossing2 when v(RESET)=0.15 rise=1 td=$&m_a6} {    meas tran m_reset_charge2 integ i(vin_RESET) from=$&m_a6 to=$&m_reset_crossing2}}
+
 test seq-3.10 {a netlist port that is no pin fails} -body {
     seq::deck pts_tff tt $info {CLK RESET Q D VDD VSS} x.spice
 } -returnCodes error -match glob -result {*port D of pts_tff is neither*}
@@ -151,6 +155,39 @@ test seq-4.1 {the canned output of the stand-in reduces to a full record} -body 
     set record [seq::reduce pts_tff tt $info $run [canned_text]]
     list [llength [dict get $record arcs]] [llength [dict get $record constraints]] [dict keys [dict get $record leakage]] [dict keys [dict get $record caps]]
 } -result {48 20 {!Q Q} {CLK RESET}}
+
+# The canned output with every point line's figures FIRST to LAST replaced by the list FIGURES, or
+# multiplied by FACTOR where FIGURES is empty. Figures count from 1 after the word pt.
+proc canned_figures {first last figures {factor 1}} {
+    set lines {}
+    foreach line [split [canned_text] \n] {
+        if {[lindex $line 0] eq "pt"} {
+            set values [expr {[llength $figures] ? $figures : [lmap x [lrange $line $first $last] { expr {$x * $factor} }]}]
+            set line [join [lreplace $line $first $last {*}$values]]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+proc capacitances {out} {
+    set caps [dict get [seq::reduce pts_tff tt $::info $::run $out] caps]
+    lmap {pin edge} {CLK rise CLK fall RESET rise RESET fall} { format %.6g [dict get $caps $pin $edge] }
+}
+
+test seq-4.10 {pin capacitance: charge to the pin's 50% crossing over half the swing, each edge by hand} -body {
+    # CLK rise 1.5 fC / 0.15 V, fall 1.65 fC / 0.15 V; RESET rise 1.05 fC / 0.15 V, fall 1.2 fC / 0.15 V
+    capacitances [canned_figures 21 24 {-1.5e-15 1.65e-15 1.2e-15 -1.05e-15}]
+} -result {1e-14 1.1e-14 7e-15 8e-15}
+
+test seq-4.11 {pin capacitance does not move with the charge over the whole edge, tripled} -body {
+    set plain [capacitances [canned_text]]
+    set tripled [capacitances [canned_figures 11 14 {} 3]]
+    list [expr {$plain eq $tripled}] [string equal [canned_figures 11 14 {} 3] [canned_text]]
+} -result {1 0}
+
+test seq-4.12 {a point line whose charge to the crossing is no number fails} -body {
+    seq::reduce pts_tff tt $info $run [canned_with {^(pt 0 0 (\S+ ){21})\S+$} {\1none}]
+} -returnCodes error -match glob -result {*a figure of 'pt 0 0 *' is not a number: 'none'}
 
 test seq-4.2 {a point line with a figure missing fails} -body {
     seq::reduce pts_tff tt $info $run [canned_with {^(pt 0 0 \S+) \S+} {\1}]

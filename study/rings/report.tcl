@@ -288,11 +288,16 @@ proc ::rings::report_text {measures predictions rings run state sta_path} {
     # Liberty prediction
     lappend lines "## Period predicted from Liberty" ""
     lappend lines "`study/rings/sta.tcl` times the 19 stages in OpenSTA from the committed Liberty. The loop is\
-        opened at the NAND2's A and driven from a port, with EN held high and r18 loaded as in the ring (a second\
-        `pts_nand2_en` A and the tap buffer `pts_inv_min`). Each pass drives the port with r18's own transitions of the pass before.\
-        One pass around the loop is half a period, so the predicted half period is the mean of the loop delays from\
-        a rising and a falling input. Wiring between the slices is not in the prediction, because the Liberty holds\
-        pin capacitance only. Design review K1 wants the prediction within $bound % of the bench's half period." ""
+        opened at the NAND2's A and driven from a port, with EN held high. The NAND2's arc from EN is disabled as\
+        well, because OpenSTA would otherwise take the output transition from it. r18 is loaded as in the ring, by a\
+        second `pts_nand2_en` A and the tap buffer `pts_inv_min`. Each pass drives the port with r18's own transitions\
+        of the pass before. One pass around the loop is half a period, so the predicted half period is the mean of the\
+        loop delays from a rising and a falling input." ""
+    lappend lines "The wiring between the slices is added to each net r0 to r18 as a load. It is the net's capacitance in\
+        the ring's extracted netlist (`build/extracted/`) less the parasitics that the cells' own extracted netlists\
+        hold on its pins, since the Liberty's pin capacitance and delay tables already include those. A capacitor\
+        between two nets is counted as grounded on each. Design review K1 wants the prediction within $bound % of\
+        the bench's half period." ""
     lappend lines [row [list ring corner "predicted half period (us)" "measured half period (us)" "error (%)" "within $bound %"]]
     lappend lines [row {--- --- ---: ---: ---: ---}]
     set outside {}

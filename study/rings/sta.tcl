@@ -6,6 +6,7 @@ namespace eval ::ringsta {
     variable stages 18            ;# inverters after the enable NAND2
     variable kit_inverter sky130_fd_sc_hd__inv_1
     variable tap_buffer pts_inv_min   ;# the divider's only gate on r18
+    variable enable_nand pts_nand2_en
 
     # OpenSTA breaks combinational loops, so the loop is opened at the NAND2's A and timed from an
     # input port. Each pass drives that port with the transitions r18 had in the pass before.
@@ -46,26 +47,37 @@ proc ::ringsta::rings {{cell_list ""}} {
 proc ::ringsta::netlist {ring inverter} {
     variable stages
     variable tap_buffer
+    variable enable_nand
     set lines [list "module ${ring}_open (start, EN, r18);" "    input start, EN;" "    output r18;"]
     set wires {}
     for {set index 0} {$index < $stages} {incr index} { lappend wires r$index }
     lappend lines "    wire [join $wires {, }], load_y, clkb;"
-    lappend lines "    pts_nand2_en x0 (.A(start), .EN(EN), .Y(r0));"
+    lappend lines "    $enable_nand x0 (.A(start), .EN(EN), .Y(r0));"
     for {set index 1} {$index <= $stages} {incr index} {
         lappend lines "    $inverter x$index (.A(r[expr {$index - 1}]), .Y(r$index));"
     }
-    lappend lines "    pts_nand2_en x0_load (.A(r$stages), .EN(EN), .Y(load_y));"
+    lappend lines "    $enable_nand x0_load (.A(r$stages), .EN(EN), .Y(load_y));"
     lappend lines "    $tap_buffer xb1 (.A(r$stages), .Y(clkb));"
     lappend lines "endmodule"
     return "[join $lines \n]\n"
 }
 
 # OpenSTA commands: one line "pass N rising falling r18_rise r18_fall" a pass, in ns
-proc ::ringsta::script {ring liberty netlist} {
+proc ::ringsta::script {ring liberty netlist wiring} {
     variable passes
     variable first_transition
     set lines [list "read_liberty {$liberty}" "read_verilog {$netlist}" "link_design ${ring}_open"]
+
+    # OpenSTA 3.1.0 still takes the NAND2's output transition from the EN arc when EN is held high,
+    # read at a zero input transition and extrapolated, so that arc is disabled as well.
     lappend lines "set_case_analysis 1 \[get_ports EN\]"
+    lappend lines "set_disable_timing -from EN -to Y \[get_cells {x0 x0_load}\]"
+
+    # wiring, fF
+    dict for {net capacitance} $wiring {
+        lappend lines "set_load [format %.4f $capacitance] \[get_nets $net\]"
+    }
+
     lappend lines "proc loop_delay {edge} {"
     lappend lines "    set path \[find_timing_paths -unconstrained -\${edge}_from \[get_ports start\] -to \[get_ports r18\]\]"
     lappend lines "    if {\[llength \$path\] != 1} { error \"no path from a \$edge at start to r18\" }"
@@ -134,25 +146,83 @@ proc ::ringsta::table_edge {library cells} {
     return $edge
 }
 
+# WIRING
+
+# Capacitance on each net of an extracted netlist in fF. A capacitor between two nets is counted in
+# full on each, as if its other side were grounded, so coupling between ring nets that switch in
+# opposite directions is understated.
+proc ::ringsta::net_capacitance {path cell} {
+    if {![file readable $path]} { error "sta: cannot read [shown $path]" }
+    set text [sim::read_text $path]
+    if {![regexp -line -nocase "^\\.subckt\\s+$cell\\s" $text]} { error "sta: [shown $path] has no .subckt $cell" }
+    set total [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match {[*]*} $line] || [regexp -nocase {^(\.subckt|\.ends|x)\S*(\s|$)} $line]} continue
+        if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> first second value]
+                || ![string is double -strict $value] || $value < 0 || $first eq $second} {
+            error "sta: [shown $path] line $number: cannot read '$line'"
+        }
+        foreach net [list $first $second] {
+            dict set total $net [expr {([dict exists $total $net] ? [dict get $total $net] : 0) + $value * 1e15}]
+        }
+    }
+    return $total
+}
+
+# Wire capacitance of r0 … r18 in fF: each net's capacitance in the ring's extracted netlist less the
+# parasitics of the pins on it in the cells' own extracted netlists, which the Liberty already holds.
+proc ::ringsta::wiring {ring inverter folder} {
+    variable stages
+    variable tap_buffer
+    variable enable_nand
+    set nets [net_capacitance [file join $folder $ring.spice] $ring]
+    set own [dict create]
+    foreach cell [lsort -unique [list $enable_nand $inverter $tap_buffer]] {
+        dict set own $cell [net_capacitance [file join $folder $cell.spice] $cell]
+    }
+
+    # pins on each net
+    set pins [dict create r0 [list $enable_nand Y $inverter A]]
+    for {set index 1} {$index < $stages} {incr index} { dict set pins r$index [list $inverter Y $inverter A] }
+    dict set pins r$stages [list $inverter Y $enable_nand A $tap_buffer A]
+
+    set result [dict create]
+    dict for {net cell_pins} $pins {
+        if {![dict exists $nets $net]} { error "sta: [shown [file join $folder $ring.spice]] has no capacitance on $net" }
+        set wire [dict get $nets $net]
+        foreach {cell pin} $cell_pins {
+            if {![dict exists $own $cell $pin]} { error "sta: [shown [file join $folder $cell.spice]] has no capacitance on $pin" }
+            set wire [expr {$wire - [dict get $own $cell $pin]}]
+        }
+        if {$wire < 0} { error "sta: $ring: $net has [format %.4f [dict get $nets $net]] fF, less than its pins' own" }
+        dict set result $net $wire
+    }
+    return $result
+}
+
 # PREDICTION
 
 # One pass around the loop is 19 inversions, half a period, so the period is the loop delay from a
 # rising input plus that from a falling one.
-proc ::ringsta::predict {ring inverter corner liberty folder} {
+proc ::ringsta::predict {ring inverter corner liberty folder wiring} {
     variable tap_buffer
+    variable enable_nand
     if {[sim::on_path sta] eq ""} { error "sta: no sta (OpenSTA) on PATH" }
     file mkdir $folder
     set netlist [file join $folder $ring.v]
     set script [file join $folder ${ring}_$corner.tcl]
     set log [file join $folder ${ring}_$corner.log]
     set handle [open $netlist w]; puts -nonewline $handle [netlist $ring $inverter]; close $handle
-    set handle [open $script w]; puts -nonewline $handle [script $ring $liberty $netlist]; close $handle
+    set handle [open $script w]; puts -nonewline $handle [script $ring $liberty $netlist $wiring]; close $handle
     if {[catch {exec sta -no_init -no_splash -exit $script > $log 2>@1} message]} {
         error "sta: $ring at $corner: OpenSTA failed ([string trim $message]); see [shown $log]"
     }
     set found [read_log [sim::read_text $log] "$ring at $corner"]
     set period [expr {[dict get $found rising] + [dict get $found falling]}]
-    set edge [table_edge [liberty::parse [sim::read_text $liberty]] [lsort -unique [list pts_nand2_en $inverter $tap_buffer]]]
+    set edge [table_edge [liberty::parse [sim::read_text $liberty]] [lsort -unique [list $enable_nand $inverter $tap_buffer]]]
     return [dict create inverter $inverter table_edge_ns $edge \
         rising_start_us [expr {[dict get $found rising] / 1000.0}] \
         falling_start_us [expr {[dict get $found falling] / 1000.0}] \
@@ -162,13 +232,13 @@ proc ::ringsta::predict {ring inverter corner liberty folder} {
 
 # TABLE
 
-proc ::ringsta::table_text {predictions state libraries} {
+proc ::ringsta::table_text {predictions state libraries extracted} {
     variable command
     variable columns
     variable passes
     variable first_transition
-    set lines [list "# generated by `$command` at commit $state from [join [lmap path $libraries { shown $path }] { and }];\
-        OpenSTA, $passes passes from $first_transition ns; none: no Liberty of the inverter at 0.3 V"]
+    set lines [list "# generated by `$command` at commit $state from [join [lmap path $libraries { shown $path }] { and }]\
+        and the wiring of [shown $extracted]; OpenSTA, $passes passes from $first_transition ns; none: no Liberty of the inverter at 0.3 V"]
     lappend lines [join $columns \t]
     foreach entry $predictions {
         lassign $entry ring corner figures
@@ -230,10 +300,12 @@ proc ::ringsta::table_commit {path} {
 proc ::ringsta::main {arguments} {
     variable root
     variable corners
+    variable stages
     variable kit_inverter
     set out [file join $root build rings sta.tsv]
     set folder [file join $root build rings sta]
     set liberty_folder [file join $root liberty]
+    set extracted [file join $root build extracted]
     set usage "sta: usage: tclsh study/rings/sta.tcl ?-out PATH? ?-folder DIR? ?-liberty DIR?"
     if {[llength $arguments] % 2} { error $usage }
     foreach {option value} $arguments {
@@ -252,13 +324,20 @@ proc ::ringsta::main {arguments} {
 
     set predictions {}
     foreach {ring inverter} [rings] {
+        set wiring {}
+        if {$inverter ne $kit_inverter} {
+            set wiring [wiring $ring $inverter $extracted]
+            set chain [lrange [dict values $wiring] 0 end-1]
+            puts [format "%s: wiring %.3f to %.3f fF on r0 to r[expr {$stages - 1}], %.3f fF on r$stages" $ring \
+                [tcl::mathfunc::min {*}$chain] [tcl::mathfunc::max {*}$chain] [dict get $wiring r$stages]]
+        }
         foreach corner $corners liberty $libraries {
             if {$inverter eq $kit_inverter} {
                 puts "$ring $corner: no prediction, because no Liberty of $inverter at 0.3 V is committed (the kit's is for its 1.8 V corners)"
                 lappend predictions [list $ring $corner [dict create inverter $inverter]]
                 continue
             }
-            set figures [predict $ring $inverter $corner $liberty $folder]
+            set figures [predict $ring $inverter $corner $liberty $folder $wiring]
             lappend predictions [list $ring $corner $figures]
             set line [format "%s %s: half period %.3f us (from a rising input %.3f us, from a falling one %.3f us), period %.3f us" \
                 $ring $corner [dict get $figures half_period_us] [dict get $figures rising_start_us] \
@@ -270,7 +349,7 @@ proc ::ringsta::main {arguments} {
         }
     }
 
-    set text [table_text $predictions $state $libraries]
+    set text [table_text $predictions $state $libraries $extracted]
     file mkdir [file dirname $out]
     set handle [open $out.part w]
     puts -nonewline $handle $text
