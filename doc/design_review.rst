@@ -41,7 +41,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - A NAND2 with 19 inverters makes 20 inversions. Such a loop of the kit's inverters sat at 0.31 mV for 29 ms at tt.
      - high
      - A ring is the NAND2 enable and 18 inverters.
-     - The divide rows of all six ring benches at tt and ss: 15.999 to 16.000 in the ``--only spec,goals`` run of commit 5b87c9b that ``results/rings.md`` names, and again in the whole ``signoff run`` of every CI run. Test ``benches-3.2`` (a stand-in that divides by 8 reads 8).
+     - The divide rows of all six ring benches at tt and ss: 15.999 to 16.000 in the ``--only spec,goals`` run of commit cbeb2ce that ``results/rings.md`` names (the run of 5b87c9b read the same), and again in the whole ``signoff run`` of every CI run. Test ``benches-3.2`` (a stand-in that divides by 8 reads 8).
    * - L2
      - The rule had no branch for a type without W_INWE, for K = 0 or for W_opt under 0.42 um. At ss a 0.42 um nfet_01v8_lvt got K = 0.
      - high
@@ -126,7 +126,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - A stand-in ring read 12.9 fJ a cycle alone and 21.3 fJ with four toggle flops on its tap, so a 20% ring gain would read as 12%.
      - medium
      - The divider has its own supply pin (VDD_DIV), and ring and divider energy are reported apart. The ring reaches the divider through the least inverter, ``pts_inv_min``, so r18 carries little more than a stage's load.
-     - Bench ``ring_std_alone`` and the goals ``ring_energy_ratio_tt`` and ``ring_energy_ratio_ss`` (0.95 to 1.05), judged by every whole ``signoff run``. In the run of commit 5b87c9b (``results/rings.md``) the ratio was 1.035 at tt and at ss. With a ``pts_inv_std`` as the tap buffer it had been 1.055, which is why the tap buffer is ``pts_inv_min``. Tests ``rings-2.7`` and ``rings-2.10``.
+     - Bench ``ring_std_alone`` and the goals ``ring_energy_ratio_tt`` and ``ring_energy_ratio_ss`` (0.95 to 1.05), judged by every whole ``signoff run``. In the run of commit cbeb2ce (``results/rings.md``) the ratio was 1.035 at tt and at ss. With a ``pts_inv_std`` as the tap buffer it had been 1.055, which is why the tap buffer is ``pts_inv_min``. Tests ``rings-2.7`` and ``rings-2.10``.
    * - T4
      - A falling-edge clock-to-Q table 20% low passes logic and OpenSTA in stage 2, so the later cells are built and judged on that flop before stage 4 fails.
      - low
@@ -141,4 +141,4 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - A straight-ramp input understates in-circuit delay. ``pts_inv_std`` into 10 fF at tt fell in 2.76 us from a ramp and in 3.41 us when driven by a ``pts_inv_std``.
      - medium
      - One stated input edge, ``[models] waveform``, taken from the standard inverter's output, for the characteriser and ``signoff`` alike.
-     - Test ``waveform-5.2`` (``pts_inv_std`` driven by a real stage against its table at tt, rise +0.27% and fall -2.87%, where the ramp-made table read -7.16% and -15.87%, ``results/waveform.md``), ``waveform-2.3`` and ``char-1.27`` (the characteriser drives the stated edge, scaled as ``signoff`` scales it). The whole ``signoff run`` passes arcs on every cell with it. The rings' periods predicted by OpenSTA from the committed Liberty are in ``results/rings.md`` (run of commit 5b87c9b): within 5% for ``pts_ring_npts`` and ``pts_ring_pnpts``, but 7.8% to 11.9% slow for ``pts_ring_std``, ``pts_ring_ppts`` and ``pts_ring_opt``. This is reported, not gated, and ``pts_ring_hd`` has no prediction, since no 0.3 V Liberty of the kit's inv_1 is committed. Tests ``rings-1.8``, ``rings-2.8`` and ``rings-2.9``.
+     - Test ``waveform-5.2`` (``pts_inv_std`` driven by a real stage against its table at tt, rise +0.27% and fall -2.87%, where the ramp-made table read -7.16% and -15.87%, ``results/waveform.md``), ``waveform-2.3`` and ``char-1.27`` (the characteriser drives the stated edge, scaled as ``signoff`` scales it). The whole ``signoff run`` passes arcs on every cell with it. The rings' periods predicted by OpenSTA from the committed Liberty and the rings' extracted wiring are within 5% of the benches for all five library rings at tt and ss (−4.2% to −0.7%, ``results/rings.md``, run of commit cbeb2ce). At 5b87c9b, with the whole-edge pin charge over VDD as the Liberty's capacitance, the prediction read up to 11.9% slow, because about a fifth of that charge flows only after the pin has crossed 50%, through the load's gate-drain overlap. Pin capacitance is now the charge up to the pin's own 50% crossing over half the swing, and the prediction disables the NAND2's EN arc, from which OpenSTA took the output transition. ``pts_ring_hd`` has no prediction, since no 0.3 V Liberty of the kit's inv_1 is committed. Tests ``rings-1.8``, ``rings-1.13`` to ``rings-1.18``, ``rings-2.8``, ``rings-2.9``, ``char-5.20`` and ``seq-4.11``.
