@@ -37,7 +37,7 @@ The rings' Verilog models take their period from the committed `results/rings.ts
 | ngspice 45 | every simulation (`sim/`, `char/`, `study/`) |
 | OpenSTA, Yosys, KLayout | Liberty and DRC checks, run by `signoff`; OpenSTA also predicts the ring periods |
 | `signoff` | the project's sign-off |
-| tclsh 8.6 with tcllib (tcltest, json), GNU make, gawk | the flow and the own tests (Debian packages `tcl`, `tcllib`, `make`, `gawk`) |
+| tclsh 8.6 with tcllib (tcltest, json, csv, sha256), GNU make, gawk | the flow and the own tests (Debian packages `tcl`, `tcllib`, `make`, `gawk`) |
 | Python 3 with docutils | the review table's test (Debian package `python3-docutils`, run as `/usr/bin/python3`) |
 | gnuplot | `make plots` (Debian package `gnuplot-nox`) |
 | Icarus Verilog | the Verilog models' tests |

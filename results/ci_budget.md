@@ -4,41 +4,41 @@ CI must finish `.ci/run` on a clean clone, with an empty HOME, under `taskset -c
 (120 core-minutes). Core-minutes here are wall minutes times the 2 cores that CI may use, whether a step
 used one or both.
 
-Run: `d=$(mktemp -d) && git clone -q . $d/main && ln -s <shared> $d/shared && cd $d/main && HOME=$(mktemp -d) CI=true taskset -c 2,3 bash .ci/run`
-at commit 7d78810, on an 8-core machine with 2 cores given to the run (cores 2 and 3, while core 0 timed the
-benches below). It exited 0 after 15.8 minutes with 858 own tests passed and 0 failed. The whole
-`signoff run signoff/pts.toml` ended SIGNOFF OPEN, with only the locked chain and top rows open; the 18 ring
-rows and the two energy goals passed, and the three faults were caught.
+Run: `d=$(mktemp -d) && git clone -q . $d/main && ln -s <shared> $d/shared && cd $d/main && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`
+at commit af01bbd, on an 8-core machine with 2 cores given to the run. It exited 0 after 16.6 minutes with 871
+own tests passed and 0 failed. The whole `signoff run signoff/pts.toml` ended SIGNOFF OPEN, with only the locked
+chain and top rows open; the 18 ring rows and the two energy goals passed, and the three faults were caught.
+The run of commit 940d837 under the same command took 16.5 minutes (33.1 core-min).
 
 | step of `make test` | plan's line (core-min) | measured wall (min) | measured core-min |
 |---|---:|---:|---:|
 | install and tool check | 2 | 0.0 | 0.0 |
-| stage 1: netlists, layouts, LEF, extraction (nine core cells) | 6 | 0.1 | 0.3 |
-| stage 1: characterisation at tt and ss (one ngspice session per cell and corner) | 15 | 1.6 | 3.3 |
-| stage 1: `signoff run -D stage=core` on lock, drc, lvs, lef, original, logic, liberty and arcs | part of 20 and 12 | 0.4 | 0.8 |
+| stage 1: netlists, layouts, LEF, extraction (nine core cells) | 6 | 0.2 | 0.3 |
+| stage 1: characterisation at tt and ss (one ngspice session per cell and corner) | 15 | 1.5 | 2.9 |
+| stage 1: `signoff run -D stage=core` on lock, drc, lvs, lef, original, logic, liberty and arcs | part of 20 and 12 | 0.2 | 0.5 |
 | stage 1: own finger check | part of 12 | 0.0 | 0.0 |
 | stage 2: netlist, layout, LEF, extraction of `pts_tff` | 6 | 0.0 | 0.1 |
-| stage 2: characterisation of `pts_tff` at tt and ss (150 s a corner) | 15 | 2.6 | 5.1 |
+| stage 2: characterisation of `pts_tff` at tt and ss | 15 | 2.8 | 5.7 |
 | stage 2: `signoff run -D stage=seq`, the same checks | part of 20 and 12 | 0.2 | 0.4 |
 | stage 2: own finger check | part of 12 | 0.0 | 0.0 |
-| stage 3: netlists, layouts, LEF, extraction of the six rings | 6 | 0.2 | 0.4 |
-| stage 3: `signoff run -D stage=more` on lock, drc, lvs, lef and original | part of 12 | 0.2 | 0.4 |
+| stage 3: netlists, layouts, LEF, extraction of the six rings | 6 | 0.2 | 0.3 |
+| stage 3: `signoff run -D stage=more` on lock, drc, lvs, lef and original | part of 12 | 0.2 | 0.3 |
 | stage 3: own finger check of the rings | part of 12 | 0.1 | 0.1 |
-| study: COC sweep, delay check, rule decisions, plots | 12 | 0.9 | 1.7 |
-| study: split against unsplit | part of 12 | 0.4 | 0.9 |
-| stage 4: whole `signoff run`, with the ring benches, the goals and the three faults | part of 20, 12 and 29 | 4.9 | 9.7 |
-| ring report under `build/rings` (OpenSTA prediction and tables) | part of 12 | 0.1 | 0.2 |
-| own tests (tcltest, 858 cases) | 3 | 4.1 | 8.2 |
+| study: COC sweep, delay check, rule decisions, plots | 12 | 0.7 | 1.3 |
+| study: split against unsplit | part of 12 | 0.4 | 0.8 |
+| stage 4: whole `signoff run`, with the ring benches, the goals and the three faults | part of 20, 12 and 29 | 4.7 | 9.4 |
+| ring report under `build/rings` (OpenSTA prediction and tables) | part of 12 | 0.1 | 0.3 |
+| own tests (tcltest, 871 cases) | 3 | 5.4 | 10.8 |
 | benches: chains, top | 29 less the rings | not built | – |
-| total | 99 | 15.8 | 31.7 |
+| total | 99 | 16.6 | 33.3 |
 
 Notes:
 
 - The own tests are over the plan's line of 3 core-minutes. `tests/seq.test` alone takes about 2.4 minutes, most of
   it in one whole characterisation of the stand-in flop that is held against a second deck (seq-5.1).
-- The characterisation lines come to 8.4 core-minutes of the plan's 15, of which the toggle flop takes 5.1.
-- The whole sign-off runs the seven ring benches at two corners in its spec check, which took 239 s of its
-  4.9 minutes on 2 cores, beside logic and arcs.
+- The characterisation lines come to 8.6 core-minutes of the plan's 15, of which the toggle flop takes 5.7.
+- The whole sign-off runs the seven ring benches at two corners in its spec check, which took 229 s of its
+  4.7 minutes on 2 cores, beside logic and arcs.
 
 ## The ring benches one at a time
 
