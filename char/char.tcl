@@ -270,15 +270,13 @@ proc ::char::deck {cell corner info ports netlist} {
             lappend lines "    meas tran m_s2 trig v($output) val=$from2 $edge2=1 td=\$&m_t2 targ v($output) val=$to2 $edge2=1 td=\$&m_t2"
             lappend lines "    meas tran m_e1 integ i(v$power) from=\$&m_t1 to=\$&m_t2"
             lappend lines "    meas tran m_e2 integ i(v$power) from=\$&m_t2 to=\$&m_t3"
-            lappend lines "    meas tran m_q1 integ i(vin_$pin) from=\$&m_t1 to=\$&m_t2"
-            lappend lines "    meas tran m_q2 integ i(vin_$pin) from=\$&m_t2 to=\$&m_t3"
             lappend lines "    meas tran m_y1 find v($output) at=\$&m_t2"
             lappend lines "    meas tran m_y2 find v($output) at=\$&m_t3"
             lappend lines "    meas tran m_crossing1 when v($pin)=$half rise=1 td=\$&m_t1"
             lappend lines "    meas tran m_charge1 integ i(vin_$pin) from=\$&m_t1 to=\$&m_crossing1"
             lappend lines "    meas tran m_crossing2 when v($pin)=$half fall=1 td=\$&m_t2"
             lappend lines "    meas tran m_charge2 integ i(vin_$pin) from=\$&m_t2 to=\$&m_crossing2"
-            lappend lines "    echo \"pt $arc \$&m_it \$&m_il \$&m_d1 \$&m_s1 \$&m_d2 \$&m_s2 \$&m_e1 \$&m_e2 \$&m_q1 \$&m_q2 \$&m_y1 \$&m_y2 \$&m_t1 \$&m_t2 \$&m_t3 \$&m_charge1 \$&m_charge2\""
+            lappend lines "    echo \"pt $arc \$&m_it \$&m_il \$&m_d1 \$&m_s1 \$&m_d2 \$&m_s2 \$&m_e1 \$&m_e2 \$&m_y1 \$&m_y2 \$&m_t1 \$&m_t2 \$&m_t3 \$&m_charge1 \$&m_charge2\""
             lappend lines "    destroy all"
             lappend lines "    let m_it = m_it + 1"
             lappend lines "  end"
@@ -350,7 +348,7 @@ proc ::char::reduce {cell corner info run out} {
                 dict set leak [lindex $words 1] [check_number [lindex $words 2] "leakage"]
             }
             pt {
-                if {[llength $words] != 19} { error "char: garbled line '$line'" }
+                if {[llength $words] != 17} { error "char: garbled line '$line'" }
                 foreach x [lrange $words 1 end] { check_number $x "a figure of '$line'" }
                 lassign [lrange $words 1 3] arc it il
                 dict set points $arc [format %d $it] [format %d $il] [lrange $words 4 end]
@@ -381,7 +379,7 @@ proc ::char::reduce {cell corner info run out} {
             set load [lindex $loads $il]
             for {set it 0} {$it < [llength $trans]} {incr it} {
                 if {![dict exists $points $arc $it $il]} { error "char: arc $arc ($pin to [dict get $entry out]) has no point $it $il" }
-                lassign [dict get $points $arc $it $il] d1 s1 d2 s2 i1 i2 q1 q2 y1 y2 t1 t2 t3 charge1 charge2
+                lassign [dict get $points $arc $it $il] d1 s1 d2 s2 i1 i2 y1 y2 t1 t2 t3 charge1 charge2
                 set middle [expr {[lindex $trans $it] * $crossing}]
 
                 # output at its rail at the end of each window
@@ -400,10 +398,9 @@ proc ::char::reduce {cell corner info run out} {
                 dict set point $edge2 [dict create delay $d2 slew $s2 energy $energy2]
                 dict set grid $it $il $point
 
-                # Capacitance is the pin charge up to the pin's 50% crossing, over half the swing. The rest of the
-                # edge's charge (q1, q2) flows through the coupling to the output (gate-drain overlap and wiring) as
-                # this cell's output swings after the crossing, so it slows neither the driving cell's delay nor its
-                # transition.
+                # Capacitance is the pin charge up to the pin's 50% crossing, over half the swing. Charge drawn
+                # later flows through the coupling to the output (gate-drain overlap and wiring) while this cell's
+                # output swings, so it slows neither the driving cell's delay nor its transition.
                 lappend rise_caps [expr {-$charge1 / ($vdd / 2.0)}]
                 lappend fall_caps [expr {$charge2 / ($vdd / 2.0)}]
             }

@@ -212,16 +212,12 @@ proc ::seq::deck {cell corner info ports netlist} {
     lappend lines "    meas tran m_d3 trig v($clear) val=$half rise=1 targ v($output) val=$half fall=2"
     lappend lines "    meas tran m_s3 trig v($output) val=$high fall=2 targ v($output) val=$low fall=2"
 
-    # supply energy and pin charge over each edge's half period
+    # supply energy over each edge's half period
     foreach count {1 2 3 4 5 6} {
         lappend lines "    let m_a$count = m_o + $count * m_h"
     }
     lappend lines "    meas tran m_e1 integ i(v$power) from=\$&m_a1 to=\$&m_a2"
     lappend lines "    meas tran m_e2 integ i(v$power) from=\$&m_a3 to=\$&m_a4"
-    lappend lines "    meas tran m_qc1 integ i(vin_$clock) from=\$&m_a1 to=\$&m_a2"
-    lappend lines "    meas tran m_qc2 integ i(vin_$clock) from=\$&m_a2 to=\$&m_a3"
-    lappend lines "    meas tran m_qr1 integ i(vin_$clear) from=0 to=\$&m_a1"
-    lappend lines "    meas tran m_qr2 integ i(vin_$clear) from=\$&m_a6 to=\$&m_a7"
 
     # pin charge up to each edge's own 50% crossing
     lappend lines "    meas tran m_clock_crossing1 when v($clock)=$half rise=1 td=\$&m_a1"
@@ -238,7 +234,7 @@ proc ::seq::deck {cell corner info ports netlist} {
     lappend lines "    meas tran m_y2 find v($output) at=\$&m_a4"
     lappend lines "    meas tran m_y3 find v($output) at=\$&m_a6"
     lappend lines "    meas tran m_y4 find v($output) at=\$&m_a7"
-    lappend lines "    echo \"pt \$&m_it \$&m_il \$&m_d1 \$&m_s1 \$&m_d2 \$&m_s2 \$&m_d3 \$&m_s3 \$&m_e1 \$&m_e2 \$&m_qc1 \$&m_qc2 \$&m_qr1 \$&m_qr2 \$&m_y1 \$&m_y2 \$&m_y3 \$&m_y4 \$&m_o \$&m_h \$&m_clock_charge1 \$&m_clock_charge2 \$&m_reset_charge1 \$&m_reset_charge2\""
+    lappend lines "    echo \"pt \$&m_it \$&m_il \$&m_d1 \$&m_s1 \$&m_d2 \$&m_s2 \$&m_d3 \$&m_s3 \$&m_e1 \$&m_e2 \$&m_y1 \$&m_y2 \$&m_y3 \$&m_y4 \$&m_o \$&m_h \$&m_clock_charge1 \$&m_clock_charge2 \$&m_reset_charge1 \$&m_reset_charge2\""
     lappend lines "    destroy all"
     lappend lines "    let m_it = m_it + 1"
     lappend lines "  end"
@@ -385,7 +381,7 @@ proc ::seq::reduce {cell corner info run out} {
                 set leak [lrange $words 1 end]
             }
             pt {
-                if {[llength $words] != 25} { error "seq: garbled line '$line'" }
+                if {[llength $words] != 21} { error "seq: garbled line '$line'" }
                 foreach x [lrange $words 1 end] { char::check_number $x "a figure of '$line'" }
                 dict set points [format %d [lindex $words 1]] [format %d [lindex $words 2]] [lrange $words 3 end]
             }
@@ -414,7 +410,7 @@ proc ::seq::reduce {cell corner info run out} {
         set load [lindex $loads $il]
         for {set it 0} {$it < [llength $trans]} {incr it} {
             if {![dict exists $points $it $il]} { error "seq: no arc point $it $il" }
-            lassign [dict get $points $it $il] d1 s1 d2 s2 d3 s3 e1 e2 qc1 qc2 qr1 qr2 y1 y2 y3 y4 origin half \
+            lassign [dict get $points $it $il] d1 s1 d2 s2 d3 s3 e1 e2 y1 y2 y3 y4 origin half \
                 clock_charge1 clock_charge2 reset_charge1 reset_charge2
             foreach {level rail count} [list $y1 $vdd 2 $y2 0 4 $y3 $vdd 6 $y4 0 7] {
                 if {abs($level - $rail) > $settled * $vdd} {

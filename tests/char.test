@@ -141,9 +141,9 @@ test char-1.18 {buffer: the output rises on the first edge and falls on the seco
     lines_of [dict get [deck_of $buffer] deck] {meas tran m_[ds][12] }
 } -result {{meas tran m_d1 trig v(A) val=0.15 rise=1 targ v(Y) val=0.15 rise=1} {meas tran m_s1 trig v(Y) val=0.06 rise=1 targ v(Y) val=0.24 rise=1} {meas tran m_d2 trig v(A) val=0.15 fall=1 td=$&m_t2 targ v(Y) val=0.15 fall=1 td=$&m_t2} {meas tran m_s2 trig v(Y) val=0.24 fall=1 td=$&m_t2 targ v(Y) val=0.06 fall=1 td=$&m_t2}}
 
-test char-1.19 {supply energy, pin charge and the output's level are taken over each edge's own window} -body {
-    lines_of [dict get [inv_deck tt] deck] {meas tran m_[eqy][12] }
-} -result {{meas tran m_e1 integ i(vVDD) from=$&m_t1 to=$&m_t2} {meas tran m_e2 integ i(vVDD) from=$&m_t2 to=$&m_t3} {meas tran m_q1 integ i(vin_A) from=$&m_t1 to=$&m_t2} {meas tran m_q2 integ i(vin_A) from=$&m_t2 to=$&m_t3} {meas tran m_y1 find v(Y) at=$&m_t2} {meas tran m_y2 find v(Y) at=$&m_t3}}
+test char-1.19 {supply energy and the output's level are taken over each edge's own window} -body {
+    lines_of [dict get [inv_deck tt] deck] {meas tran m_[ey][12] }
+} -result {{meas tran m_e1 integ i(vVDD) from=$&m_t1 to=$&m_t2} {meas tran m_e2 integ i(vVDD) from=$&m_t2 to=$&m_t3} {meas tran m_y1 find v(Y) at=$&m_t2} {meas tran m_y2 find v(Y) at=$&m_t3}}
 
 test char-1.29 {pin charge up to the pin's own 50% crossing after each window's start: rising on the first edge, falling on the second} -body {
     list [lines_of [dict get [inv_deck tt] deck] {meas tran m_c(?:rossing|harge)[12] }] \
@@ -206,7 +206,7 @@ test char-1.24 {inverter grid loop: loads outside, transitions inside, one echoe
     set deck [dict get [inv_deck tt] deck]
     set loop [string range $deck [string first "let m_il = 0" $deck] end]
     lmap line [split $loop \n] { if {[regexp {^\s*(meas|let m_(s|t1|t2|t3|tmax|tstop) )} $line]} continue; string trim $line }
-} -result {{let m_il = 0} {foreach cl 5e-15 1.5e-14 3.5e-14 8e-14} {let m_it = 0} {foreach tr 1e-07 5e-07 2.5e-06 1.25e-05} {alterparam cl=$cl} {alterparam tr=$tr} {alterparam t1=$&m_t1} {alterparam t2=$&m_t2} reset {tran $&m_tmax $&m_tstop 0 $&m_tmax} {echo "pt 1 $&m_it $&m_il $&m_d1 $&m_s1 $&m_d2 $&m_s2 $&m_e1 $&m_e2 $&m_q1 $&m_q2 $&m_y1 $&m_y2 $&m_t1 $&m_t2 $&m_t3 $&m_charge1 $&m_charge2"} {destroy all} {let m_it = m_it + 1} end {let m_il = m_il + 1} end .endc .end}
+} -result {{let m_il = 0} {foreach cl 5e-15 1.5e-14 3.5e-14 8e-14} {let m_it = 0} {foreach tr 1e-07 5e-07 2.5e-06 1.25e-05} {alterparam cl=$cl} {alterparam tr=$tr} {alterparam t1=$&m_t1} {alterparam t2=$&m_t2} reset {tran $&m_tmax $&m_tstop 0 $&m_tmax} {echo "pt 1 $&m_it $&m_il $&m_d1 $&m_s1 $&m_d2 $&m_s2 $&m_e1 $&m_e2 $&m_y1 $&m_y2 $&m_t1 $&m_t2 $&m_t3 $&m_charge1 $&m_charge2"} {destroy all} {let m_it = m_it + 1} end {let m_il = m_il + 1} end .endc .end}
 
 # CALIBRATION
 
@@ -328,10 +328,9 @@ test char-4.6 {a garbled energy term fails} -body {
 #   delay d1 = a us + it x 100 ns + il x 10 ns (or base's delay for a), d2 = d1 + 5 ns, slews twice these
 #   supply charge -(11.0 + 0.1 it + 0.01 il) fC on edge 1, -(13.0 + 0.1 it + 0.01 il) fC on edge 2
 #   pin charge up to the pin's 50% crossing -0.66 fC x rise x (1 + it/100 + il/1000) on edge 1, 0.48 fC x fall
-#   x the same on edge 2, and over the whole edge -1.5 fC and 1.2 fC in their place, times the option whole
+#   x the same on edge 2
 #   windows from 1 us to 21 us to 41 us
-# options: charge (a -> {rise R fall F}), whole (default 1), skip ({a it il}), y1 and y2 (output levels),
-# base (a -> delay)
+# options: charge (a -> {rise R fall F}), skip ({a it il}), y1 and y2 (output levels), base (a -> delay)
 proc fake_out {run {options {}}} {
     set vdd [dict get $run vdd]
     set lines {}
@@ -341,7 +340,6 @@ proc fake_out {run {options {}}} {
         set rise 1.0
         set fall 1.0
         if {[dict exists $options charge $arc]} { dict with options charge $arc {} }
-        set whole [expr {[dict exists $options whole] ? [dict get $options whole] : 1.0}]
         for {set il 0} {$il < 4} {incr il} {
             for {set it 0} {$it < 4} {incr it} {
                 if {[dict exists $options skip] && "$arc $it $il" eq [dict get $options skip]} continue
@@ -351,13 +349,11 @@ proc fake_out {run {options {}}} {
                 set e1 [expr {-(1.1e-14 + $it * 1e-16 + $il * 1e-17)}]
                 set e2 [expr {-(1.3e-14 + $it * 1e-16 + $il * 1e-17)}]
                 set spread [expr {1 + $it / 100.0 + $il / 1000.0}]
-                set q1 [expr {-1.5e-15 * $rise * $spread * $whole}]
-                set q2 [expr {1.2e-15 * $fall * $spread * $whole}]
                 set charge1 [expr {-0.66e-15 * $rise * $spread}]
                 set charge2 [expr {0.48e-15 * $fall * $spread}]
                 set y1 [expr {[dict exists $options y1] ? [dict get $options y1] : ($positive ? $vdd : 0)}]
                 set y2 [expr {[dict exists $options y2] ? [dict get $options y2] : ($positive ? 0 : $vdd)}]
-                lappend lines "pt $arc $it $il $d1 [format %.6g [expr {2 * $d1}]] $d2 [format %.6g [expr {2 * $d2}]] $e1 $e2 $q1 $q2 $y1 $y2 1e-6 2.1e-5 4.1e-5 $charge1 $charge2"
+                lappend lines "pt $arc $it $il $d1 [format %.6g [expr {2 * $d1}]] $d2 [format %.6g [expr {2 * $d2}]] $e1 $e2 $y1 $y2 1e-6 2.1e-5 4.1e-5 $charge1 $charge2"
             }
         }
     }
@@ -418,12 +414,10 @@ test char-5.6 {pin capacitance: charge to the pin's 50% crossing over half the s
     list [format %.6g [dict get $caps rise]] [format %.6g [dict get $caps fall]]
 } -result {4.4726e-15 3.2528e-15}
 
-test char-5.20 {pin capacitance does not move with the charge over the whole edge, tripled or halved} -body {
-    lmap whole {3.0 0.5} {
-        set caps [dict get [reduced $inv [dict create whole $whole]] caps A]
-        list [format %.6g [dict get $caps rise]] [format %.6g [dict get $caps fall]]
-    }
-} -result {{4.4726e-15 3.2528e-15} {4.4726e-15 3.2528e-15}}
+test char-5.20 {the deck integrates pin current only up to the pin's own 50% crossing, on each arc of a NAND2} -body {
+    set charges [lines_of [dict get [deck_of $nand2] deck] {meas tran \S+ integ i\(vin_}]
+    list [llength $charges] [lsearch -all -inline -not -regexp $charges {to=\$&m_crossing[12]$}]
+} -result {4 {}}
 
 test char-5.21 {a point line whose charge to the crossing is no number fails} -body {
     set run [inv_deck tt]
@@ -456,7 +450,7 @@ test char-5.10 {a point line with one figure too many or too few fails} -body {
     regexp -line {^pt 1 0 0 .*$} $out line
     list [catch {char::reduce pts_inv_std tt $inv $run [string map [list $line "$line 0"] $out]} first] $first \
         [catch {char::reduce pts_inv_std tt $inv $run [string map [list $line [join [lrange $line 0 end-1]]] $out]} second] $second
-} -result {1 {char: garbled line 'pt 1 0 0 1e-06 2e-06 1.005e-06 2.01e-06 -1.1e-14 -1.3e-14 -1.5e-15 1.2e-15 0 0.3 1e-6 2.1e-5 4.1e-5 -6.6e-16 4.8e-16 0'} 1 {char: garbled line 'pt 1 0 0 1e-06 2e-06 1.005e-06 2.01e-06 -1.1e-14 -1.3e-14 -1.5e-15 1.2e-15 0 0.3 1e-6 2.1e-5 4.1e-5 -6.6e-16'}}
+} -result {1 {char: garbled line 'pt 1 0 0 1e-06 2e-06 1.005e-06 2.01e-06 -1.1e-14 -1.3e-14 0 0.3 1e-6 2.1e-5 4.1e-5 -6.6e-16 4.8e-16 0'} 1 {char: garbled line 'pt 1 0 0 1e-06 2e-06 1.005e-06 2.01e-06 -1.1e-14 -1.3e-14 0 0.3 1e-6 2.1e-5 4.1e-5 -6.6e-16'}}
 
 test char-5.11 {a missing leakage state fails} -body {
     set run [inv_deck tt]

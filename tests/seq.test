@@ -176,17 +176,16 @@ proc capacitances {out} {
 
 test seq-4.10 {pin capacitance: charge to the pin's 50% crossing over half the swing, each edge by hand} -body {
     # CLK rise 1.5 fC / 0.15 V, fall 1.65 fC / 0.15 V; RESET rise 1.05 fC / 0.15 V, fall 1.2 fC / 0.15 V
-    capacitances [canned_figures 21 24 {-1.5e-15 1.65e-15 1.2e-15 -1.05e-15}]
+    capacitances [canned_figures 17 20 {-1.5e-15 1.65e-15 1.2e-15 -1.05e-15}]
 } -result {1e-14 1.1e-14 7e-15 8e-15}
 
-test seq-4.11 {pin capacitance does not move with the charge over the whole edge, tripled} -body {
-    set plain [capacitances [canned_text]]
-    set tripled [capacitances [canned_figures 11 14 {} 3]]
-    list [expr {$plain eq $tripled}] [string equal [canned_figures 11 14 {} 3] [canned_text]]
-} -result {1 0}
+test seq-4.11 {the deck integrates pin current only up to each edge's own 50% crossing} -body {
+    set charges [lines_matching {^\s*meas tran \S+ integ i\(vin_.*$}]
+    list [llength $charges] [lsearch -all -inline -not -regexp $charges {to=\$&m_(?:clock|reset)_crossing[12]$}]
+} -result {4 {}}
 
 test seq-4.12 {a point line whose charge to the crossing is no number fails} -body {
-    seq::reduce pts_tff tt $info $run [canned_with {^(pt 0 0 (\S+ ){21})\S+$} {\1none}]
+    seq::reduce pts_tff tt $info $run [canned_with {^(pt 0 0 (\S+ ){17})\S+$} {\1none}]
 } -returnCodes error -match glob -result {*a figure of 'pt 0 0 *' is not a number: 'none'}
 
 test seq-4.2 {a point line with a figure missing fails} -body {
@@ -202,7 +201,7 @@ test seq-4.4 {no leakage line fails} -body {
 } -returnCodes error -result {seq: no leakage line in the output}
 
 test seq-4.5 {an output short of its rail at the end of a half period fails} -body {
-    seq::reduce pts_tff tt $info $run [canned_with {^(pt 1 2 (\S+ ){14})\S+} {\10.2}]
+    seq::reduce pts_tff tt $info $run [canned_with {^(pt 1 2 (\S+ ){10})\S+} {\10.2}]
 } -returnCodes error -match glob -result {*point 1 2: Q is at 0.2000 V*not settled*}
 
 test seq-4.6 {a clock pulse takes the longer of its two states, in both orders} -body {
