@@ -36,7 +36,7 @@ proc lef_text {width shapes {height 6.900}} {
 }
 
 proc view {name width shapes} {
-    return [::pts::ring::read_lef [makeFile [lef_text $width $shapes] $name.lef]]
+    return [::pts::read_lef [makeFile [lef_text $width $shapes] $name.lef]]
 }
 
 # pin strip on the contact row, centred on x
@@ -73,23 +73,23 @@ test lef-read "size and rectangles by owner and layer" -body {
 } -result {2.76 {{2.185 3.615 2.415 4.995}} {{0.315 0.62 1.525 0.85}}}
 
 test lef-missing "a missing LEF is an error" -body {
-    ::pts::ring::read_lef [file join [temporaryDirectory] no_such.lef]
-} -returnCodes error -match glob -result "pts::ring: cannot read *no_such.lef"
+    ::pts::read_lef [file join [temporaryDirectory] no_such.lef]
+} -returnCodes error -match glob -result "pts: cannot read *no_such.lef"
 
 test lef-no-size "a LEF without SIZE is an error" -body {
-    ::pts::ring::read_lef [makeFile "MACRO x\nEND x\n" no_size.lef]
+    ::pts::read_lef [makeFile "MACRO x\nEND x\n" no_size.lef]
 } -returnCodes error -match glob -result "*has no SIZE line"
 
 test lef-height "a slice not H tall is an error" -body {
-    ::pts::ring::read_lef [makeFile [lef_text 1.38 {} 2.720] short.lef]
+    ::pts::read_lef [makeFile [lef_text 1.38 {} 2.720] short.lef]
 } -returnCodes error -match glob -result "*is 2.720 um tall, not H = 6.90 um"
 
 test lef-garbled "a garbled RECT is an error" -body {
-    ::pts::ring::read_lef [makeFile "SIZE 1.38 BY 6.90 ;\nPIN A\nLAYER met1 ;\nRECT 0.1 0.2 0.3 ;\nEND A\n" garbled.lef]
+    ::pts::read_lef [makeFile "SIZE 1.38 BY 6.90 ;\nPIN A\nLAYER met1 ;\nRECT 0.1 0.2 0.3 ;\nEND A\n" garbled.lef]
 } -returnCodes error -match glob -result "*line 4: garbled RECT"
 
 test lef-loose-rect "a RECT outside a PIN or OBS is an error" -body {
-    ::pts::ring::read_lef [makeFile "SIZE 1.38 BY 6.90 ;\nLAYER met1 ;\nRECT 0.1 0.2 0.3 0.4 ;\n" loose.lef]
+    ::pts::read_lef [makeFile "SIZE 1.38 BY 6.90 ;\nLAYER met1 ;\nRECT 0.1 0.2 0.3 0.4 ;\n" loose.lef]
 } -returnCodes error -match glob -result "*line 3: RECT outside a PIN or OBS layer"
 
 # PINS AND NWELL

@@ -321,18 +321,55 @@ proc ::pts::write_views {cell root {views {mag gds lef}}} {
 
 # ARRAYS
 
-# width of a built slice, from its LEF SIZE line
-proc ::pts::slice_width {root slice} {
-    set path [file join $root build lef $slice.lef]
-    if {![file readable $path]} { error "pts::slice_width: no build/lef/$slice.lef" }
+# Size and rectangles of a built slice's LEF: {width W height H shapes {OWNER {LAYER {rect ...}}}},
+# OWNER a pin name or OBS.
+proc ::pts::read_lef {path} {
+    if {![file readable $path]} { error "pts: cannot read $path" }
     set handle [open $path r]
     set text [read $handle]
     close $handle
-    if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
-        error "pts::slice_width: build/lef/$slice.lef has no SIZE line"
+
+    set size {}
+    set shapes [dict create]
+    set owner ""
+    set layer ""
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[regexp {^SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;$} $line -> width height]} {
+            set size [list $width $height]
+        } elseif {[regexp {^PIN\s+(\S+)$} $line -> name]} {
+            set owner $name
+            set layer ""
+        } elseif {$line eq "OBS"} {
+            set owner OBS
+            set layer ""
+        } elseif {$line eq "END" && $owner eq "OBS"} {
+            set owner ""
+        } elseif {[regexp {^END\s+(\S+)$} $line -> name] && $name eq $owner} {
+            set owner ""
+        } elseif {[regexp {^LAYER\s+(\S+)\s*;$} $line -> layer]} {
+            # layer of the rectangles below
+        } elseif {[string match RECT* $line]} {
+            if {![regexp {^RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;$} $line -> x1 y1 x2 y2]} {
+                error "pts: $path line $number: garbled RECT"
+            }
+            if {$owner eq "" || $layer eq ""} { error "pts: $path line $number: RECT outside a PIN or OBS layer" }
+            set rects {}
+            if {[dict exists $shapes $owner $layer]} { set rects [dict get $shapes $owner $layer] }
+            dict set shapes $owner $layer [lappend rects [list $x1 $y1 $x2 $y2]]
+        }
     }
-    if {abs($height - $::pts::slice::H) > 1e-6} { error "pts::slice_width: $slice is $height um tall, not H = $::pts::slice::H um" }
-    return [snap $width]
+    if {$size eq ""} { error "pts: $path has no SIZE line" }
+    lassign $size width height
+    if {abs($height - $::pts::slice::H) > 1e-6} { error "pts: $path is $height um tall, not H = $::pts::slice::H um" }
+    return [dict create width [snap $width] height $height shapes $shapes]
+}
+
+# width of a built slice, from its LEF
+proc ::pts::slice_width {root slice} {
+    return [dict get [read_lef [file join $root build lef $slice.lef]] width]
 }
 
 # instance i of a slice from the working folder, lower left corner at (x, 0)
@@ -365,16 +402,11 @@ proc ::pts::inverter_cell {cell nmos pmos root} {
 
 # ABUTMENT ARRAY
 
-# met1 rectangle of a slice's pin, from its LEF
+# first met1 rectangle of a slice's pin, from its LEF
 proc ::pts::pin_met1 {lef pin} {
-    set handle [open $lef r]
-    set text [read $handle]
-    close $handle
-    if {![regexp "\\n\\s*PIN $pin\\s*\\n(.*?)\\n\\s*END $pin\\s*\\n" $text -> body]} { error "no pin $pin in $lef" }
-    if {![regexp {LAYER met1 ;\s*RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;} $body -> x1 y1 x2 y2]} {
-        error "pin $pin has no met1 RECT in $lef"
-    }
-    return [list $x1 $y1 $x2 $y2]
+    set view [read_lef $lef]
+    if {![dict exists $view shapes $pin met1]} { error "pin $pin has no met1 RECT in $lef" }
+    return [lindex [dict get $view shapes $pin met1] 0]
 }
 
 # Slices side by side, each pin labelled with the slice's index (A0, Y0, A1, ...): the inputs of

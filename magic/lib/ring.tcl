@@ -19,52 +19,6 @@ namespace eval ::pts::ring {
 
 # SLICE VIEWS
 
-# Size and rectangles of a built slice's LEF: {width W height H shapes {OWNER {LAYER {rect ...}}}},
-# OWNER a pin name or OBS.
-proc ::pts::ring::read_lef {path} {
-    if {![file readable $path]} { error "pts::ring: cannot read $path" }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-
-    set size {}
-    set shapes [dict create]
-    set owner ""
-    set layer ""
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {[regexp {^SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;$} $line -> width height]} {
-            set size [list $width $height]
-        } elseif {[regexp {^PIN\s+(\S+)$} $line -> name]} {
-            set owner $name
-            set layer ""
-        } elseif {$line eq "OBS"} {
-            set owner OBS
-            set layer ""
-        } elseif {$line eq "END" && $owner eq "OBS"} {
-            set owner ""
-        } elseif {[regexp {^END\s+(\S+)$} $line -> name] && $name eq $owner} {
-            set owner ""
-        } elseif {[regexp {^LAYER\s+(\S+)\s*;$} $line -> layer]} {
-            # layer of the rectangles below
-        } elseif {[string match RECT* $line]} {
-            if {![regexp {^RECT\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s+([-0-9.]+)\s*;$} $line -> x1 y1 x2 y2]} {
-                error "pts::ring: $path line $number: garbled RECT"
-            }
-            if {$owner eq "" || $layer eq ""} { error "pts::ring: $path line $number: RECT outside a PIN or OBS layer" }
-            set rects {}
-            if {[dict exists $shapes $owner $layer]} { set rects [dict get $shapes $owner $layer] }
-            dict set shapes $owner $layer [lappend rects [list $x1 $y1 $x2 $y2]]
-        }
-    }
-    if {$size eq ""} { error "pts::ring: $path has no SIZE line" }
-    lassign $size width height
-    if {abs($height - $::pts::slice::H) > 1e-6} { error "pts::ring: $path is $height um tall, not H = $::pts::slice::H um" }
-    return [dict create width [snap $width] height $height shapes $shapes]
-}
-
 # LEF views of the built slices, by slice name
 proc ::pts::ring::views {root slices} {
     set info [dict create]

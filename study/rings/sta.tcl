@@ -254,23 +254,10 @@ proc ::ringsta::table_text {predictions state libraries extracted} {
 # {ring {corner {column value ...}}}; a ring with no prediction has none in every figure
 proc ::ringsta::read_table {path} {
     variable columns
-    set text [sim::read_text $path]
     set table [dict create]
-    set header 0
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {$line eq "" || [string match #* $line]} continue
-        set fields [split $line \t]
-        if {!$header} {
-            if {$fields ne $columns} { error "sta: $path line $number: columns '[join $fields { }]', not '[join $columns { }]'" }
-            set header 1
-            continue
-        }
-        if {[llength $fields] != [llength $columns]} { error "sta: $path line $number: [llength $fields] fields, not [llength $columns]" }
-        set ring [lindex $fields 0]
-        set corner [lindex $fields 1]
-        if {[dict exists $table $ring $corner]} { error "sta: $path line $number: $ring at $corner twice" }
+    foreach entry [rings::table_rows $path $columns sta] {
+        lassign $entry number fields
+        lassign $fields ring corner
         set values [lrange $fields 3 end]
         set none [llength [lsearch -all -exact $values none]]
         if {$none != 0 && $none != [llength $values]} { error "sta: $path line $number: some figures are none and some are not" }
@@ -283,7 +270,6 @@ proc ::ringsta::read_table {path} {
         }
         dict set table $ring $corner $row
     }
-    if {!$header} { error "sta: $path has no header line" }
     return $table
 }
 

@@ -11,11 +11,11 @@ proc ::rings::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
 }
 
-# {ring {corner {column value ...}}} of results/rings.tsv, each figure a number
-proc ::rings::read_table {path} {
-    variable ring_figures
-    variable table_columns
-    set table [dict create]
+# Rows of a tab-separated table keyed by ring and corner, as {line fields}, after its header of the
+# given columns; errors begin with prefix.
+proc ::rings::table_rows {path columns prefix} {
+    set rows {}
+    set seen [dict create]
     set header 0
     set number 0
     foreach line [split [sim::read_text $path] \n] {
@@ -23,13 +23,28 @@ proc ::rings::read_table {path} {
         if {$line eq "" || [string match #* $line]} continue
         set fields [split $line \t]
         if {!$header} {
-            if {$fields ne $table_columns} { error "rings: $path line $number: columns '[join $fields { }]', not '[join $table_columns { }]'" }
+            if {$fields ne $columns} { error "$prefix: $path line $number: columns '[join $fields { }]', not '[join $columns { }]'" }
             set header 1
             continue
         }
-        if {[llength $fields] != [llength $table_columns]} { error "rings: $path line $number: [llength $fields] fields, not [llength $table_columns]" }
+        if {[llength $fields] != [llength $columns]} { error "$prefix: $path line $number: [llength $fields] fields, not [llength $columns]" }
         lassign $fields ring corner
-        if {[dict exists $table $ring $corner]} { error "rings: $path line $number: $ring at $corner twice" }
+        if {[dict exists $seen $ring $corner]} { error "$prefix: $path line $number: $ring at $corner twice" }
+        dict set seen $ring $corner 1
+        lappend rows [list $number $fields]
+    }
+    if {!$header} { error "$prefix: $path has no header line" }
+    return $rows
+}
+
+# {ring {corner {column value ...}}} of results/rings.tsv, each figure a number
+proc ::rings::read_table {path} {
+    variable ring_figures
+    variable table_columns
+    set table [dict create]
+    foreach entry [table_rows $path $table_columns rings] {
+        lassign $entry number fields
+        lassign $fields ring corner
         set row [dict create]
         foreach column [lrange $table_columns 2 end] value [lrange $fields 2 end] {
             if {$column in $ring_figures && ![is_number $value]} {
@@ -40,6 +55,5 @@ proc ::rings::read_table {path} {
         }
         dict set table $ring $corner $row
     }
-    if {!$header} { error "rings: $path has no header line" }
     return $table
 }
