@@ -21,6 +21,18 @@ namespace eval ::ring {
     variable doublings 20       ;# edge search: runs at most
     variable search_points 100  ;# edge search: time steps of each run
     variable mask 10            ;# volts pushed onto samples outside a window, far beyond the supply
+
+    # TAP AND CLOCK PATH
+    # Each project input on the path: its node, the cell and pin it drives, and the node's period in
+    # ring periods. The bench reports the slowest 20% to 80% edge at each pin against its max_transition.
+    variable tap_path {
+        r18  pts_inv_min A   1
+        clkb pts_inv_std A   1
+        clk  pts_tff     CLK 1
+        q1   pts_tff     CLK 2
+        q2   pts_tff     CLK 4
+        q3   pts_tff     CLK 8
+    }
 }
 
 # rings of the cell list, one bench each
@@ -83,6 +95,50 @@ proc ::ring::swing {name nodes gate} {
     return [join [list "let $name = 0" "foreach node $nodes" "  $line" "  if swing > $name" "    let $name = swing" "  end" "end"] \n]
 }
 
+# the figure that holds the slowest edge at a cell's pin
+proc ::ring::edge_figure {cell pin} {
+    regsub {^pts_} $cell {} short
+    return "edge_${short}_[string tolower $pin]_us"
+}
+
+# The slowest 20% to 80% edge, rising or falling, of each tap-path node over the window, and the
+# slowest at each pin. Counting starts a quarter of the node's period after its first crossing in the
+# window, between two of its edges, so that the 20% and 80% crossings of one count pair up.
+proc ::ring::edges {prefix} {
+    variable tap_path
+    variable window
+    set lines [list "let low = 0.2*supply" "let high = 0.8*supply"]
+    set figures {}
+    foreach {node cell pin periods} $tap_path {
+        set figure [edge_figure $cell $pin]
+        if {$figure ni $figures} {
+            lappend figures $figure
+            lappend lines "let $figure = 0"
+        }
+        set count [expr {$window / $periods - 1}]
+        lappend lines \
+            "meas tran edge_mid when v($prefix$node)=\$&half cross=1 td=\$&ring_start" \
+            "let edge_from = edge_mid + [expr {$periods / 4.0}]*period" \
+            "let edge_count = 1" \
+            "while edge_count le $count" \
+            "  meas tran edge_low when v($prefix$node)=\$&low rise=\$&edge_count td=\$&edge_from" \
+            "  meas tran edge_high when v($prefix$node)=\$&high rise=\$&edge_count td=\$&edge_from" \
+            "  let edge = 1e6*(edge_high - edge_low)" \
+            "  if edge > $figure" \
+            "    let $figure = edge" \
+            "  end" \
+            "  meas tran edge_high when v($prefix$node)=\$&high fall=\$&edge_count td=\$&edge_from" \
+            "  meas tran edge_low when v($prefix$node)=\$&low fall=\$&edge_count td=\$&edge_from" \
+            "  let edge = 1e6*(edge_low - edge_high)" \
+            "  if edge > $figure" \
+            "    let $figure = edge" \
+            "  end" \
+            "  let edge_count = edge_count + 1" \
+            "end"
+    }
+    return [list [join $lines \n] $figures]
+}
+
 proc ::ring::indent {text} {
     return [join [lmap line [split $text \n] { expr {$line eq "" ? "" : "  $line"} }] \n]
 }
@@ -107,7 +163,14 @@ proc ::ring::control {label prefix tap} {
     set r18 ${prefix}r[expr {$stages - 1}]
     set delays [expr {2 * $stages}]
     set saved [lmap node [nodes $prefix] { string cat "v($node)" }]
-    if {$tap ne ""} { lappend saved v($tap) }
+    if {$tap ne ""} {
+        variable tap_path
+        lappend saved v($tap)
+        foreach {node - - -} $tap_path {
+            if {"v($prefix$node)" ni $saved} { lappend saved v($prefix$node) }
+        }
+        lassign [edges $prefix] edge_lines edge_figures
+    }
     lappend saved v(VDD) i(VDD)
     if {$tap ne ""} { lappend saved i(VDD_DIV) }
     set persistent {tries found half n high ring_falls tap_rises guess delay step begin enable_fall stop}
@@ -219,6 +282,9 @@ let inside = (time ge ring_start) and (time le ring_end)
 [swing tap_swing $tap inside]
 let tap_swing_pct = 100*tap_swing/supply
 
+* EDGES ON THE TAP AND CLOCK PATH
+$edge_lines
+
 * STOP TEST
 let still = time ge (enable_fall + $settle*guess)
 [swing stopped [concat [nodes $prefix] $tap] still]
@@ -226,7 +292,7 @@ let stopped_swing_mv = 1e3*stopped
 if ring_end > enable_fall or tap_end > enable_fall
   echo "Error: $label: the window ran past the enable's fall"
 end
-print divide_ratio tap_swing_pct stopped_swing_mv period_us frequency_khz tap_period_us ring_energy_fj divider_energy_fj}]
+print divide_ratio tap_swing_pct stopped_swing_mv period_us frequency_khz tap_period_us ring_energy_fj divider_energy_fj [join $edge_figures " "]}]
     }
     append text [indent $plan]\nend\n.endc
     return $text

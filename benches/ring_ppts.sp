@@ -18,7 +18,7 @@ xdut EN TAP VDD VDD_DIV VSS pts_ring_ppts
 
 .control
 set num_threads=1
-save v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7) v(xdut.r8) v(xdut.r9) v(xdut.r10) v(xdut.r11) v(xdut.r12) v(xdut.r13) v(xdut.r14) v(xdut.r15) v(xdut.r16) v(xdut.r17) v(xdut.r18) v(TAP) v(VDD) i(VDD) i(VDD_DIV)
+save v(xdut.r0) v(xdut.r1) v(xdut.r2) v(xdut.r3) v(xdut.r4) v(xdut.r5) v(xdut.r6) v(xdut.r7) v(xdut.r8) v(xdut.r9) v(xdut.r10) v(xdut.r11) v(xdut.r12) v(xdut.r13) v(xdut.r14) v(xdut.r15) v(xdut.r16) v(xdut.r17) v(xdut.r18) v(TAP) v(xdut.clkb) v(xdut.clk) v(xdut.q1) v(xdut.q2) v(xdut.q3) v(VDD) i(VDD) i(VDD_DIV)
 
 * EDGE SEARCH
 * Vectors made before the first run belong to the const plot, so they outlive 'destroy all'.
@@ -113,6 +113,121 @@ if found = 1
   end
   let tap_swing_pct = 100*tap_swing/supply
 
+  * EDGES ON THE TAP AND CLOCK PATH
+  let low = 0.2*supply
+  let high = 0.8*supply
+  let edge_inv_min_a_us = 0
+  meas tran edge_mid when v(xdut.r18)=$&half cross=1 td=$&ring_start
+  let edge_from = edge_mid + 0.25*period
+  let edge_count = 1
+  while edge_count le 31
+    meas tran edge_low when v(xdut.r18)=$&low rise=$&edge_count td=$&edge_from
+    meas tran edge_high when v(xdut.r18)=$&high rise=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_high - edge_low)
+    if edge > edge_inv_min_a_us
+      let edge_inv_min_a_us = edge
+    end
+    meas tran edge_high when v(xdut.r18)=$&high fall=$&edge_count td=$&edge_from
+    meas tran edge_low when v(xdut.r18)=$&low fall=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_low - edge_high)
+    if edge > edge_inv_min_a_us
+      let edge_inv_min_a_us = edge
+    end
+    let edge_count = edge_count + 1
+  end
+  let edge_inv_std_a_us = 0
+  meas tran edge_mid when v(xdut.clkb)=$&half cross=1 td=$&ring_start
+  let edge_from = edge_mid + 0.25*period
+  let edge_count = 1
+  while edge_count le 31
+    meas tran edge_low when v(xdut.clkb)=$&low rise=$&edge_count td=$&edge_from
+    meas tran edge_high when v(xdut.clkb)=$&high rise=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_high - edge_low)
+    if edge > edge_inv_std_a_us
+      let edge_inv_std_a_us = edge
+    end
+    meas tran edge_high when v(xdut.clkb)=$&high fall=$&edge_count td=$&edge_from
+    meas tran edge_low when v(xdut.clkb)=$&low fall=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_low - edge_high)
+    if edge > edge_inv_std_a_us
+      let edge_inv_std_a_us = edge
+    end
+    let edge_count = edge_count + 1
+  end
+  let edge_tff_clk_us = 0
+  meas tran edge_mid when v(xdut.clk)=$&half cross=1 td=$&ring_start
+  let edge_from = edge_mid + 0.25*period
+  let edge_count = 1
+  while edge_count le 31
+    meas tran edge_low when v(xdut.clk)=$&low rise=$&edge_count td=$&edge_from
+    meas tran edge_high when v(xdut.clk)=$&high rise=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_high - edge_low)
+    if edge > edge_tff_clk_us
+      let edge_tff_clk_us = edge
+    end
+    meas tran edge_high when v(xdut.clk)=$&high fall=$&edge_count td=$&edge_from
+    meas tran edge_low when v(xdut.clk)=$&low fall=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_low - edge_high)
+    if edge > edge_tff_clk_us
+      let edge_tff_clk_us = edge
+    end
+    let edge_count = edge_count + 1
+  end
+  meas tran edge_mid when v(xdut.q1)=$&half cross=1 td=$&ring_start
+  let edge_from = edge_mid + 0.5*period
+  let edge_count = 1
+  while edge_count le 15
+    meas tran edge_low when v(xdut.q1)=$&low rise=$&edge_count td=$&edge_from
+    meas tran edge_high when v(xdut.q1)=$&high rise=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_high - edge_low)
+    if edge > edge_tff_clk_us
+      let edge_tff_clk_us = edge
+    end
+    meas tran edge_high when v(xdut.q1)=$&high fall=$&edge_count td=$&edge_from
+    meas tran edge_low when v(xdut.q1)=$&low fall=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_low - edge_high)
+    if edge > edge_tff_clk_us
+      let edge_tff_clk_us = edge
+    end
+    let edge_count = edge_count + 1
+  end
+  meas tran edge_mid when v(xdut.q2)=$&half cross=1 td=$&ring_start
+  let edge_from = edge_mid + 1.0*period
+  let edge_count = 1
+  while edge_count le 7
+    meas tran edge_low when v(xdut.q2)=$&low rise=$&edge_count td=$&edge_from
+    meas tran edge_high when v(xdut.q2)=$&high rise=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_high - edge_low)
+    if edge > edge_tff_clk_us
+      let edge_tff_clk_us = edge
+    end
+    meas tran edge_high when v(xdut.q2)=$&high fall=$&edge_count td=$&edge_from
+    meas tran edge_low when v(xdut.q2)=$&low fall=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_low - edge_high)
+    if edge > edge_tff_clk_us
+      let edge_tff_clk_us = edge
+    end
+    let edge_count = edge_count + 1
+  end
+  meas tran edge_mid when v(xdut.q3)=$&half cross=1 td=$&ring_start
+  let edge_from = edge_mid + 2.0*period
+  let edge_count = 1
+  while edge_count le 3
+    meas tran edge_low when v(xdut.q3)=$&low rise=$&edge_count td=$&edge_from
+    meas tran edge_high when v(xdut.q3)=$&high rise=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_high - edge_low)
+    if edge > edge_tff_clk_us
+      let edge_tff_clk_us = edge
+    end
+    meas tran edge_high when v(xdut.q3)=$&high fall=$&edge_count td=$&edge_from
+    meas tran edge_low when v(xdut.q3)=$&low fall=$&edge_count td=$&edge_from
+    let edge = 1e6*(edge_low - edge_high)
+    if edge > edge_tff_clk_us
+      let edge_tff_clk_us = edge
+    end
+    let edge_count = edge_count + 1
+  end
+
   * STOP TEST
   let still = time ge (enable_fall + 2*guess)
   let stopped = 0
@@ -126,7 +241,7 @@ if found = 1
   if ring_end > enable_fall or tap_end > enable_fall
     echo "Error: ring_ppts: the window ran past the enable's fall"
   end
-  print divide_ratio tap_swing_pct stopped_swing_mv period_us frequency_khz tap_period_us ring_energy_fj divider_energy_fj
+  print divide_ratio tap_swing_pct stopped_swing_mv period_us frequency_khz tap_period_us ring_energy_fj divider_energy_fj edge_inv_min_a_us edge_inv_std_a_us edge_tff_clk_us
 end
 .endc
 .end

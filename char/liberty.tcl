@@ -585,6 +585,18 @@ proc ::liberty::values {table} {
     return $rows
 }
 
+# max_transition of a cell's input pin in a parsed library, in the library's time unit
+proc ::liberty::max_transition {library cell pin} {
+    set groups [children $library cell $cell]
+    if {[llength $groups] != 1} { error "liberty: the library has [llength $groups] cells $cell" }
+    set pins [children [lindex $groups 0] pin $pin]
+    if {[llength $pins] != 1} { error "liberty: $cell has no pin $pin" }
+    if {[catch {attr [lindex $pins 0] max_transition} value]} { error "liberty: $cell pin $pin has no max_transition" }
+    number $value "max_transition of $cell $pin"
+    if {$value <= 0} { error "liberty: max_transition of $cell $pin is $value" }
+    return $value
+}
+
 # COMMAND LINE
 
 # The whole library, or with STAGE the library of that stage's cells, which the stage's sign-off run

@@ -1,7 +1,7 @@
 Design review of the plan
 =========================
 
-Every finding of the plan's design review and of its two later rounds is kept here with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. A finding is high when it gives a wrong answer or a broken build, medium when it gives a wrong figure and low otherwise, and one on a part not built yet names the step of the plan (section 9) that will test it and its row in ``signoff/pending``.
+Every finding of the plan's design review and of its later rounds is kept here with its failing case, its severity, its fix or the reason for none, and the test or run that covers it. A finding is high when it gives a wrong answer or a broken build, medium when it gives a wrong figure and low otherwise, and one on a part not built yet names the test or run that will cover it and its row in ``signoff/pending``.
 
 .. list-table:: Findings
    :header-rows: 1
@@ -16,7 +16,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - The characteriser wrote ``liberty/`` in place, so the rebuilt check compared a file with itself and a fault build re-characterised the faulty cell.
      - high
      - Views are built under ``build/`` and only ``make views`` copies them into the committed folders. A fault build never re-characterises.
-     - Tests ``views-1.1``, ``views-1.2`` and ``views-1.3``. The whole ``signoff run`` judges the rebuilt views. The whole ``signoff run`` catches ``nand2_inputs_swapped`` on arcs against the committed Liberty, whose build never re-characterises. The falling-edge fault comes in step 7 (``brief:fault:det_fall_phase_inverted``).
+     - Tests ``views-1.1``, ``views-1.2`` and ``views-1.3``. The whole ``signoff run`` judges the rebuilt views. The whole ``signoff run`` catches ``nand2_inputs_swapped`` on arcs against the committed Liberty, whose build never re-characterises. The falling-edge fault comes (``brief:fault:det_fall_phase_inverted``).
    * - O2
      - The COC of nfet_01v8_lvt rises with W, so it has no W_INWE and the N-PTS, PN-PTS and K sizings had no finger width.
      - high
@@ -51,12 +51,12 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - 32 flops with no reset start uniform, so a dead clock or a dead falling-edge half left the tap as expected and passed the error count.
      - high
      - The chain closes through one inverter, and an error is an edge where tap(k+32) differs from NOT tap(k).
-     - A copy with the chain's clock cut must fail ``chain_*_errors``, in step 9 (``brief:cell:pts_chain_std``).
+     - A copy with the chain's clock cut must fail ``chain_*_errors`` (``brief:cell:pts_chain_std``).
    * - L4
      - Three planted faults would pass. A P-PTS split of K = 1 merges to itself, a re-characterising build hides the NAND2 swap and the falling-edge fault, and deleting a middle finger on shared diffusion shorts Y to VSS.
      - high
      - The standard size gives K of at least 2 on the split side (K_N = 8, K_P = 2). Fault builds never re-characterise. The N-PTS patch deletes the end finger with its diffusion.
-     - Tests ``size-1.4``, ``size-2.5``, ``fingers-2.3`` and ``fingers-8.1``. The whole ``signoff run`` catches ``npts_finger_deleted`` by lvs and ``ppts_fingers_merged`` by the own finger check. The NAND2 swap is caught on arcs. The falling-edge fault comes in step 7 (``brief:fault:det_fall_phase_inverted``).
+     - Tests ``size-1.4``, ``size-2.5``, ``fingers-2.3`` and ``fingers-8.1``. The whole ``signoff run`` catches ``npts_finger_deleted`` by lvs and ``ppts_fingers_merged`` by the own finger check. The NAND2 swap is caught on arcs. The falling-edge fault comes (``brief:fault:det_fall_phase_inverted``).
    * - L5
      - Model width-bin edges put steps into COC. nfet_01v8 at ss jumps from 10.6 pA to 16.7 pA across the 0.55 um edge, and the W_INWE of pfet_01v8 moves across it from tt to ss.
      - medium
@@ -66,7 +66,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - The top bench, about 2,650 MOSFETs over one tap period for each of 8 addresses, took 4 to 5 h per corner.
      - high
      - The route row runs at tt only, one short run per address with the divider preset by ``.ic`` and only the addressed structure enabled. LVS and the mux's logic check hold the routing at both corners.
-     - The top bench's minutes in CI's log, in step 10 (``brief:cell:pts_top``).
+     - The top bench's minutes in CI's log (``brief:cell:pts_top``).
    * - B2
      - Decks sized for ss with a tt step ran about 100,000 points at each corner, about 57 min per chain run.
      - high
@@ -78,10 +78,10 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - One ngspice session per cell and corner holds the grid and every bisection. Bisections stop after a stated count.
      - Test ``char-1.5``. The characterisation line of ``results/ci_budget.md``, 1.4 core-minutes at commit ecbdf05.
    * - B4
-     - Step 1 held the sweep, the device choice, the paint library, the characteriser, the Liberty and Verilog writers, the configuration and CI.
+     - The first issue held the sweep, the device choice, the paint library, the characteriser, the Liberty and Verilog writers, the configuration and CI.
      - low
-     - Eleven steps of about three hours each (the plan, section 9).
-     - No test, since this is the order of work. The issues follow the plan's steps.
+     - The work is cut into issues of about three hours each, with their flow runs.
+     - No test, since this is the order of work. Each landing's ``.ci/run`` under ``taskset -c 0,1`` and its minutes, ``results/ci_budget.md``.
    * - B5
      - A CI run of 75 minutes on 2 cores would have stayed green as a pending row.
      - high
@@ -91,7 +91,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - A chain clocked by its own ring shifts at the ring frequency over 32 whatever its flops' delay. A flop must be 3.4 times slower than a stand-in latch before an error shows.
      - high
      - Each chain gets a clock-select input and an external clock pin. Bench ``chain_fmax_V`` reports the highest error-free frequency, standard against OPT-PTS.
-     - Case 1 of ``results/review_cases.md``. The bench at tt and ss in step 9 (``misses:review:chain_times_clock_ring``).
+     - Case 1 of ``results/review_cases.md``. The bench at tt and ss (``misses:review:chain_times_clock_ring``).
    * - R2
      - nfet_01v8_lvt into 10 fF at tt, 0.64 um as two 0.42 um fingers looked 19.4% faster. Width alone gave 23.0%, and the split at equal width was 4.6% slower.
      - medium
@@ -101,12 +101,12 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - On a stand-in latch at tt, clock-to-Q grew 10% at a data-to-clock time of 2.686 us and capture failed at 1.896 us. A capture-only check accepts the times between, where clock-to-Q reached 9.6 times its early value.
      - high
      - Setup and hold are set by clock-to-Q growth, and the check demands capture and clock-to-Q within 110% at the Liberty value.
-     - Case 3 of ``results/review_cases.md``. The own constraint check's cases in step 7 (``misses:review:det_setup_by_capture``).
+     - Case 3 of ``results/review_cases.md``. The own constraint check's cases (``misses:review:det_setup_by_capture``).
    * - R4
      - A 3.36 um nfet_01v8_lvt takes 416 us to pull 10 pF to 0.15 V at tt, longer than half a tap period (342 us), and a 1.8 V input reads 0.3 V as low.
      - high
      - ``pts_lshift``, a level shifter to 1.8 V with a driver for a stated 10 pF, ends the mux tree, and the top bench runs through it.
-     - Case 4 of ``results/review_cases.md``. Bench ``lshift`` and the top bench in step 10 (``misses:review:top_no_offdie_output``).
+     - Case 4 of ``results/review_cases.md``. Bench ``lshift`` and the top bench (``misses:review:top_no_offdie_output``).
    * - R5
      - Stage runs and the whole run both ran arcs and benches, 158 to 168 core-minutes against 120. The ring line priced 16 periods where the bench runs 32.
      - high
@@ -116,12 +116,12 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - The new benches cost 170 to 196 core-minutes against 120. The external-clock sweep judged on the closing tap took 31 to 48, a top bench of 16 ring periods per address 19, and a 4 × 4 constraint grid 31 to 41.
      - high
      - The sweep is judged on the probed flop outputs over 6 edges a step, the top checks one tap edge per address, and constraints use a 2 × 2 grid. The budget is 99 of 120.
-     - CI's stage minutes under ``taskset -c 0,1``. Each bench is timed under ``taskset -c 0`` when it lands, in step 7 (``brief:view:det_constraint_check``), step 9 (``brief:cell:pts_chain_std``) and step 10 (``brief:cell:pts_top``).
+     - CI's stage minutes under ``taskset -c 0,1``. Each bench is timed under ``taskset -c 0`` when it lands: the constraint check (``brief:view:det_constraint_check``), the chains (``brief:cell:pts_chain_std``) and the top (``brief:cell:pts_top``).
    * - T2
      - At the published constraint clock-to-Q is 1.10 times its early value by definition, so a table 0.8% low sets a bound of 7.70 us where a correct stand-in flop reads 7.76 us at ss.
      - high
      - Constraints are published at the 8% point, and the check compares with its own early-data run, not with the table.
-     - A case whose table clock-to-Q is 1% low must pass at the value, and a rerun at half the largest step must give the same verdicts, in step 7 (``brief:view:det_constraint_check``).
+     - A case whose table clock-to-Q is 1% low must pass at the value, and a rerun at half the largest step must give the same verdicts (``brief:view:det_constraint_check``).
    * - T3
      - A stand-in ring read 12.9 fJ a cycle alone and 21.3 fJ with four toggle flops on its tap, so a 20% ring gain would read as 12%.
      - medium
@@ -131,7 +131,7 @@ Every finding of the plan's design review and of its two later rounds is kept he
      - A falling-edge clock-to-Q table 20% low passes logic and OpenSTA in stage 2, so the later cells are built and judged on that flop before stage 4 fails.
      - low
      - Stage runs include the arcs of their cells, and the whole run repeats them. Each stage run reads a library of its own cells (``liberty/pts_seq_tt.lib`` for stage 2), because signoff judges every cell of the libraries it reads.
-     - Run at 4c84017: a clean clone with ``tests/faults/tff_clock_to_q_scaled.patch`` applied (the ``pts_tff`` CLK-to-Q fall table scaled by 0.8) stopped ``make test`` in stage 2 on arcs (33 of 34) after 5.2 min wall, ``results/ci_budget.md``. The dual-edge flops' falling-edge tables come in step 6 (``brief:view:det_liberty_both_edges``).
+     - Run at 4c84017: a clean clone with ``tests/faults/tff_clock_to_q_scaled.patch`` applied (the ``pts_tff`` CLK-to-Q fall table scaled by 0.8) stopped ``make test`` in stage 2 on arcs (33 of 34) after 5.2 min wall, ``results/ci_budget.md``. The dual-edge flops' falling-edge tables come (``brief:view:det_liberty_both_edges``).
    * - T5
      - Every nfet_01v8_lvt is kept, and a kept W_opt of 0.62 um built as 0.42 um loses 35% of its drive (0.31 against 0.47 nA), which skews rise against fall by about 1.7.
      - medium

@@ -83,6 +83,7 @@ proc report {report name {sta ""}} {
     if {$sta eq ""} { set sta [file join $::cases sta.tsv] }
     lassign [outputs $name] markdown table
     rings::main [list -report $report -sta $sta -spec [list [file join $::root signoff pts.limits.toml] [file join $::cases alone.toml]] \
+        -liberty [file join $::root tests cases edges limits_{corner}.lib] \
         -md $markdown -tsv $table]
     return [sim::read_text $markdown]
 }
@@ -355,7 +356,7 @@ test rings-2.5 {the letter is cited by title and section} -body {
 } -result 1
 
 test rings-2.6 {against the kit's ring: frequency, energy and energy-delay ratios} -body {
-    lrange [table_rows $text "Against the kit's inverter ring"] 0 1
+    lrange [table_rows $text "Against the kit's ring"] 0 1
 } -result {{| pts_ring_std | tt | 0.667 | 0.600 | 0.900 |} {| pts_ring_std | ss | 0.500 | 0.610 | 1.220 |}}
 
 test rings-2.7 {the stages alone: within 5 % at tt, not at ss, said plainly} -body {
@@ -367,7 +368,7 @@ test rings-2.7 {the stages alone: within 5 % at tt, not at ss, said plainly} -bo
 test rings-2.8 {the prediction against the half period, the misses named, none for the kit's ring} -body {
     list [lrange [table_rows $text "Period predicted from Liberty"] 0 3] [lrange [table_rows $text "Period predicted from Liberty"] end-1 end] \
         [regexp -inline -line {^The prediction is .*$} $text] [regexp -inline -line {^pts_ring_hd has no prediction.*$} $text]
-} -result {{{| pts_ring_std | tt | 30.47 | 30.00 | +1.6 | yes |} {| pts_ring_std | ss | 97.63 | 100.0 | -2.4 | yes |} {| pts_ring_ppts | tt | 23.48 | 24.00 | -2.2 | yes |} {| pts_ring_ppts | ss | 81.17 | 80.00 | +1.5 | yes |}} {{| pts_ring_hd | tt | none | 20.00 | none | none |} {| pts_ring_hd | ss | none | 50.00 | none | none |}} {{The prediction is not within 5 % for pts_ring_npts at ss (-7.7 %), pts_ring_pnpts at tt (+13.9 %).}} {{pts_ring_hd has no prediction, because no Liberty of `sky130_fd_sc_hd__inv_1` at 0.3 V is committed (the kit's is for its 1.8 V corners).}}}
+} -result {{{| pts_ring_std | tt | 30.47 | 30.00 | +1.6 | yes |} {| pts_ring_std | ss | 97.63 | 100.0 | -2.4 | yes |} {| pts_ring_ppts | tt | 23.48 | 24.00 | -2.2 | yes |} {| pts_ring_ppts | ss | 81.17 | 80.00 | +1.5 | yes |}} {{| pts_ring_hd | tt | none | 20.00 | none | none |} {| pts_ring_hd | ss | none | 50.00 | none | none |}} {{The prediction is not within 5 % for pts_ring_npts at ss (-7.7 %), pts_ring_pnpts at tt (+13.9 %).}} {{pts_ring_hd has no prediction, because the kit has no Liberty of `sky130_fd_sc_hd__inv_1` at 0.3 V (its hd libraries are characterised at 1.28 V and above), and we do not characterise the kit's cells.}}}
 
 test rings-2.9 {the prediction just within 5 % passes and just past it, either way, does not} -body {
     set results {}
@@ -419,6 +420,20 @@ test rings-2.14 {spec rows give their figure with name and figure in either orde
     close $handle
     rings::spec_rows [list $path]
 } -result {a ring_a.x c ring_c.x}
+
+test rings-2.15 {edges on the tap path against each pin's max_transition, all within} -body {
+    list [lrange [table_rows $text "Edges on the tap and clock path"] 0 1] [lrange [table_rows $text "Edges on the tap and clock path"] end end] \
+        [regexp -inline -line {^Every edge is within its limit\.$} $text]
+} -result {{{| pts_ring_std | tt | 2.000 | 700.0 | 5.000 | 62.50 | 3.000 | 40.00 | yes |} {| pts_ring_std | ss | 6.000 | 5000 | 40.00 | 800.0 | 20.00 | 150.0 | yes |}} {{| pts_ring_hd | ss | 4100 | 5000 | 600.0 | 800.0 | 140.0 | 150.0 | yes |}} {{Every edge is within its limit.}}}
+
+test rings-2.16 {an edge at its limit is within, one just past it is named, at either pin} -body {
+    set results {}
+    foreach {figure corner value} {edge_tff_clk_us ss 150.0 edge_tff_clk_us ss 150.2 edge_inv_std_a_us tt 62.6} {
+        set md [report [make_run edge [list [list ring_hd $corner $figure $value]]] edge]
+        lappend results [lindex [regexp -inline -line {^(Every edge|Past the limit).*$} $md] 0]
+    }
+    set results
+} -result {{Every edge is within its limit.} {Past the limit: pts_ring_hd at ss (pts_tff CLK, 150.2 us against 150.0 us).} {Past the limit: pts_ring_hd at tt (pts_inv_std A, 62.60 us against 62.50 us).}}
 
 # FAILURES
 
@@ -474,7 +489,7 @@ test rings-3.9 {a run that left out spec fails} -body {
 } -match glob -result {1 1 0 {report: the run of build/tests/rings/not_run/report.json did not run the check spec}}
 
 test rings-3.10 {an input changed since the run fails} -body {
-    fails [make_run changed {} {} {1f09124c 2f09124c}]
+    fails [make_run changed {} {} {218f1e2e 318f1e2e}]
 } -result {1 1 0 {report: tests/cases/rings/figures.tsv changed since the run of build/tests/rings/changed/report.json}}
 
 test rings-3.11 {an input gone since the run fails} -body {
@@ -498,6 +513,15 @@ test rings-3.14 {a prediction table without a ring fails} -body {
     set code [catch {report $good good [sta_with pts_ring_pnpts ss ring pts_ring_other]} message]
     list $code [expr {$before eq [lmap path [outputs good] { sim::read_text $path }]}] $message
 } -match glob -result {1 1 {report: */sta_pts_ring_pnpts_ss_ring.tsv has no pts_ring_pnpts at ss}}
+
+test rings-3.16 {a library whose tap-path pin has no max_transition fails} -body {
+    set code [catch {rings::main [list -report $good -sta [file join $cases sta.tsv] -spec [list [file join $root signoff pts.limits.toml] [file join $cases alone.toml]] \
+        -liberty [file join $work no_{corner}.lib] -md [file join $work limit.md] -tsv [file join $work limit.tsv]]} message]
+    list $code [file exists [file join $work limit.md]] $message
+} -setup {
+    file copy -force [file join $cases .. edges no_limit.lib] [file join $work no_tt.lib]
+    file copy -force [file join $cases .. edges limits_ss.lib] [file join $work no_ss.lib]
+} -result {1 0 {liberty: pts_inv_std pin A has no max_transition}}
 
 test rings-3.15 {a rings.tsv with a garbled figure, a short row or no file fails} -body {
     set table [sim::read_text $good_tsv]

@@ -23,6 +23,7 @@ namespace eval ::rings {
 }
 
 source [file join $::rings::here sta.tcl]
+source [file join $::rings::root benches ring.tcl]
 
 proc ::rings::shown {path} { ringsta::shown $path }
 
@@ -168,7 +169,7 @@ proc ::rings::figure {measures ring corner name} {
     return [dict get $measures [bench_of $ring] $corner figures $name]
 }
 
-proc ::rings::report_text {measures predictions rings run state sta_path} {
+proc ::rings::report_text {measures predictions rings run state sta_path limits} {
     variable command
     variable corners
     variable reference
@@ -198,10 +199,11 @@ proc ::rings::report_text {measures predictions rings run state sta_path} {
         measured every figure below $netlist_text, and from the Liberty prediction `[shown $sta_path]`\
         (commit [ringsta::table_commit $sta_path]).\
         Bench logs: `[shown [file join [dict get $run folder] spec]]/BENCH/CORNER/run.log`." ""
-    lappend lines "Each ring has 19 stages, the enable NAND2 `pts_nand2_en` and 18 inverters of one sizing, and a\
+    lappend lines "Each library ring has 19 stages, the enable NAND2 `pts_nand2_en` and 18 inverters of one sizing, and a\
         divide-by-16 tap of four `pts_tff` behind a tap buffer `pts_inv_min` and a clock buffer `pts_inv_std`. The divider has its own supply (VDD_DIV),\
         so the ring's energy per cycle is read from VDD alone, with the divider's beside it. `$kit` is the\
-        reference ring of the kit's `sky130_fd_sc_hd__inv_1`. The benches run at 0.3 V and 25 °C." ""
+        reference ring, all of the kit's cells on VDD: `sky130_fd_sc_hd__nand2_1` as its enable and 18\
+        `sky130_fd_sc_hd__inv_1`, with the same tap buffer and divider on VDD_DIV. The benches run at 0.3 V and 25 °C." ""
 
     # frequency and energy
     lappend lines "## Frequency and energy" ""
@@ -246,9 +248,10 @@ proc ::rings::report_text {measures predictions rings run state sta_path} {
     lappend lines ""
 
     # against the kit's ring
-    lappend lines "## Against the kit's inverter ring" ""
-    lappend lines "Each ring is compared with `$kit` at the same corner. The energy is the ring supply's energy per\
-        cycle, and the energy-delay product is that energy times the period." ""
+    lappend lines "## Against the kit's ring" ""
+    lappend lines "Each ring is compared with `$kit`, whose 19 stages on VDD are all the kit's own cells, at the same\
+        corner. The energy is the ring supply's energy per cycle, and the energy-delay product is that energy times\
+        the period. A ratio above 1 means more than the kit's ring." ""
     lappend lines [row {ring corner "frequency ratio" "energy ratio" "energy-delay ratio"}]
     lappend lines [row {--- --- ---: ---: ---:}]
     foreach ring $rings {
@@ -261,6 +264,46 @@ proc ::rings::report_text {measures predictions rings run state sta_path} {
         }
     }
     lappend lines ""
+
+    # edges on the tap and clock path
+    lappend lines "## Edges on the tap and clock path" ""
+    lappend lines "Each bench measures the slowest 20% to 80% edge, rising or falling, over its window at every project\
+        input on the tap and clock path, and holds it to that pin's `max_transition` in the committed Liberty (the rows\
+        of `signoff/ring_edges.toml`). The flop clock figure is the slowest over the four `pts_tff` CLK pins." ""
+    set pins {}
+    foreach {node cell pin periods} $::ring::tap_path {
+        if {[list $cell $pin] ni $pins} { lappend pins [list $cell $pin] }
+    }
+    set header [list ring corner]
+    foreach entry $pins { lappend header "[join $entry { }] (us)" "limit (us)" }
+    lappend header within
+    lappend lines [row $header]
+    lappend lines [row [concat --- --- [lrepeat [expr {2 * [llength $pins]}] ---:] ---]]
+    set past {}
+    foreach ring $rings {
+        foreach corner $corners {
+            set cells [list $ring $corner]
+            set within yes
+            foreach entry $pins {
+                lassign $entry cell pin
+                set edge [figure $measures $ring $corner [::ring::edge_figure $cell $pin]]
+                set limit [expr {[dict get $limits $corner $cell $pin] / 1000.0}]
+                lappend cells [significant $edge 4] [significant $limit 4]
+                if {$edge > $limit} {
+                    set within no
+                    lappend past "$ring at $corner ($cell $pin, [significant $edge 4] us against [significant $limit 4] us)"
+                }
+            }
+            lappend cells $within
+            lappend lines [row $cells]
+        }
+    }
+    lappend lines ""
+    if {[llength $past]} {
+        lappend lines "Past the limit: [join $past {, }]." ""
+    } else {
+        lappend lines "Every edge is within its limit." ""
+    }
 
     # the stages alone
     lappend lines "## The 19 stages alone" ""
@@ -331,7 +374,8 @@ proc ::rings::report_text {measures predictions rings run state sta_path} {
     }
     foreach ring [lsort -unique $missing] {
         set inverter [dict get $predictions $ring [lindex $corners 0] inverter]
-        lappend lines "$ring has no prediction, because no Liberty of `$inverter` at 0.3 V is committed (the kit's is for its 1.8 V corners)."
+        lappend lines "$ring has no prediction, because the kit has no Liberty of `$inverter` at 0.3 V (its hd libraries\
+            are characterised at 1.28 V and above), and we do not characterise the kit's cells."
     }
     if {[llength $extrapolated]} {
         lappend lines "For [join $extrapolated {, }], r18's transition lies past the last input transition of the tables, so OpenSTA extrapolated."
@@ -361,15 +405,17 @@ proc ::rings::table_text {measures rings run state} {
 
 proc ::rings::main {arguments} {
     variable root
+    variable corners
     variable ring_figures
     variable alone
     variable alone_figures
     set report [file join $root build signoff pts-all report.json]
     set sta [file join $root build rings sta.tsv]
-    set spec_files [list [file join $root signoff pts.limits.toml] [file join $root signoff benches.toml]]
+    set spec_files [list [file join $root signoff pts.limits.toml] [file join $root signoff benches.toml] [file join $root signoff ring_edges.toml]]
     set markdown [file join $root results rings.md]
     set table [file join $root results rings.tsv]
-    set usage "report: usage: tclsh study/rings/report.tcl ?-report PATH? ?-sta PATH? ?-spec {PATH ...}? ?-md PATH? ?-tsv PATH?"
+    set liberty [file join $root liberty pts_{corner}.lib]
+    set usage "report: usage: tclsh study/rings/report.tcl ?-report PATH? ?-sta PATH? ?-spec {PATH ...}? ?-md PATH? ?-tsv PATH? ?-liberty PATTERN?"
     if {[llength $arguments] % 2} { error $usage }
     foreach {option value} $arguments {
         switch -- $option {
@@ -378,6 +424,7 @@ proc ::rings::main {arguments} {
             -spec   { set spec_files $value }
             -md     { set markdown $value }
             -tsv    { set table $value }
+            -liberty { set liberty $value }
             default { error $usage }
         }
     }
@@ -385,14 +432,26 @@ proc ::rings::main {arguments} {
 
     set rings [dict keys [ringsta::rings]]
     set benches [dict create]
-    foreach ring $rings { dict set benches [bench_of $ring] $ring_figures }
+    set edges {}
+    foreach {node cell pin periods} $::ring::tap_path {
+        set name [::ring::edge_figure $cell $pin]
+        if {$name ni $edges} { lappend edges $name }
+    }
+    foreach ring $rings { dict set benches [bench_of $ring] [concat $ring_figures $edges] }
     dict set benches $alone $alone_figures
     set run [read_run $report]
     set measures [measured $run $benches $spec_files]
     set predictions [ringsta::read_table $sta]
+    set limits [dict create]
+    foreach corner $corners {
+        set library [liberty::parse [sim::read_text [string map [list \{corner\} $corner] $liberty]]]
+        foreach {node cell pin periods} $::ring::tap_path {
+            dict set limits $corner $cell $pin [liberty::max_transition $library $cell $pin]
+        }
+    }
 
     # Both files are made before either is written, so a failure leaves neither half done.
-    set texts [list $markdown [report_text $measures $predictions $rings $run $state $sta] \
+    set texts [list $markdown [report_text $measures $predictions $rings $run $state $sta $limits] \
         $table [table_text $measures $rings $run $state]]
     foreach {path text} $texts {
         file mkdir [file dirname $path]

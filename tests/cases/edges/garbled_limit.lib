@@ -1,0 +1,11 @@
+library (edges_tt) {
+  cell (pts_inv_min) {
+    pin (A) { direction : input; max_transition : 700000; }
+  }
+  cell (pts_inv_std) {
+    pin (A) { direction : input; max_transition : fast; }
+  }
+  cell (pts_tff) {
+    pin (CLK) { direction : input; clock : true; max_transition : 40000; }
+  }
+}

@@ -1,0 +1,11 @@
+library (edges_ss) {
+  cell (pts_inv_min) {
+    pin (A) { direction : input; max_transition : 5e6; }
+  }
+  cell (pts_inv_std) {
+    pin (A) { direction : input; max_transition : 800000; }
+  }
+  cell (pts_tff) {
+    pin (CLK) { direction : input; clock : true; max_transition : 150000; }
+  }
+}
