@@ -46,6 +46,8 @@ proc initial_values {deck} {
 # STAND-IN RING
 # Ideal sources in place of pts_ring_std: each ring node a pulse of the given period, shifted one
 # stage delay per stage, held at its stop level (plus a given sine of that period) once EN is low.
+# clkb and clk follow r18, and q1 to q3 are pulses of 2, 4 and 8 ring periods; every edge takes a
+# twentieth of a stage delay.
 # The tap is a pulse of period divide times the ring's, and resistors load VDD (1 Meg) and VDD_DIV
 # (3 Meg), so the energies per period are vdd^2 P / R.
 proc standin {args} {
@@ -63,7 +65,11 @@ proc standin {args} {
     set tap_period [expr {[dict get $options divide] * $period}]
     lappend lines "Vtap pulse_tap VSS PULSE([dict get $options low] 0.3 [expr {[dict get $options tap_delay] * $period}] {delay/20} {delay/20} [expr {$tap_period / 2}] $tap_period)" \
         "Btap TAP VSS V = v(EN) > half ? v(pulse_tap) : 0.3 + $amplitude*sin(2*pi*time/$period)" \
-        "Rring VDD VSS 1Meg" "Rdivider VDD_DIV VSS 3Meg"
+        "Rring VDD VSS 1Meg" "Rdivider VDD_DIV VSS 3Meg" \
+        "Bclkb clkb VSS V = 0.3 - v(r18)" "Bclk clk VSS V = v(r18)"
+    foreach {node periods} {q1 2 q2 4 q3 8} {
+        lappend lines "V$node $node VSS PULSE(0 0.3 {0.5*delay} {delay/20} {delay/20} {[expr {$periods * $period / 2}]-delay/20} [expr {$periods * $period}])"
+    }
     foreach flop {xd1 xd2 xd3 xd4} { lappend lines "$flop VSS standin_flop" }
     lappend lines ".ends" ".subckt standin_flop VSS" "Rm m VSS 1Meg" "Rmb mb VSS 1Meg" "Rs s VSS 1Meg" "Rsb sb VSS 1Meg" ".ends"
     return [join $lines \n]
@@ -201,6 +207,12 @@ test benches-2.6 {every run of a deck is sized from the measured period, never b
 test benches-3.1 {a stand-in of period 10 us dividing by 16 gives its own figures} -body {
     figures [run_standin nominal] $ring_figures
 } -result {16 100 0 10 100 160 900 300}
+
+test benches-3.17 {the stand-in's edges on the tap path are 0.6 of its twentieth of a stage delay, within 1%} -body {
+    set values [run_standin edges]
+    set expected [expr {0.6 * 10.0 / 38 / 20}]
+    lmap name {edge_inv_min_a_us edge_inv_std_a_us edge_tff_clk_us} { expr {abs([dict get $values $name] / $expected - 1) < 0.01} }
+} -result {1 1 1}
 
 test benches-3.2 {a divider that divides by 8 gives 8} -body {
     figures [run_standin by8 divide 8] {divide_ratio tap_period_us}
