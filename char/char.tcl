@@ -292,7 +292,7 @@ proc ::char::deck {cell corner info ports netlist} {
 # REDUCTION
 
 proc ::char::check_number {x what} {
-    if {![string is double -strict $x]} { error "char: $what is not a number: '$x'" }
+    if {![sim::is_number $x]} { error "char: $what is not a number: '$x'" }
     return $x
 }
 

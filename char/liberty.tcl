@@ -15,7 +15,7 @@ source [file join $::liberty::here grid.tcl]
 source [file join $::liberty::here waveform.tcl]
 
 proc ::liberty::number {x what} {
-    if {![string is double -strict $x]} { error "liberty: $what is not a number: '$x'" }
+    if {![sim::is_number $x]} { error "liberty: $what is not a number: '$x'" }
     return $x
 }
 

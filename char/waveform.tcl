@@ -40,7 +40,7 @@ proc ::char::read_waveform {{path ""}} {
     set points {}
     foreach {- time share} [regexp -all -inline {\[([^][,]+),([^][,]+)\]} $text] {
         foreach x [list $time $share] {
-            if {![string is double -strict $x]} { error "char: \[models\] waveform in $path has '$x', which is no number" }
+            if {![sim::is_number $x]} { error "char: \[models\] waveform in $path has '$x', which is no number" }
         }
         lappend points [list $time $share]
     }
@@ -289,7 +289,7 @@ proc ::char::bench_edges {path} {
     foreach line [split [sim::read_text $path] \n] {
         set words [regexp -all -inline {\S+} $line]
         if {![llength $words] || ![string is double -strict [lindex $words 0]]} continue
-        if {[llength $words] != 2 || ![string is double -strict [lindex $words 1]]} { error "char: garbled line '$line' in $path" }
+        if {[llength $words] != 2 || ![sim::is_number [lindex $words 0]] || ![sim::is_number [lindex $words 1]]} { error "char: garbled line '$line' in $path" }
         lassign $words time level
         if {$time < 5e-6 || $time >= 115e-6} continue
         set which [expr {$time < 60e-6 ? "rise" : "fall"}]

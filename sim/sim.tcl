@@ -12,6 +12,12 @@ proc ::sim::read_text {path} {
     return $text
 }
 
+# A plain finite decimal. Tcl's string is double also takes nan, inf, hexadecimal and blanks.
+proc ::sim::is_number {text} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} { return 0 }
+    return [expr {abs(double($text)) < Inf}]
+}
+
 # CONFIGURATION
 
 # options line of the [spice] table
@@ -63,7 +69,7 @@ proc ::sim::corner {name {path ""}} {
                 if {![dict exists $entry $key]} { error "sim: corner $name in $path has no $key" }
             }
             foreach key {vdd temp} {
-                if {![string is double -strict [dict get $entry $key]]} { error "sim: corner $name: garbled $key" }
+                if {![is_number [dict get $entry $key]]} { error "sim: corner $name: garbled $key" }
             }
             return $entry
         }
@@ -178,9 +184,9 @@ proc ::sim::run {deck dir {timeout 1200} {files {}}} {
 proc ::sim::measures {output {want {}}} {
     set values [dict create]
     foreach line [split $output \n] {
-        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value] && [string is double -strict $value]} {
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s*$} $line -> key value] && [is_number $value]} {
             dict set values $key $value
-        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s+(at|targ|trig|from)} $line -> key value] && [string is double -strict $value]} {
+        } elseif {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*([-+0-9.eE]+)\s+(at|targ|trig|from)} $line -> key value] && [is_number $value]} {
             dict set values $key $value
         }
     }
@@ -200,7 +206,7 @@ proc ::sim::device {name drain gate source body model width length} {
         if {![regexp {^[A-Za-z0-9_.]+$} $value]} { error "sim: device $name has a garbled $what '$value'" }
     }
     foreach {what value} [list W $width L $length] {
-        if {[string is double -strict $value] && $value <= 0} { error "sim: device $name has $what $value" }
+        if {[string is double -strict $value] && (![is_number $value] || $value <= 0)} { error "sim: device $name has $what $value" }
         if {$value eq ""} { error "sim: device $name has no $what" }
     }
     return "X$name $drain $gate $source $body sky130_fd_pr__$model L=$length W=$width nf=1\

@@ -46,14 +46,54 @@ foreach miss $misses {
     if {$suite ni $names} { problem "row misses:$suite:$case names no suite $suite under $dir" }
 }
 
-foreach path $suites {
+# RUN
+
+# Suites run side by side, one per core, each with its own scratch folder under build/tests. nproc
+# reports OMP_NUM_THREADS when it is set, and every ngspice run here sets it to 1.
+if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} cores] || ![string is integer -strict $cores] || $cores < 1} {
+    set cores 1
+}
+set queue $suites
+set outputs [dict create]
+set done [dict create]
+set running 0
+set finished 0
+
+proc start_suites {} {
+    while {$::running < $::cores && [llength $::queue]} {
+        set ::queue [lassign $::queue path]
+        dict set ::outputs $path ""
+        if {[catch {open |[list tclsh $path -verbose bps 2>@1] r} channel]} {
+            dict set ::outputs $path $channel
+            dict set ::done $path 1
+            continue
+        }
+        fconfigure $channel -blocking 0
+        fileevent $channel readable [list collect $channel $path]
+        incr ::running
+    }
+}
+
+proc collect {channel path} {
+    dict append ::outputs $path [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    dict set ::done $path 1
+    incr ::running -1
+    incr ::finished
+    start_suites
+}
+
+# VERDICTS
+
+proc judge {path output} {
     set suite [file rootname [file tail $path]]
-    catch {exec tclsh $path -verbose bps 2>@1} output
     if {![regexp {Total\s+(\d+)\s+Passed\s+(\d+)\s+Skipped\s+(\d+)\s+Failed\s+(\d+)} $output -> - suite_passed skipped suite_failed]} {
         puts "--- $suite: no tcltest summary (the suite did not run to its end)"
         puts $output
         problem "$suite: did not run to its end"
-        continue
+        return
     }
 
     # cases by outcome
@@ -61,18 +101,18 @@ foreach path $suites {
     foreach {- name} [regexp -all -inline -line {^==== (\S+) FAILED$} $output] { lappend failing $name }
     set cases $failing
     foreach {- name} [regexp -all -inline -line {^\+\+\+\+ (\S+) (?:PASSED|SKIPPED)} $output] { lappend cases $name }
-    set before $failed
+    set before $::failed
     if {[llength $cases] != $suite_passed + $skipped + $suite_failed} {
         problem "$suite: the summary counts [expr {$suite_passed + $skipped + $suite_failed}] cases, the report names [llength $cases]"
     }
 
     # failures against the listed misses
     set listed {}
-    foreach miss $misses {
+    foreach miss $::misses {
         if {[lindex $miss 0] eq $suite} { lappend listed [lindex $miss 1] }
     }
     foreach name $failing {
-        if {$name in $listed} { incr missed } else { problem "$suite: $name failed" }
+        if {$name in $listed} { incr ::missed } else { problem "$suite: $name failed" }
     }
     foreach name $listed {
         if {$name ni $cases} {
@@ -83,9 +123,17 @@ foreach path $suites {
     }
     if {$skipped > 0} { problem "$suite: $skipped skipped" $skipped }
 
-    incr passed $suite_passed
+    incr ::passed $suite_passed
     puts [format "%-14s %3d passed %3d failed %3d skipped" $suite $suite_passed $suite_failed $skipped]
-    if {$failed > $before} { puts [join [lsearch -all -inline -not -regexp [split $output \n] {^\+\+\+\+ \S+ PASSED}] \n] }
+    if {$::failed > $before} { puts [join [lsearch -all -inline -not -regexp [split $output \n] {^\+\+\+\+ \S+ PASSED}] \n] }
+}
+
+# Each suite is judged in the order of the list once it has finished, so the output does not
+# depend on which suite ends first.
+start_suites
+foreach path $suites {
+    while {![dict exists $done $path]} { vwait finished }
+    judge $path [dict get $outputs $path]
 }
 
 # SUMMARY

@@ -196,6 +196,81 @@ test benches-2.6 {every run of a deck is sized from the measured period, never b
         [regexp -all -line {^\s*tran } [ring::deck std]]
 } -result {3 3}
 
+# WHAT THE COMMITTED DECKS MEASURE
+# These read the decks that signoff runs, so that a generator change committed with its
+# regenerated decks still has to keep the edges, counts and steps below.
+
+set committed [lmap {name path} [bench_decks signoff/benches.toml] { list $name [sim::read_text $path] }]
+
+# "meas tran NAME when v(NODE)=$&half EDGE=COUNT" lines of a deck as NAME {NODE EDGE COUNT}
+proc crossings {text} {
+    set result {}
+    foreach {- name node edge count} [regexp -all -inline -line {^\s*meas tran (\w+) when v\(([\w.]+)\)=\$&half (rise|fall)=(\d+)$} $text] {
+        lappend result $name [list $node $edge $count]
+    }
+    return $result
+}
+
+# the figure of a deck line matching PATTERN, whose one group is the figure
+proc figure {text pattern} {
+    set found [regexp -all -inline -line $pattern $text]
+    if {[llength $found] != 2} { error "[expr {[llength $found] / 2}] lines match $pattern" }
+    return [lindex $found 1]
+}
+
+test benches-4.1 {each ring deck times r18's falls and the tap's rises: the first of each, r18's second and third, the window's third and 35th, the tap's third} -body {
+    set results [dict create]
+    foreach entry $committed {
+        lassign $entry name text
+        if {$name ne "ring_std_alone"} { dict lappend results [crossings $text] $name }
+    }
+    list [dict keys $results] [llength [lindex [dict values $results] 0]]
+} -result {{{first_fall {xdut.r18 fall 1} first_tap {TAP rise 1} second_fall {xdut.r18 fall 2} third_fall {xdut.r18 fall 3} ring_start {xdut.r18 fall 3} ring_end {xdut.r18 fall 35} tap_start {TAP rise 1} tap_end {TAP rise 3}}} 6}
+
+test benches-4.2 {the stages alone time r18's falls the same way and nothing else} -body {
+    crossings [lindex [lsearch -inline -index 0 $committed ring_std_alone] 1]
+} -result {first_fall {r18 fall 1} second_fall {r18 fall 2} third_fall {r18 fall 3} ring_start {r18 fall 3} ring_end {r18 fall 35}}
+
+# Window counts: the period, the ring energy and the divider energy are taken over the falls of r18
+# between ring_start and ring_end and divided by their count, the tap period over the tap's rises.
+test benches-4.3 {every deck averages period and energy over a window of 32 ring periods, the tap period over 2} -body {
+    set results {}
+    foreach entry $committed {
+        lassign $entry name text
+        set edges [crossings $text]
+        set window [expr {[lindex [dict get $edges ring_end] 2] - [lindex [dict get $edges ring_start] 2]}]
+        set result [list $name $window \
+            [figure $text {^\s*let period = \(ring_end - ring_start\)/(\d+)$}] \
+            [regexp -line {^\s*meas tran ring_charge integ i\(VDD\) from=\$&ring_start to=\$&ring_end$} $text] \
+            [figure $text {^\s*let ring_energy_fj = -1e15\*supply\*ring_charge/(\d+)$}]]
+        if {$name ne "ring_std_alone"} {
+            lappend result [regexp -line {^\s*meas tran divider_charge integ i\(VDD_DIV\) from=\$&ring_start to=\$&ring_end$} $text] \
+                [figure $text {^\s*let divider_energy_fj = -1e15\*supply\*divider_charge/(\d+)$}] \
+                [expr {[lindex [dict get $edges tap_end] 2] - [lindex [dict get $edges tap_start] 2]}] \
+                [figure $text {^\s*let tap_period = \(tap_end - tap_start\)/(\d+)$}] \
+                [expr {[figure $text {^\s*let enable_fall = begin \+ (\d+)\*guess$}] > $window}]
+        }
+        lappend results $result
+    }
+    lsort -unique [lmap result $results { lrange $result 1 end }]
+} -result {{32 32 1 32} {32 32 1 32 1 32 2 2 1}}
+
+# A stage delay is the ring's period over twice its stage count. r18 first falls half a period
+# after power-up, so the period run takes twice that time as the period, and the long run takes the
+# period that the period run measured between two falls.
+test benches-4.4 {every run after the edge search steps by a tenth of a stage delay, from the period the deck measures} -body {
+    set results {}
+    foreach entry $committed {
+        lassign $entry name text
+        set stages [llength [regexp -all -inline {v\((?:xdut\.)?r\d+\)=} [lindex [regexp -inline {\n\.ic [^\n]*(?:\n\+[^\n]*)*} $text] 0]]]
+        set sizing [lmap line [regexp -all -inline -line {^\s*(?:let (?:step|delay|guess) = .*|tran .*)$} $text] {
+            string map [list /[expr {2 * $stages}] /2N] [string trim $line]
+        }]
+        lappend results [list $stages $sizing]
+    }
+    lsort -unique $results
+} -result {{19 {{let guess = 0} {let delay = 0} {let step = 0} {let step = span/100} {tran $&step $&span 0 $&step} {let guess = 2*first_fall} {let step = guess/2N/10} {tran $&step $&span 0 $&step} {let guess = third_fall - second_fall} {let delay = guess/2N} {let step = delay/10} {tran $&step $&stop 0 $&step}}}}
+
 # FIGURES ON AN IDEAL STAND-IN
 
 test benches-3.1 {a stand-in of period 10 us dividing by 16 gives its own figures} -body {
@@ -237,6 +312,15 @@ test benches-3.10 {a ring whose r18 first falls within the last doubled run, at 
 test benches-3.11 {a ring whose r18 first falls just after the last doubled run, at 1.07 s, fails} -body {
     run_standin too_slow period 2.2 tap_delay 0.51
 } -returnCodes error -match glob -result {*ring_std: r18 did not fall in 20 doubled runs*}
+
+# The long run's time vector gives the step that ngspice took at most, against the stage delay
+# that follows from the period measured on it.
+test benches-3.12 {the long run's largest time step is a tenth of a stage delay} -body {
+    set probe "  let gaps = time\[1,length(time)-1\] - time\[0,length(time)-2\]\n  let step_share = vecmax(gaps)/(period/38)\n  print step_share\n"
+    set deck [string map [list " pts_ring_std\n" " standin_ring\n" "\n.end\n" "\n" "  print divide_ratio" "$probe  print divide_ratio"] [ring::deck std]]
+    append deck ".option [sim::spice_options]\n" [standin] "\n.end\n"
+    figures [sim::measures [sim::run $deck [file join $scratch step] 120]] step_share
+} -result 0.1
 
 test benches-3.9 {the stages alone, as ideal gates, give a period of 38 R C ln 2 and their resistors' energy} -body {
     set deck [string map {"\n.end\n" "\n"} [ring::alone_deck]]

@@ -426,6 +426,22 @@ test char-5.21 {a point line whose charge to the crossing is no number fails} -b
     char::reduce pts_inv_std tt $inv $run [string map [list $line "[join [lrange $line 0 end-1]] none"] $out]
 } -returnCodes error -match glob -result {*a figure of 'pt 1 0 0 *' is not a number: 'none'}
 
+test char-5.22 {a figure of nan or inf is refused with the figure's name, a plain number passes} -body {
+    set results {}
+    foreach value {nan NaN inf -Inf 0x1p3 1e400} {
+        catch {char::check_number $value "leakage"} message
+        lappend results $message
+    }
+    lappend results [char::check_number -1.5e-12 "leakage"]
+} -result {{char: leakage is not a number: 'nan'} {char: leakage is not a number: 'NaN'} {char: leakage is not a number: 'inf'} {char: leakage is not a number: '-Inf'} {char: leakage is not a number: '0x1p3'} {char: leakage is not a number: '1e400'} -1.5e-12}
+
+test char-5.23 {a point line with a delay of nan fails} -body {
+    set run [inv_deck tt]
+    set out [fake_out $run]
+    regexp -line {^pt 1 0 0 .*$} $out line
+    char::reduce pts_inv_std tt $inv $run [string map [list $line [join [lreplace $line 4 4 nan]]] $out]
+} -returnCodes error -match glob -result {*a figure of 'pt 1 0 0 *' is not a number: 'nan'}
+
 test char-5.7 {the larger side state's capacitance wins on each edge, in both orders} -body {
     set result {}
     foreach charges {{1 {rise 2.0 fall 1.0} 2 {rise 1.0 fall 1.5}} {1 {rise 1.0 fall 1.5} 2 {rise 2.0 fall 1.0}}} {

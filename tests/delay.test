@@ -188,6 +188,20 @@ test delay-3.8 {a measure missing from the output fails, never reads as zero} -b
     delay::measure {delay.1.stop 1e-6} delay.1.time
 } -returnCodes error -match glob -result {*ngspice gave no delay.1.time*}
 
+test delay-3.9 {a measure of nan or inf fails, naming it} -body {
+    lmap value {nan inf} {
+        catch {delay::measure [list delay.1.time $value] delay.1.time} message
+        set message
+    }
+} -result {{delay: delay.1.time is 'nan', not a number} {delay: delay.1.time is 'inf', not a number}}
+
+test delay-3.10 {a current or width of inf fails like one of nan} -body {
+    lmap change {{current inf} {current nan} {w inf} {w nan}} {
+        catch {delay::run_all [list [point nfet_01v8_lvt 0.42 tt {*}$change]] [file join $build inputs]} message
+        string match {*not a positive number*} $message
+    }
+} -result {1 1 1 1}
+
 # STOP TIME
 
 test delay-4.1 {a stop time cut to a tenth never reaches VDD/2 and fails} -setup {
@@ -226,6 +240,13 @@ test delay-5.5 {a result without a ratio, or with a garbled one, fails} -body {
     list [catch {delay::check [list {time 1e-6}]}] [catch {delay::check [ratios 1.2x]}] [catch {delay::check [list {ratio}]}]
 } -result {1 1 1}
 
+test delay-5.6 {a ratio of nan or inf fails instead of being listed outside the band} -body {
+    lmap ratio {nan inf} {
+        catch {delay::check [ratios 1.2 $ratio]} message
+        set message
+    }
+} -result {{delay: result has ratio 'nan', not a number} {delay: result has ratio 'inf', not a number}}
+
 # REPORT
 
 test delay-6.1 {the report has a row for each normal point and lists the others as outside the band} -body {
@@ -245,6 +266,26 @@ test delay-6.3 {the report lists a normal point outside the band} -body {
     set changed [lmap result $results { expr {[delay::normal $result] ? [dict replace $result ratio 1.9] : $result} }]
     string match {*Points outside the band: pfet_01v8 at 0.52 um, tt (1.900)*} [join [delay::report $changed] \n]
 } -result 1
+
+# Two normal points, one with its lower bound just under the band, the other's above it.
+test delay-6.5 {a lower bound just under the band is reported as not held, in both orders} -body {
+    set normals [lrange [picked 10e-15 normal] 0 1]
+    set under [list [dict replace [lindex $normals 0] lower [expr {$low - 0.001}]] [dict replace [lindex $normals 1] lower [expr {$low + 0.1}]]]
+    lmap order [list $under [lreverse $under]] {
+        set text [join [delay::report $order] \n]
+        list [regexp -inline {The lower bounds of these points run from [0-9.]+} $text] \
+            [string match {*which the band does not hold.*} $text] [string match {*so the band holds every point's bounds.*} $text]
+    }
+} -result [lrepeat 2 [list [list "The lower bounds of these points run from [format %.3f [expr {$low - 0.001}]]"] 1 0]]
+
+test delay-6.6 {an upper bound just over the band is reported as not held, in both orders} -body {
+    set normals [lrange [picked 10e-15 normal] 0 1]
+    set over [list [dict replace [lindex $normals 0] upper [expr {$high + 0.001}]] [dict replace [lindex $normals 1] upper [expr {$high - 0.1}]]]
+    lmap order [list $over [lreverse $over]] {
+        set text [join [delay::report $order] \n]
+        list [regexp -inline {the upper\s+bounds up to [0-9.]+} $text] [string match {*which the band does not hold.*} $text]
+    }
+} -result [lrepeat 2 [list [list "the upper bounds up to [format %.3f [expr {$high + 0.001}]]"] 1]]
 
 test delay-6.4 {a result missing a figure fails the report} -body {
     delay::report [lreplace $results 0 0 [dict remove [lindex $results 0] upper]]

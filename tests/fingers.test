@@ -6,6 +6,10 @@ set check [file join $root checks fingers.tcl]
 source $check
 set cases [file join $root tests cases fingers]
 set scratch [file join $root build tests fingers]
+source [file join $root tests needs.tcl]
+needs extracted [concat {*}[lmap cell [::cells::of_stage all] {
+    list build/schematic/$cell.spice build/extracted/$cell.spice
+}]]
 
 # KIT names a netlist of standard cells among the cases, "" the kit's own under PDK_ROOT
 proc check {cell schematic extracted {decisions ""} {kit ""}} {

@@ -153,6 +153,19 @@ test liberty-2.2 {a garbled delay fails} -body {
     liberty::read_record [record_with m2.tsv {^(arc\tA\tY\tnegative_unate\t1\t1\trise\t)\S+} {\1 1.2e-0x6}]
 } -returnCodes error -match glob -result {*not a number*}
 
+test liberty-2.17 {a delay, vdd or capacitance of nan or inf fails, naming the figure} -body {
+    set results {}
+    foreach {name pattern replacement} {
+        nan_delay {^(arc\tA\tY\tnegative_unate\t1\t1\trise\t)\S+} {\1nan}
+        inf_vdd {^vdd\t.*$} "vdd\tinf"
+        nan_capacitance {^(capacitance\tA\t)\S+} {\1NaN}
+    } {
+        catch {liberty::read_record [record_with $name.tsv $pattern $replacement]} message
+        lappend results $message
+    }
+    set results
+} -match glob -result {{*nan_delay.tsv line 24: arc figure is not a number: 'nan'} {*inf_vdd.tsv line 4: vdd is not a number: 'inf'} {*nan_capacitance.tsv line 12: capacitance is not a number: 'NaN'}}
+
 test liberty-2.3 {a record without the capacitance fails} -body {
     liberty::read_record [record_with m3.tsv {^capacitance\t.*$} ""]
 } -returnCodes error -match glob -result {*has no capacitance*}

@@ -5,6 +5,8 @@ cd $root
 source [file join $root study rings report.tcl]
 set cases [file join $root tests cases rings]
 set work [file join $root build tests rings]
+source [file join $root tests needs.tcl]
+needs extracted [lmap cell [cells::of_stage all] { string cat build/extracted/$cell.spice }]
 file delete -force $work
 file mkdir $work
 
@@ -316,6 +318,17 @@ sta: build/tests/rings/net/pts_ring_std.spice has no capacitance on r7
 sta: build/tests/rings/subcircuit/pts_ring_std.spice has no .subckt pts_ring_std
 sta: cannot read build/tests/rings/gone_pts_ring_std/pts_ring_std.spice
 sta: cannot read build/tests/rings/gone_pts_inv_min/pts_inv_min.spice}
+
+test rings-1.19 {a capacitor of nan or inf fails} -body {
+    set results {}
+    foreach value {nan inf 1e400} {
+        catch {ringsta::wiring pts_ring_std pts_inv_std [ring_with $value [list "Cw7 r7 VSS 1.05e-15" "Cw7 r7 VSS $value"]]} message
+        lappend results $message
+    }
+    join $results \n
+} -result {sta: build/tests/rings/nan/pts_ring_std.spice line 12: cannot read 'Cw7 r7 VSS nan'
+sta: build/tests/rings/inf/pts_ring_std.spice line 12: cannot read 'Cw7 r7 VSS inf'
+sta: build/tests/rings/1e400/pts_ring_std.spice line 12: cannot read 'Cw7 r7 VSS 1e400'}
 
 test rings-1.17 {the script holds EN high, disables the NAND2s' arc from EN and loads each ring net with its wiring} -body {
     set text [ringsta::script pts_ring_std x.lib x.v [dict create r0 0.05 r18 3.3]]

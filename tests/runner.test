@@ -13,6 +13,7 @@ proc run_on {suites pending} {
     foreach suite $suites { file copy $::cases/$suite.test $dir }
     set code [catch {exec tclsh tests/all.tcl $dir $::cases/$pending 2>@1} output]
     set lines [lsearch -all -inline -not -exact [split [string trim $output] \n] "child process exited abnormally"]
+    set ::lines $lines
     set ::problems [lsearch -all -inline -glob $lines "problem: *"]
     return [list [expr {$code ? 1 : 0}] [lindex $lines end]]
 }
@@ -50,6 +51,10 @@ test runner-1.7 {no suite at all fails the run} -body {
 test runner-1.8 {a missing pending list fails the run} -body {
     lindex [run_on {pass} none.pending] 0
 } -result 1
+
+test runner-1.9 {suites are reported in their order, though late.test ends after pass.test} -body {
+    list {*}[run_on {late pass crash} empty.pending] [lsearch -all -inline -regexp $lines {^(late|pass|--- crash)}]
+} -match glob -result {1 {2 passed, 1 failed} {{--- crash: no tcltest summary*} {late * 1 passed*} {pass * 1 passed*}}}
 
 # PENDING ROWS
 

@@ -10,6 +10,12 @@ set standin [file join $cases seq_tff_standin.spice]
 set info [dict create stage seq inputs {CLK RESET} outputs Q functions {Q IQ}]
 set ports {CLK RESET Q VDD VSS}
 
+source [file join $root tests needs.tcl]
+set extracted [file join $root build extracted pts_tff.spice]
+set record_path [file join $root build char tt pts_tff.tsv]
+needs drawn-seq build/extracted/pts_tff.spice
+needs char-seq build/char/tt/pts_tff.tsv {build/extracted/pts_tff.spice char/seq.tcl char/char.tcl char/waveform.tcl char/liberty.tcl sim/sim.tcl signoff/pts.toml}
+
 proc deck_text {} { dict get [seq::deck pts_tff tt $::info $::ports x.spice] deck }
 proc lines_matching {pattern} { regexp -all -inline -line -- $pattern [deck_text] }
 
@@ -222,31 +228,50 @@ test seq-4.9 {a failing trial more than 30% short of the value fails} -body {
     seq::reduce pts_tff tt $info $run [canned_with {^bisect pulse_reset_high 0 0 1 (\S+) \S+$} {bisect pulse_reset_high 0 0 1 \1 1e-09}]
 } -returnCodes error -match glob -result {*pulse_reset_high at transition 0*does not fail 30% short*}
 
-# ONE REAL RUN
+# RECORD FROM THE COMMAND LINE
 
-# A second deck, written here with its own sources, measures CLK to Q rising at 500 ns and 15 fF.
-proc reference_delay {} {
-    set release [expr {5e-7 / 0.6}]
-    set lines [list [sim::header tt "pts_tff stand-in: reference clock-to-Q deck"] ".include $::standin" \
+# seq::main with its ngspice session replaced by the canned output after 700 ms, writing under a
+# scratch root instead of the work tree.
+test seq-4.13 {the record gives the session's wall time in tenths of a second} -setup {
+    rename ::sim::run ::sim::saved_run
+    proc ::sim::run {deck folder args} { after 700; canned_text }
+    set saved_root $seq::root
+    set seq::root [file join $scratch main]
+    file delete -force $seq::root
+} -body {
+    seq::main [list pts_tff tt $standin]
+    set record [sim::read_text [file join $seq::root build char tt pts_tff.tsv]]
+    regexp -line {^seconds\t(\S+)$} $record -> seconds
+    list [expr {$seconds >= 0.7 && $seconds < 60}] [regexp {^\d+\.\d$} $seconds] \
+        [file exists [file join $seq::root build char tt pts_tff.lib]]
+} -cleanup {
+    rename ::sim::run {}
+    rename ::sim::saved_run ::sim::run
+    set seq::root $saved_root
+} -match glob -output {seq: pts_tff tt: * s in one ngspice session*} -result {1 1 1}
+
+# THE BUILD'S RECORD
+
+# A second deck, written here with its own sources, measures CLK to Q rising on the extracted flop
+# that the build characterised, at an input transition TRANSITION (s) and load LOAD (F).
+proc reference_delay {transition load} {
+    set length [expr {$transition * [char::edge_length]}]
+    set clock_at [expr {60e-6 + 2 * $length}]
+    set lines [list [sim::header tt "pts_tff: reference clock-to-Q deck"] ".include $::extracted" \
         "VVDD VDD 0 0.3" "VVSS VSS 0 0" \
-        "VRESET RESET 0 PWL(0 0.3 1e-06 0.3 [expr {1e-06 + $release}] 0)" \
-        "VCLK CLK 0 PWL(0 0 [char::edge_pwl 6e-05 5e-07 0 0.3])" \
-        "X1 CLK RESET Q VDD VSS pts_tff" "C1 Q 0 15f" \
-        ".control" "set num_threads=1" "tran 2e-08 1.6e-04" \
+        "VRESET RESET 0 PWL(0 0.3 1e-06 0.3 [expr {1e-06 + $transition / 0.6}] 0)" \
+        "VCLK CLK 0 PWL(0 0 [char::edge_pwl $clock_at $transition 0 0.3])" \
+        "X1 CLK RESET Q VDD VSS pts_tff" "C1 Q 0 $load" \
+        ".control" "set num_threads=1" "tran 2e-08 [expr {$clock_at + $length + 100e-6}]" \
         "meas tran reference trig v(CLK) val=0.15 rise=1 targ v(Q) val=0.15 rise=1" ".endc" ".end"]
     dict get [sim::measures [sim::run [join $lines \n] [file join $::scratch reference]] reference] reference
 }
 
-test seq-5.1 {the stand-in at tt: clock-to-Q rising at 500 ns and 15 fF within 2% of the reference deck} -body {
-    set real [seq::deck pts_tff tt $info $ports [char::relative $standin [file join $scratch real]]]
-    set record [seq::reduce pts_tff tt $info $real [sim::run [dict get $real deck] [file join $scratch real] 7200]]
-    set delay ""
-    foreach arc [dict get $record arcs] {
-        lassign $arc pin output type it il edge value
-        if {$type eq "rising_edge" && $it == 1 && $il == 1 && $edge eq "rise"} { set delay $value }
-    }
-    set reference [reference_delay]
-    expr {abs($delay / $reference - 1) < 0.02 ? "within" : "$delay s against $reference s"}
-} -result within
+test seq-5.1 {the build's pts_tff record at tt: clock-to-Q rising at the second transition and load within 2% of the reference deck} -body {
+    set record [liberty::read_seq_record $record_path]
+    set delay [dict get $record arcs {CLK Q rising_edge} grid 1 1 rise delay]
+    set reference [reference_delay [lindex [dict get $record trans] 1] [lindex [dict get $record loads] 1]]
+    list [dict get $record cell] [dict get $record corner] [expr {abs($delay / $reference - 1) < 0.02 ? "within" : "$delay s against $reference s"}]
+} -result {pts_tff tt within}
 
 cleanupTests

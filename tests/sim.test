@@ -60,6 +60,11 @@ test sim-2.3 {a corner with a garbled supply fails} -body {
     sim::corner tt [write bad_vdd.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = \"low\"\ntemp = 25\n"]
 } -returnCodes error -match glob -result {*garbled vdd*}
 
+test sim-2.5 {a corner with a supply of nan or a temperature of inf fails} -body {
+    list [catch {sim::corner tt [write nan_vdd.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = nan\ntemp = 25\n"]} first] $first \
+        [catch {sim::corner tt [write inf_temp.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 0.3\ntemp = inf\n"]} second] $second
+} -result {1 {sim: corner tt: garbled vdd} 1 {sim: corner tt: garbled temp}}
+
 test sim-2.4 {a corner without a temperature fails} -body {
     sim::corner tt [write no_temp.toml "\[\[corner\]\]\nname = \"tt\"\nprocess = \"tt\"\nvdd = 0.3\n"]
 } -returnCodes error -match glob -result {*has no temp*}
@@ -89,6 +94,10 @@ test sim-3.3 {a measure that ngspice could not make fails the read} -body {
 test sim-3.4 {measures are read as numbers} -body {
     dict get [sim::measures "tpd = 1.5e-07\ntr  =  2e-7 targ= 3e-7 trig= 1e-7\n" {tpd tr}] tr
 } -result 2e-7
+
+test sim-3.9 {a figure that overflows to inf is not read as a measure} -body {
+    dict keys [sim::measures "big = 1e400\nsmall = 1e-400\nplain = 2.5e-06\n"]
+} -result {small plain}
 
 test sim-3.5 {a deck that ngspice refuses fails the run with ngspice's own error} -body {
     sim::run "[sim::header tt]\nv1 a 0 0.3\nx1 a 0 nosuchcell\n$control" [file join $scratch refused]
@@ -146,6 +155,25 @@ test sim-4.6 {the header in an extra file passes the options check} -body {
 test sim-4.7 {an extra file with another gmin is refused, naming the file} -body {
     sim::check_options $sourcing [dict create divider.cir $circuit other.cir "* other\n.option gmin=1e-12\n"]
 } -returnCodes error -match glob -result {sim: other.cir states*}
+
+# NUMBERS
+
+test sim-6.1 {plain decimals are numbers} -body {
+    lmap text {0 -1.5 +2e-3 .5 5. 1E+6 1e-300} { sim::is_number $text }
+} -result {1 1 1 1 1 1 1}
+
+test sim-6.2 {nan, inf, hexadecimal, blanks, an overflow and a bare exponent are not} -body {
+    lmap text {nan NaN -nan inf -Inf Infinity 0x10 0b11 { 1} {1 } 1e400 -1e400 1e {} .} { sim::is_number $text }
+} -result {0 0 0 0 0 0 0 0 0 0 0 0 0 0 0}
+
+test sim-6.3 {a device width or length of nan or inf fails, a parameter expression passes} -body {
+    set results {}
+    foreach {width length} {nan 0.15 0.42 inf -inf 0.15} {
+        catch {sim::device d1 out a 0 0 nfet_01v8_lvt $width $length} message
+        lappend results $message
+    }
+    lappend results [regexp {W=\{w\} } [sim::device d1 out a 0 0 nfet_01v8_lvt {{w}} 0.15]]
+} -result {{sim: device d1 has W nan} {sim: device d1 has L inf} {sim: device d1 has W -inf} 1}
 
 # COMMIT NAME
 

@@ -5,6 +5,8 @@ cd $root
 source study/split/split.tcl
 set cases tests/cases/split
 set scratch build/tests/split
+source tests/needs.tcl
+needs drawn-core {build/extracted/pts_inv_std.spice build/extracted/pts_inv_ppts.spice build/extracted/pts_inv_npts.spice}
 file delete -force $scratch
 file mkdir $scratch
 
@@ -37,6 +39,13 @@ test split-1.4 {delays one unit apart in the last written digit are told apart, 
 test split-1.5 {a garbled or zero delay fails} -body {
     list [catch {split::faster 1.0 fast}] [catch {split::faster 0 1.0}]
 } -result {1 1}
+
+test split-1.7 {a delay of nan or inf fails, in either place} -body {
+    lmap {split unsplit} {nan 1.0 1.0 nan inf 1.0 1.0 inf} {
+        catch {split::faster $split $unsplit} message
+        set message
+    }
+} -result {{split: delay 'nan' is not a positive number} {split: delay 'nan' is not a positive number} {split: delay 'inf' is not a positive number} {split: delay 'inf' is not a positive number}}
 
 test split-1.6 {the rule's form: split for split, unsplit for keep, and an unknown decision fails} -body {
     list [split::rule_form split] [split::rule_form keep] [catch {split::rule_form merge}]
@@ -81,6 +90,14 @@ test split-2.5 {forms that differ in the other device as well fail} -body {
 test split-2.6 {a device line without a width fails} -body {
     split::read_netlist $cases/garbled_device.spice
 } -returnCodes error -match glob -result {*garbled device line*}
+
+test split-2.8 {a device width that overflows to inf fails} -body {
+    set path [file join $scratch inf_width.spice]
+    set handle [open $path w]
+    puts $handle ".subckt pts_inv_std A Y VDD VSS\nX0 Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1e400 l=0.15\n.ends"
+    close $handle
+    split::read_netlist $path
+} -returnCodes error -match glob -result {*garbled device line: X0 Y A VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1e400 l=0.15}
 
 test split-2.7 {a missing netlist fails} -body {
     split::read_netlist $cases/none.spice
@@ -130,6 +147,41 @@ test split-3.7 {a missing measure fails} -body {
     split::verdicts [dict remove [figures 1e-6 1e-6] split.rise1] {{pts_inv_std pts_inv_std}} $timing 0.3
 } -returnCodes error -match glob -result {*gave no rise*}
 
+test split-3.8 {a measure of nan or inf fails, naming it} -body {
+    lmap {name value} {rise nan fall inf y_last -inf} {
+        catch {split::verdicts [figures 1e-6 1e-6 $name $value] {{pts_inv_std pts_inv_std}} $timing 0.3} message
+        set message
+    }
+} -result {{split: chain 1: rise is 'nan'} {split: chain 1: fall is 'inf'} {split: chain 1: y_last is '-inf'}}
+
+test split-3.9 {a Liberty first entry of nan or inf fails} -body {
+    lmap value {nan inf} {
+        set text [regsub {(cell_rise\s*\([^)]*\)\s*\{[^\}]*values\s*\(\s*")[^,"]+} [sim::read_text liberty/pts_tt.lib] "\\1$value"]
+        set path [file join $scratch first_$value.lib]
+        set handle [open $path w]; puts -nonewline $handle $text; close $handle
+        catch {split::liberty_delays $path pts_inv_std} message
+        set message
+    }
+} -match glob -result {{*no cell_rise value for pts_inv_std} {*no cell_rise value for pts_inv_std}}
+
+# The stage's input a is the shaping stage's input twice inverted, so a rises with the input and
+# the stage's output y falls after it.
+test split-3.10 {each chain times its output's fall from the first rise of its input, and its rise from the first fall} -body {
+    set chains {{pts_inv_std pts_inv_npts} {pts_inv_ppts pts_inv_std}}
+    set paths [dict create pts_inv_std std.spice pts_inv_npts npts.spice pts_inv_ppts ppts.spice]
+    set deck [split::deck tt $chains $paths [split::timing 1e-6]]
+    lmap {- name trigger trigger_edge target target_edge} [regexp -all -inline -line \
+        {^meas tran ((?:fall|rise)\d+) trig v\((\w+)\) val=0\.15 ((?:rise|fall)=\d+) targ v\((\w+)\) val=0\.15 ((?:rise|fall)=\d+)$} $deck] {
+        list $name $trigger $trigger_edge $target $target_edge
+    }
+} -result {{fall1 a1 rise=1 y1 fall=1} {rise1 a1 fall=1 y1 rise=1} {fall2 a2 rise=1 y2 fall=1} {rise2 a2 fall=1 y2 rise=1}}
+
+test split-3.11 {the shaping and driving stages put a rising edge on a at the input's rise} -body {
+    set deck [split::deck tt {{pts_inv_std pts_inv_npts}} [dict create pts_inv_std std.spice pts_inv_npts npts.spice] [split::timing 1e-6]]
+    list [regexp -all -inline -line {^X(?:shape|drive|stage|load)1 .*$} $deck] \
+        [regexp -inline -line {^Vin in 0 PULSE\(0 \{vdd\} .*$} $deck]
+} -match glob -result {{{Xshape1 in s1 vdd 0 pts_inv_std} {Xdrive1 s1 a1 vdd 0 pts_inv_std} {Xstage1 a1 y1 vdd 0 pts_inv_npts} {Xload1 y1 z1 vdd 0 pts_inv_std}} {{Vin in 0 PULSE(0 {vdd} 2e-06 *}}}
+
 # REPORT READER
 
 test split-4.1 {the reader returns every row at both corners with its verdict} -body {
@@ -152,6 +204,30 @@ test split-4.4 {a garbled delay fails} -body {
 test split-4.5 {a faster form that the delays contradict fails} -body {
     split::read_report $cases/wrong_faster.md $hand_rows
 } -returnCodes error -match glob -result {*names split faster, the delays say unsplit*}
+
+# the hand report, written to the scratch folder with its first line matching PATTERN changed
+proc report_with {name pattern replacement} {
+    set text [sim::read_text [file join $::cases report.md]]
+    if {![regsub -line -- $pattern $text $replacement text]} { error "test: $pattern matched nothing" }
+    set path [file join $::scratch $name.md]
+    set handle [open $path w]; puts -nonewline $handle $text; close $handle
+    return $path
+}
+
+test split-4.7 {a delay or difference of nan or inf fails} -body {
+    set results {}
+    foreach {name pattern replacement} {
+        nan_delay {^(\| pts_inv_std \| M1 \| keep \| )[^|]+} {\1nan }
+        inf_delay {^(\| pts_inv_std \| M1 \| keep \| [^|]+\| )[^|]+} {\1inf }
+        nan_difference {^(\| pts_inv_std \| M1 \| keep \| [^|]+\| [^|]+\| [^|]+\| )[^|]+} {\1nan }
+    } {
+        catch {split::read_report [report_with $name $pattern $replacement] $::hand_rows} message
+        lappend results $message
+    }
+    join $results \n
+} -match glob -result {*garbled split delay 'nan'
+*garbled unsplit delay 'inf'
+*has difference 'nan', the delays give*}
 
 test split-4.6 {a row the decisions do not list fails} -body {
     split::read_report $cases/report.md [lrange $hand_rows 0 0]

@@ -4,6 +4,8 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root char char.tcl]
 set scratch [file join $root build tests waveform]
+source [file join $root tests needs.tcl]
+needs drawn-core build/extracted/pts_inv_std.spice
 file mkdir $scratch
 
 proc write {name text} {
@@ -68,6 +70,13 @@ test waveform-1.11 {a share above 1 fails} -body {
 test waveform-1.12 {one point fails} -body {
     char::read_waveform [config {[[0, 0]]}]
 } -returnCodes error -match glob -result {*fewer than two points*}
+
+test waveform-1.14 {a time or share of nan or inf fails} -body {
+    lmap value {{[[0, 0], [nan, 0.5], [3, 1]]} {[[0, 0], [1, nan], [3, 1]]} {[[0, 0], [inf, 1]]} {[[0, 0], [1, 0.5], [-inf, 1]]}} {
+        catch {char::read_waveform [config $value]} message
+        regsub {^.* has } $message {}
+    }
+} -result {{'nan', which is no number} {'nan', which is no number} {'inf', which is no number} {'-inf', which is no number}}
 
 test waveform-1.13 {the project's waveform reads, with the generator's line above it} -body {
     set text [sim::read_text [file join $root signoff pts.toml]]
@@ -183,6 +192,27 @@ test waveform-3.8 {simplify keeps the worse of two points first and then needs n
 test waveform-3.9 {a garbled line of the bench's edge file fails} -body {
     char::bench_edges [write edge.txt "time v(b)\n1e-5 0.1\n2e-5 0.1 0.2\n"]
 } -returnCodes error -match glob -result {*garbled line '2e-5 0.1 0.2'*}
+
+test waveform-3.11 {an edge file line with a time or level of nan or inf fails} -body {
+    lmap line {{2e-5 nan} {nan 0.1} {2e-5 inf} {inf 0.1}} {
+        catch {char::bench_edges [write nan.txt "time v(b)\n1e-5 0.1\n$line\n"]} message
+        regsub {^.*(garbled line '[^']*').*$} $message {\1}
+    }
+} -result {{garbled line '2e-5 nan'} {garbled line 'nan 0.1'} {garbled line '2e-5 inf'} {garbled line 'inf 0.1'}}
+
+# SHARE AND SHAPE ERROR
+
+test waveform-3.12 {share_at reads a point a quarter along a segment as a quarter of its rise} -body {
+    list [char::share_at {{0 0} {1 1}} 0.25] [char::share_at {{0 0} {2 0.4} {4 1}} 3] \
+        [char::share_at {{0 0} {1 1}} -1] [char::share_at {{0 0} {1 1}} 2]
+} -result {0.25 0.7 0 1}
+
+test waveform-3.13 {the shape error of an edge against itself is 0, and against its end points by hand} -body {
+    set edge {{0 0} {0.3 0.1} {1 0.6} {2.5 1}}
+    # the line from {0 0} to {4 1} reads 0.25 at time 1, where the edge has 0.6
+    list [char::shape_error $edge $edge] [format %.4f [char::shape_error {{0 0} {1 0.6} {4 1}} {{0 0} {4 1}}]] \
+        [format %.4f [char::shape_error {{0 0} {4 1}} {{0 0} {1 0.6} {4 1}}]]
+} -result {0 0.3500 0.3500}
 
 test waveform-3.10 {an edge file with 99 samples of the falling edge fails, one with 100 passes} -body {
     set lines {}

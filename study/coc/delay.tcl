@@ -18,7 +18,7 @@ source [file join $::delay::here choice.tcl]
 # POINTS
 
 proc ::delay::number {value} {
-    expr {[string is double -strict $value] && $value > 0 && $value < Inf}
+    expr {[sim::is_number $value] && $value > 0}
 }
 
 # A point with its defaults filled in (cap 10 fF, edge normal). NEEDS lists fields that must be
@@ -155,7 +155,7 @@ proc ::delay::formula {current vdd} {
 proc ::delay::measure {measures key} {
     if {![dict exists $measures $key]} { error "delay: ngspice gave no $key" }
     set value [dict get $measures $key]
-    if {![string is double -strict $value]} { error "delay: $key is '$value', not a number" }
+    if {![sim::is_number $value]} { error "delay: $key is '$value', not a number" }
     return $value
 }
 
@@ -237,7 +237,7 @@ proc ::delay::check {results} {
     foreach result $results {
         if {[catch {dict exists $result ratio} present] || !$present} { error "delay: result '$result' has no ratio" }
         set ratio [dict get $result ratio]
-        if {![string is double -strict $ratio]} { error "delay: result has ratio '$ratio', not a number" }
+        if {![sim::is_number $ratio]} { error "delay: result has ratio '$ratio', not a number" }
         if {$ratio < $low || $ratio > $high} { lappend out $result }
     }
     return $out

@@ -162,7 +162,7 @@ proc ::ringsta::net_capacitance {path cell} {
         set line [string trim $line]
         if {$line eq "" || [string match {[*]*} $line] || [regexp -nocase {^(\.subckt|\.ends|x)\S*(\s|$)} $line]} continue
         if {![regexp -nocase {^c\S*\s+(\S+)\s+(\S+)\s+(\S+)$} $line -> first second value]
-                || ![string is double -strict $value] || $value < 0 || $first eq $second} {
+                || ![sim::is_number $value] || $value < 0 || $first eq $second} {
             error "sta: [shown $path] line $number: cannot read '$line'"
         }
         foreach net [list $first $second] {

@@ -74,7 +74,7 @@ proc ::split::read_netlist {path} {
             set ports [regexp -all -inline {\S+} $ports]
         } elseif {[string match -nocase X* $line]} {
             if {![regexp {^X\S+\s+\S+\s+\S+\s+\S+\s+\S+\s+sky130_fd_pr__(\w+)\s.*\mw=([0-9.eE+-]+)\s} "$line " -> model width]
-                || ![string is double -strict $width] || $width <= 0} {
+                || ![sim::is_number $width] || $width <= 0} {
                 error "split: $path: garbled device line: $line"
             }
             lappend devices [list $model $width]
@@ -178,7 +178,7 @@ proc ::split::liberty_delays {path cell} {
     set delays {}
     foreach table {cell_rise cell_fall} {
         if {![regexp [string cat $table {\s*\([^)]*\)\s*\{[^\}]*values\s*\(\s*"([^,"]+)}] $body -> value]
-            || ![string is double -strict [string trim $value]] || $value <= 0} {
+            || ![sim::is_number [string trim $value]] || $value <= 0} {
             error "split: $path: no $table value for $cell"
         }
         lappend delays [expr {[string trim $value] * $scale}]
@@ -273,7 +273,7 @@ proc ::split::verdicts {measures chains timing vdd} {
             set key split.$name$index
             if {![dict exists $measures $key]} { error "split: chain $index ([join $chain { in }]): ngspice gave no $name" }
             set value [dict get $measures $key]
-            if {![string is double -strict $value]} { error "split: chain $index: $name is '$value'" }
+            if {![sim::is_number $value]} { error "split: chain $index: $name is '$value'" }
             dict set figures $name $value
         }
         foreach edge {fall rise} {
@@ -306,7 +306,7 @@ proc ::split::written {seconds} {
 # equal COC.
 proc ::split::faster {split unsplit} {
     foreach value [list $split $unsplit] {
-        if {![string is double -strict $value] || $value <= 0} { error "split: delay '$value' is not a positive number" }
+        if {![sim::is_number $value] || $value <= 0} { error "split: delay '$value' is not a positive number" }
     }
     return [expr {$split < $unsplit ? "split" : "unsplit"}]
 }
@@ -471,12 +471,12 @@ proc ::split::read_report {path rows {corners {tt ss}}} {
         set key [list $cell $device $corner]
         if {[dict exists $entries $key]} { error "split: $path lists $key twice" }
         foreach {name value} [list split $split unsplit $unsplit] {
-            if {![string is double -strict $value] || $value <= 0} { error "split: $path: $key has a garbled $name delay '$value'" }
+            if {![sim::is_number $value] || $value <= 0} { error "split: $path: $key has a garbled $name delay '$value'" }
         }
         if {[faster $split $unsplit] ne $faster} { error "split: $path: $key names $faster faster, the delays say [faster $split $unsplit]" }
         set chosen [expr {[rule_form $rule] eq $faster ? "yes" : "no"}]
         if {$chose ne $chosen} { error "split: $path: $key says '$chose' where the rule chose the faster form: $chosen" }
-        if {![string is double -strict $difference] || abs($difference - [difference $split $unsplit]) > 0.006} {
+        if {![sim::is_number $difference] || abs($difference - [difference $split $unsplit]) > 0.006} {
             error "split: $path: $key has difference '$difference', the delays give [difference $split $unsplit]"
         }
         dict set entries $key [dict create rule $rule split $split unsplit $unsplit faster $faster difference $difference chose $chose]

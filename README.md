@@ -61,7 +61,7 @@ The rings' Verilog models take their period from the committed `results/rings.ts
 | `signoff/` | `pts.toml`, the locked `pts.limits.toml`, the per-stage cell lists, the benches, `pending` |
 | `results/` | short reports, in which every figure names the run that made it |
 | `doc/` | the slice conventions (`slice.md`), the cells and their rules (`cells.md`) and the review table (`design_review.rst`) |
-| `tests/` | tcltest suites (`tclsh tests/all.tcl`), with their inputs under `tests/cases/` and planted faults under `tests/faults/` |
+| `tests/` | tcltest suites (`tclsh tests/all.tcl` runs them side by side, one per core), with their inputs under `tests/cases/` and planted faults under `tests/faults/`. A suite that reads the build stops at once on a fresh tree and names the make target it needs |
 
 ## Adding a cell
 
