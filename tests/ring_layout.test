@@ -2,7 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root magic lib ring.tcl]
+source [file join $root magic lib kitrow.tcl]
 
 # The stand-in LEFs are written under build, never in the tree.
 # tcltest skips the command line once a suite sets an option itself, so the arguments (-verbose
@@ -270,5 +270,67 @@ test plan-missing-pin "a slice pin with no net in the ring is an error" -body {
     dict set info pts_inv_std shapes B met1 [list [pin_at 0.46]]
     ::pts::ring::plan pts_inv_std $info
 } -returnCodes error -match glob -result "pts::ring: x* has no net for pin B of pts_inv_std"
+
+# REFERENCE RING
+# These read the built layout (make build/mag/pts_ring_hd.mag) and the committed LEF.
+
+# kit cells placed in a Magic layout as {kind instance x y mirrored}, x the left edge in um
+proc placed_kit_cells {path kit} {
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^magscale (\d+) (\d+)$} $text -> numerator denominator]} { error "$path has no magscale" }
+    set unit [expr {$::pts::kitrow::lambda_um * $numerator / double($denominator)}]
+    set kinds [dict create]
+    dict for {kind cell} $kit { dict set kinds [dict get $cell name] $kind }
+    set cells {}
+    foreach {- name instance a c f} [regexp -all -inline -line {^use (\S+) +(\S+).*\n(?:timestamp .*\n)?transform (-?1) 0 (-?\d+) 0 1 (-?\d+)$} $text] {
+        if {![dict exists $kinds $name]} continue
+        set kind [dict get $kinds $name]
+        set x [expr {$c * $unit}]
+        if {$a < 0} { set x [expr {$x - [dict get $kit $kind width]}] }
+        lappend cells [list $kind $instance [::pts::snap $x] [::pts::snap [expr {$f * $unit}]] [expr {$a < 0}]]
+    }
+    return $cells
+}
+
+proc built_kit {} {
+    set kit [dict create]
+    foreach {kind name} {inverter sky130_fd_sc_hd__inv_1 enable sky130_fd_sc_hd__nand2_1 tap sky130_fd_sc_hd__tapvpwrvgnd_1} {
+        dict set kit $kind [::pts::kitrow::read_mag [::pts::kitrow::mag_path $name]]
+    }
+    return $kit
+}
+
+test hd-instances "the reference ring's layout holds the kit's nand2_1 as x0, 18 inv_1 and 4 taps beside the divider" -body {
+    set handle [open [file join $root build mag pts_ring_hd.mag] r]
+    set text [read $handle]
+    close $handle
+    set counts [dict create]
+    foreach {- name} [regexp -all -inline -line {^use (\S+) } $text] { dict incr counts $name }
+    list [regexp -inline -line {^use \S+ +x0\M} $text] [lsort -stride 2 $counts]
+} -result {{{use sky130_fd_sc_hd__nand2_1  x0}} {pts_inv_min 1 pts_inv_std 1 pts_tff 4 sky130_fd_sc_hd__inv_1 18 sky130_fd_sc_hd__nand2_1 1 sky130_fd_sc_hd__tapvpwrvgnd_1 4}}
+
+test hd-placed "x0 sits at the left end of the lower row, x18 beside it mirrored" -body {
+    set cells [placed_kit_cells [file join $root build mag pts_ring_hd.mag] [built_kit]]
+    list [lsearch -inline -index 1 $cells x0] [lsearch -inline -index 1 $cells x18]
+} -result {{enable x0 1.38 0.24 0} {inverter x18 2.76 0.24 1}}
+
+test hd-reach "every kit cell of the built layout lies within reach of a tap of its row" -body {
+    set kit [built_kit]
+    set cells [placed_kit_cells [file join $root build mag pts_ring_hd.mag] $kit]
+    list [llength $cells] [::pts::kitrow::tap_distance [dict create cells $cells kit $kit]]
+} -result {23 6.71}
+
+test hd-reach-no-taps "the built layout's kit cells without their taps fail" -body {
+    set kit [built_kit]
+    set cells [lsearch -all -inline -not -index 0 [placed_kit_cells [file join $root build mag pts_ring_hd.mag] $kit] tap]
+    ::pts::kitrow::tap_distance [dict create cells $cells kit $kit]
+} -returnCodes error -result "pts::kitrow: the row of x0 has no tap"
+
+test hd-lef "the committed LEF: 80.96 um wide, EN a met1 strip over x0's B" -body {
+    set view [::pts::read_lef [file join $root lef pts_ring_hd.lef]]
+    list [dict get $view width] [lsort [dict keys [dict get $view shapes]]] [dict get $view shapes EN met1]
+} -result {80.96 {EN OBS TAP VDD VDD_DIV VSS} {{1.490 0.620 1.720 2.580}}}
 
 cleanupTests

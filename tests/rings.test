@@ -420,6 +420,11 @@ test rings-2.14 {spec rows give their figure with name and figure in either orde
     rings::spec_rows [list $path]
 } -result {a ring_a.x c ring_c.x}
 
+test rings-2.15 {the library rings' enable is pts_nand2_en, the reference ring's the kit's nand2_1 beside its inverters} -body {
+    list [regexp {A library ring's stages are the enable NAND2 `pts_nand2_en` and 18 inverters of one sizing\.} $text] \
+        [regexp {`pts_ring_hd` is the reference ring, whose stages are the kit's cells alone: `sky130_fd_sc_hd__nand2_1` as its enable and 18 `sky130_fd_sc_hd__inv_1`\.} $text]
+} -result {1 1}
+
 # FAILURES
 
 # A failed report leaves the files of the run before it as they were.

@@ -4,22 +4,21 @@ K {}
 V {}
 S {}
 E {}
-T {pts_ring_hd: the reference ring. The enable NAND2 x0 and 18 of the kit's sky130_fd_sc_hd__inv_1 close a 19-stage ring
-(r0 to r18, r18 back to x0's A), each kit inverter with VPWR = VPB = VDD and VGND = VNB = VSS.
+T {pts_ring_hd: the reference ring, every stage one of the kit's cells on VDD. The kit's sky130_fd_sc_hd__nand2_1 x0
+(A = r18, B = EN, Y = r0) and 18 of the kit's sky130_fd_sc_hd__inv_1 close a 19-stage ring (r0 to r18), each kit cell
+with VPWR = VPB = VDD and VGND = VNB = VSS.
 xb1, the least inverter, takes r18 onto clkb and xb2 buffers that onto clk. Four pts_tff (RESET tied low) divide clk by 16 onto TAP, all on VDD_DIV.
-The layout (magic/cells/pts_ring_hd.tcl) runs x1 to x9 along an upper kit row and x10 to x18 back along a lower one.
+The layout (magic/cells/pts_ring_hd.tcl) puts x0 at the left end of a lower kit row, runs x1 to x9 along an upper row and x10 to x18 back along the lower one.
 The kit's tap cells hold no device, so they have no instance here. Our slices' symbols are named from the project root.} 0 -800 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -560 0 0 {name=p1 lab=EN}
 C {devices/opin.sym} -120 -520 0 0 {name=p2 lab=TAP}
 C {devices/iopin.sym} -200 -480 0 0 {name=p3 lab=VDD}
 C {devices/iopin.sym} -200 -440 0 0 {name=p4 lab=VDD_DIV}
 C {devices/iopin.sym} -200 -400 0 0 {name=p5 lab=VSS}
-C {xschem/pts_nand2_en.sym} 0 -360 0 0 {name=x0}
-C {devices/lab_pin.sym} -40 -360 0 0 {name=l1 sig_type=std_logic lab=r18}
-C {devices/lab_pin.sym} -40 -340 0 0 {name=l2 sig_type=std_logic lab=EN}
-C {devices/lab_pin.sym} 40 -360 2 0 {name=l3 sig_type=std_logic lab=r0}
-C {devices/lab_pin.sym} 0 -400 3 0 {name=l4 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 0 -320 1 0 {name=l5 sig_type=std_logic lab=VSS}
+C {sky130_stdcells/nand2_1.sym} 0 -360 0 0 {name=x0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -60 -380 0 0 {name=l1 sig_type=std_logic lab=r18}
+C {devices/lab_pin.sym} -60 -340 0 0 {name=l2 sig_type=std_logic lab=EN}
+C {devices/lab_pin.sym} 60 -360 2 0 {name=l3 sig_type=std_logic lab=r0}
 C {sky130_stdcells/inv_1.sym} 200 -360 0 0 {name=x1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 160 -360 0 0 {name=l6 sig_type=std_logic lab=r0}
 C {devices/lab_pin.sym} 240 -360 2 0 {name=l7 sig_type=std_logic lab=r1}

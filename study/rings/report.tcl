@@ -198,10 +198,12 @@ proc ::rings::report_text {measures predictions rings run state sta_path} {
         measured every figure below $netlist_text, and from the Liberty prediction `[shown $sta_path]`\
         (commit [ringsta::table_commit $sta_path]).\
         Bench logs: `[shown [file join [dict get $run folder] spec]]/BENCH/CORNER/run.log`." ""
-    lappend lines "Each ring has 19 stages, the enable NAND2 `pts_nand2_en` and 18 inverters of one sizing, and a\
-        divide-by-16 tap of four `pts_tff` behind a tap buffer `pts_inv_min` and a clock buffer `pts_inv_std`. The divider has its own supply (VDD_DIV),\
+    lappend lines "Each ring has 19 stages and a divide-by-16 tap of four `pts_tff` behind a tap buffer `pts_inv_min`\
+        and a clock buffer `pts_inv_std`. A library ring's stages are the enable NAND2 `pts_nand2_en` and 18\
+        inverters of one sizing. The divider has its own supply (VDD_DIV),\
         so the ring's energy per cycle is read from VDD alone, with the divider's beside it. `$kit` is the\
-        reference ring of the kit's `sky130_fd_sc_hd__inv_1`. The benches run at 0.3 V and 25 °C." ""
+        reference ring, whose stages are the kit's cells alone: `sky130_fd_sc_hd__nand2_1` as its enable and 18\
+        `sky130_fd_sc_hd__inv_1`. The benches run at 0.3 V and 25 °C." ""
 
     # frequency and energy
     lappend lines "## Frequency and energy" ""
