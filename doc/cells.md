@@ -17,7 +17,7 @@ A cell that is not built yet has a `brief:cell:` row in `signoff/pending`. A rul
 | `pts_abut_nand2` | abutment array of `pts_inv_std` and `pts_nand2_en`, 4.14 um wide, ports A0 A1 EN1 Y0 Y1 VDD VSS | as above, with drc of the shared edge | built |
 | `pts_tff` | toggle flop with asynchronous reset, the divider's stage (below), 15.18 um wide | drc, lvs, pex, lef, original, logic, liberty (clock-to-Q, clear, recovery, removal, pulse widths), arcs, rebuilt, the own finger check | built |
 | `pts_ring_std`, `_ppts`, `_npts`, `_pnpts`, `_opt` | 19 stages (`pts_nand2_en` and 18 inverters of one sizing) and a divide-by-16 tap of four `pts_tff` behind two buffers on its own supply pin VDD_DIV (below); 92.46, 100.74, 150.42, 150.42 and 100.74 um wide | drc, lvs, pex, lef, original, the own finger check, bench `ring_V` (divide ratio, tap swing, stopped swing), rebuilt | built |
-| `pts_ring_hd` | the reference: `pts_nand2_en`, 18 × sky130_fd_sc_hd__inv_1 instanced from the kit with its tap cells, and the same divider, 82.34 um wide | as above | built |
+| `pts_ring_hd` | the reference: sky130_fd_sc_hd__nand2_1 as the enable and 18 × sky130_fd_sc_hd__inv_1, instanced from the kit with its tap cells so that every device on VDD is the kit's, and the same divider, 80.96 um wide | as above | built |
 | `pts_dff_det_std`, `pts_dff_det_opt`, `pts_dff_det2` | transmission-gate dual-edge flops, the 2-bit one sharing its clock inverters | logic, arcs, own constraint check | not built |
 | `pts_mux4_tg` | 4:1 transmission-gate output-select mux, buffered output | logic, arcs | not built |
 | `pts_tie` | tie-high and tie-low | logic | not built |
@@ -70,8 +70,8 @@ are EN, TAP, VDD, VDD_DIV and VSS.
 
 | instance | cell | pins | supply |
 |---|---|---|---|
-| x0 | `pts_nand2_en` | A = r18, EN, Y = r0 | VDD |
-| x1 … x18 | the sizing's inverter | A = r(i−1), Y = ri | VDD |
+| x0 | `pts_nand2_en` (the kit's sky130_fd_sc_hd__nand2_1 in `pts_ring_hd`, with B = EN) | A = r18, EN, Y = r0 | VDD |
+| x1 … x18 | the sizing's inverter (the kit's sky130_fd_sc_hd__inv_1 in `pts_ring_hd`) | A = r(i−1), Y = ri | VDD |
 | xb1 | `pts_inv_min`, the tap buffer | A = r18, Y = clkb | VDD_DIV |
 | xb2 | `pts_inv_std`, the clock buffer | A = clkb, Y = clk | VDD_DIV |
 | xd1 … xd4 | `pts_tff`, RESET tied to VSS | CLK = clk, q1, q2, q3; Q = q1, q2, q3, TAP | VDD_DIV |
@@ -93,14 +93,32 @@ have separate straps and nwells, 3 P = 1.38 um apart (nwell.2a is 1.27 um), and 
 the gap. The flop chain runs on met2 at y = 0.75 um, below the flops' own tracks, and each RESET strip
 drops into the VSS strap. `magic/lib/ring.tcl` holds these procedures.
 
-The reference ring `pts_ring_hd` places the kit's cells in two rows of nine inside the slice height:
-x1 … x9 run left to right along the upper row, and x10 … x18 run back along the lower row, mirrored.
+The reference ring `pts_ring_hd` is built of the kit's cells alone on VDD, so that its energy per cycle
+is the kit's own. With `pts_nand2_en` as its enable the ring drew 22.38 fJ a cycle at tt (the run of
+cbeb2ce), most of it in the NAND2, which leaked over the long period and conducted through the slow kit
+edges (the design review, finding C1). Its enable is sky130_fd_sc_hd__nand2_1 (A = r18, B = EN, Y = r0), and
+the kit's cells sit in two rows inside the slice height. x0 is placed at the left end of the lower row.
+x1 … x9 run left to right along the upper row, and x10 … x18 run back along the lower row, mirrored,
+so that x18's Y meets x0's A on a met1 jumper like any other pair in a row. The upper row is one cell
+shorter and ends flush with the lower row on the right, so r0 (from x0's Y to x1's A) and r9 at the
+turn cross between the rows on short met2 risers. r18 also leaves x18 on a met2 spine under the lower
+row to the tap buffer, and EN is a met1 strip over the NAND2's B.
+
 The lower row's VGND rail lies on the VSS strap and the upper row's VPWR on the VDD strap, and the two
-inner rails leave at opposite ends to the VSS and VDD strips. Each row has a
-sky130_fd_sc_hd__tapvpwrvgnd_1 at both ends, so no kit diffusion is more than 6.30 um from a tap, well
+inner rails leave at opposite ends to the VSS and VDD strips. The upper row's nwell is carried on to
+the slice's left edge, so that it merges with the nwell of a slice abutting there. Each row has a
+sky130_fd_sc_hd__tapvpwrvgnd_1 at both ends, so no kit diffusion is more than 6.71 um from a tap, well
 inside the kit's tap distance of 13 um. The divider's nwell is 4 P from the kit's, because the kit's
-nwell reaches 0.19 um past its row. `magic/lib/kitrow.tcl` holds the kit row. The kit's inv_1 has a
+nwell reaches 0.19 um past its row. `magic/lib/kitrow.tcl` holds the kit rows. The kit's inv_1 has a
 pfet_01v8_hvt pull-up, so this ring is about 90 times slower than `pts_ring_std` at 0.3 V.
+
+We ran bench `ring_hd` on the extracted netlist at commit b6bbf8e (`signoff sim signoff/pts.toml ring_hd
+--corner tt`, and `--corner ss`):
+
+| corner | period (us) | divide ratio | ring energy (fJ/cycle) | divider energy (fJ/cycle) |
+|---|---:|---:|---:|---:|
+| tt | 5066 | 16.00 | 7.254 | 217.4 |
+| ss | 36100 | 16.00 | 7.703 | 271.4 |
 
 Stage 3 of `make test` judges the rings, although the plan lists them with the central cells of
 stage 1, because each ring holds the toggle flop of stage 2.
