@@ -434,12 +434,17 @@ test rings-2.14 {spec rows give their figure with name and figure in either orde
     rings::spec_rows [list $path]
 } -result {a ring_a.x c ring_c.x}
 
-test rings-2.15 {edges on the tap path against each pin's max_transition, all within} -body {
+test rings-2.15 {the library rings' enable is pts_nand2_en, the reference ring's the kit's nand2_1 beside its inverters} -body {
+    list [regexp {A library ring's stages are the enable NAND2 `pts_nand2_en` and 18 inverters of one sizing\.} $text] \
+        [regexp {`pts_ring_hd` is the reference ring, whose stages are the kit's cells alone: `sky130_fd_sc_hd__nand2_1` as its enable and 18 `sky130_fd_sc_hd__inv_1`, with the same tap buffer and divider on VDD_DIV\.} $text]
+} -result {1 1}
+
+test rings-2.16 {edges on the tap path against each pin's max_transition, all within} -body {
     list [lrange [table_rows $text "Edges on the tap and clock path"] 0 1] [lrange [table_rows $text "Edges on the tap and clock path"] end end] \
         [regexp -inline -line {^Every edge is within its limit\.$} $text]
 } -result {{{| pts_ring_std | tt | 2.000 | 700.0 | 5.000 | 62.50 | 3.000 | 40.00 | yes |} {| pts_ring_std | ss | 6.000 | 5000 | 40.00 | 800.0 | 20.00 | 150.0 | yes |}} {{| pts_ring_hd | ss | 4100 | 5000 | 600.0 | 800.0 | 140.0 | 150.0 | yes |}} {{Every edge is within its limit.}}}
 
-test rings-2.16 {an edge at its limit is within, one just past it is named, at either pin} -body {
+test rings-2.17 {an edge at its limit is within, one just past it is named, at either pin} -body {
     set results {}
     foreach {figure corner value} {edge_tff_clk_us ss 150.0 edge_tff_clk_us ss 150.2 edge_inv_std_a_us tt 62.6} {
         set md [report [make_run edge [list [list ring_hd $corner $figure $value]]] edge]
