@@ -31,15 +31,19 @@ $(error sim/cells.tcl lists no core cell)
 endif
 
 MAGIC_LIB := $(wildcard magic/lib/*.tcl)
+# The study writes here. Its committed reports in results/ are written only by `make results`,
+# and tests/results.test compares the two.
+STUDY_OUT := build/study
 SIM := sim/sim.tcl
 CELL_LIST := cells.tsv sim/cells.tcl
 CHAR := char/char.tcl char/waveform.tcl char/liberty.tcl char/grid.tcl $(SIM) $(CELL_LIST) signoff/pts.toml signoff/pts.limits.toml
 
-.PHONY: all schematics layouts extracted lib lef verilog views study plots split test tests \
+.PHONY: all schematics layouts extracted lib lef verilog views study plots split results test tests \
         drawn-core char-core judge-core drawn-seq char-seq judge-seq drawn-more judge-more judge-all \
         fingers fingers-core fingers-seq fingers-more rings-report pending clean
 
-all: lib lef verilog study results/split.md
+# every listed cell's netlist, layout, extraction and views, and the study, all under build/
+all: schematics layouts extracted lib lef verilog study $(STUDY_OUT)/split.md
 
 # NETLISTS AND LAYOUTS
 
@@ -123,23 +127,32 @@ views: lib lef verilog
 
 # STUDY
 
-COC := results/coc_tt.csv results/coc_ss.csv results/coc.md
+COC := $(STUDY_OUT)/coc_tt.csv $(STUDY_OUT)/coc_ss.csv $(STUDY_OUT)/coc.md
 RULE := study/rule/standard.tcl study/rule/rule.tcl study/rule/effort.tcl
 $(COC) &: study/coc/sweep.tcl study/coc/choice.tcl study/coc/delay.tcl $(RULE) $(SIM) signoff/pts.toml signoff/pts.limits.toml
 	tclsh study/coc/sweep.tcl
 
-results/decisions.tsv: study/rule/decisions.tcl $(RULE) study/coc/choice.tcl results/coc_tt.csv results/coc_ss.csv
-	tclsh study/rule/decisions.tcl
+$(STUDY_OUT)/decisions.tsv: study/rule/decisions.tcl $(RULE) study/coc/choice.tcl $(STUDY_OUT)/coc_tt.csv $(STUDY_OUT)/coc_ss.csv
+	tclsh study/rule/decisions.tcl -tables $(STUDY_OUT)
 
-study: $(COC) results/decisions.tsv
+study: $(COC) $(STUDY_OUT)/decisions.tsv
 
-# split against unsplit, one stage of each decisions row on the extracted netlists
+# Split against unsplit, one stage of each decisions row on the extracted netlists. The cells are
+# drawn from the committed decisions, so the split reads those and not the build's own.
 SPLIT := study/split/split.tcl results/decisions.tsv liberty/pts_tt.lib liberty/pts_ss.lib $(CELLS_core:%=build/extracted/%.spice) $(SIM) signoff/pts.toml signoff/pts.limits.toml
-results/split.md: $(SPLIT)
+$(STUDY_OUT)/split.md: $(SPLIT)
 	tclsh study/split/split.tcl
 
 split: $(SPLIT)
 	tclsh study/split/split.tcl
+
+# the one target that writes the study's committed reports, from a fresh run of a clean commit
+STUDY_REPORTS := coc.md coc_tt.csv coc_ss.csv decisions.tsv split.md
+results:
+	tclsh study/results.tcl check-tree
+	rm -f $(STUDY_REPORTS:%=$(STUDY_OUT)/%)
+	$(MAKE) --no-print-directory $(STUDY_REPORTS:%=$(STUDY_OUT)/%)
+	tclsh study/results.tcl publish
 
 # RINGS
 
@@ -154,9 +167,9 @@ rings-report: build/rings/sta.tsv study/rings/report.tcl $(RING_STUDY) signoff/p
 	mkdir -p $(RINGS_OUT)
 	tclsh study/rings/report.tcl -md $(RINGS_OUT)/rings.md -tsv $(RINGS_OUT)/rings.tsv
 
-# COC against W, one PNG per corner under build/plots (not committed)
-plots: study/coc/plot.tcl results/coc_tt.csv results/coc_ss.csv
-	tclsh study/coc/plot.tcl
+# COC against W of the build's tables, one PNG per corner under build/plots
+plots: study/coc/plot.tcl $(STUDY_OUT)/coc_tt.csv $(STUDY_OUT)/coc_ss.csv
+	tclsh study/coc/plot.tcl -tables $(STUDY_OUT)
 
 # TESTS AND SIGN-OFF
 

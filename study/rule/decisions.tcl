@@ -139,7 +139,7 @@ proc ::decisions::write {tables_dir out} {
 proc ::decisions::main {arguments} {
     variable root
     set tables_dir [file join $root results]
-    set out [file join $root results decisions.tsv]
+    set out [file join $root build study decisions.tsv]
     if {[llength $arguments] % 2} { error "decisions: usage: tclsh study/rule/decisions.tcl ?-tables DIR? ?-out PATH?" }
     foreach {option value} $arguments {
         switch -- $option {

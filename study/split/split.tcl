@@ -503,7 +503,7 @@ proc ::split::main {arguments} {
     variable corners
     set start [clock milliseconds]
     set decisions [file join $root results decisions.tsv]
-    set out [file join $root results split.md]
+    set out [file join $root build study split.md]
     set folder [file join $root build split]
     set usage "split: usage: tclsh study/split/split.tcl ?-decisions PATH? ?-out PATH? ?-folder DIR?"
     if {[llength $arguments] % 2} { error $usage }

@@ -13,13 +13,22 @@ A SKY130 subthreshold cell library for a shuttle test corner. At 0.3 V, does spl
 
 ## Commands
 
-    make          # every view under build/ (netlists, layouts, extraction, Liberty, LEF, Verilog) and the study's reports
-    make plots    # COC against W at tt and ss as PNG under build/plots (gnuplot)
-    make views    # copies build/lib, build/lef and build/verilog into the committed liberty/, lef/ and verilog/
-    make rings-report   # results/rings.md and results/rings.tsv from the last whole signoff run's benches
-    make test     # make, sign-off per stage and whole, signoff/pending and the own tests, ending with 'N passed, N failed'
+| command | writes |
+|---|---|
+| `make` | every listed cell's netlist, layout and extraction, the Liberty, LEF and Verilog views under `build/`, and the study under `build/study/` (`coc.md`, `coc_tt.csv`, `coc_ss.csv`, `decisions.tsv`, `split.md`) |
+| `make plots` | COC against W of the build's tables at tt and ss, as PNG under `build/plots/` (gnuplot) |
+| `make views` | the committed `liberty/`, `lef/` and `verilog/`, copied from `build/lib`, `build/lef` and `build/verilog` |
+| `make results` | the study's committed reports in `results/` (the five files of `build/study/`), from a fresh run of the study |
+| `make rings-report` | `results/rings.md` and `results/rings.tsv`, from the benches of the last whole signoff run |
+| `make test` | what `make` writes, sign-off per stage and whole under `build/signoff/`, the ring report under `build/rings/` and the own tests' summary, ending with 'N passed, N failed' |
 
-`make test` is the test command, and `.ci/run` installs what is missing and calls it. Only `make views` writes the committed view folders, so commit them after it.
+`make test` is the test command, and `.ci/run` installs what is missing and calls it. Only `make views`, `make results` and `make rings-report` write tracked files, so `git status` stays clean after `make` and `make test`.
+
+A build never changes its own inputs. The cells are drawn from the committed `results/decisions.tsv`, so the finger check, the size tests and the split study read that file, and the size and rule tests read the committed `results/coc_tt.csv` and `results/coc_ss.csv`. The build's rule runs on the build's own tables and writes `build/study/decisions.tsv`, which no other step reads. `tests/results.test` compares every figure of `build/study/` with the committed report and fails when one differs by more than 0.5% of the committed figure, or when any text differs. Lines that name the run (commit, command, wall time) are not compared.
+
+### Regenerating a committed report
+
+The study's reports are regenerated with `make results` in a clean clone of the commit, after `make`. It refuses a work tree with uncommitted changes. It then runs the sweep, the rule and the split again under `build/study/`, checks that every report names that commit, and copies the five files into `results/`, where they are committed together. The split reads the committed decisions, so when the decisions change, the cells are redrawn to follow them and `make results` is run once more.
 
 The rings' Verilog models take their period from the committed `results/rings.tsv`, so it comes from an earlier run and is never rewritten by the run that judges them. `make test` writes its ring report under `build/rings/`. After a change that moves the rings, run `signoff run signoff/pts.toml` (or `--only spec,goals`) on a clean clone of the commit, then `make rings-report`, `make verilog views`, and commit the three results.
 
@@ -59,7 +68,7 @@ The rings' Verilog models take their period from the committed `results/rings.ts
 | `char/` | the characterisers (`char.tcl` for combinational cells, `seq.tcl` for the toggle flop), the stated input edge (`waveform.tcl`), and the Liberty and Verilog writers |
 | `liberty/`, `lef/`, `verilog/` | generated views, committed, each naming its generator. `pts_tt.lib` and `pts_ss.lib` hold every cell; `pts_core_*.lib` and `pts_seq_*.lib` hold one stage's cells for that stage's sign-off run, because signoff judges every cell of the libraries it reads |
 | `signoff/` | `pts.toml`, the locked `pts.limits.toml`, the per-stage cell lists, the benches, `pending` |
-| `results/` | short reports, in which every figure names the run that made it |
+| `results/` | short reports, in which every figure names the run that made it, written only by `make results` and `make rings-report` |
 | `doc/` | the slice conventions (`slice.md`), the cells and their rules (`cells.md`) and the review table (`design_review.rst`) |
 | `tests/` | tcltest suites (`tclsh tests/all.tcl`), with their inputs under `tests/cases/` and planted faults under `tests/faults/` |
 
