@@ -212,7 +212,7 @@ proc ::results::main {arguments} {
             set differences [compare $built $committed]
             foreach difference $differences { puts $difference }
             if {[llength $differences]} {
-                error "results: [llength $differences] differences past [expr {100 * $tolerance}]% between [shown $built] and [shown $committed]"
+                error "results: [llength $differences] differences between [shown $built] and [shown $committed] (text must match, figures within [expr {100 * $tolerance}]%)"
             }
             puts "results: the figures of [shown $built] are within [expr {100 * $tolerance}]% of [shown $committed]"
         }

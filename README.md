@@ -24,7 +24,7 @@ A SKY130 subthreshold cell library for a shuttle test corner. At 0.3 V, does spl
 
 `make test` is the test command, and `.ci/run` installs what is missing and calls it. Only `make views`, `make results` and `make rings-report` write tracked files, so `git status` stays clean after `make` and `make test`.
 
-A build never changes its own inputs. The cells are drawn from the committed `results/decisions.tsv`, so the finger check, the size tests and the split study read that file, and the size and rule tests read the committed `results/coc_tt.csv` and `results/coc_ss.csv`. The build's rule runs on the build's own tables and writes `build/study/decisions.tsv`, which no other step reads. `tests/results.test` compares every figure of `build/study/` with the committed report and fails when one differs by more than 0.5% of the committed figure, or when any text differs. Lines that name the run (commit, command, wall time) are not compared.
+A build never changes its own inputs. The cells are drawn from the committed `results/decisions.tsv`, so the finger check, the size tests and the split study read that file. The tests of the sizes, the strength ratio and the rule's decisions read the committed `results/coc_tt.csv` and `results/coc_ss.csv`, which gave those decisions. The build's rule runs on the build's own tables and writes `build/study/decisions.tsv`, a report that no other step reads. `tests/results.test` compares every figure of `build/study/` with the committed report and fails when one differs by more than 0.5% of the committed figure, or when any text differs. Lines that name the run (commit, command, wall time) are not compared. `tclsh study/results.tcl compare` prints the same comparison.
 
 ### Regenerating a committed report
 
