@@ -162,7 +162,7 @@ build/rings/sta.tsv: $(RING_STUDY) liberty/pts_tt.lib liberty/pts_ss.lib $(CELLS
 
 # RINGS_OUT=build/rings writes the report beside the build instead of over the committed one
 RINGS_OUT := results
-rings-report: build/rings/sta.tsv study/rings/report.tcl $(RING_STUDY) signoff/pts.limits.toml signoff/benches.toml
+rings-report: build/rings/sta.tsv study/rings/report.tcl $(RING_STUDY) benches/ring.tcl signoff/pts.limits.toml signoff/benches.toml signoff/ring_edges.toml
 	test -s build/signoff/pts-all/report.json
 	mkdir -p $(RINGS_OUT)
 	tclsh study/rings/report.tcl -md $(RINGS_OUT)/rings.md -tsv $(RINGS_OUT)/rings.tsv
