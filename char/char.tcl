@@ -143,15 +143,16 @@ proc ::char::calibration {arc} {
 }
 
 # One session per cell and corner: a dict of the deck text and the plan, which says what each echoed
-# line means. The netlist path is as the run folder sees it.
-proc ::char::deck {cell corner info ports netlist} {
+# line means. The netlist path is as the run folder sees it. GRID defaults to the corner's shared grid.
+proc ::char::deck {cell corner info ports netlist {grid ""}} {
     variable settle
     variable steps
     variable calibration_windows
     variable power
     variable ground
     set vdd [dict get [sim::corner $corner] vdd]
-    set grid [grid $corner]
+    set shared [grid $corner]
+    if {$grid eq ""} { set grid $shared }
     set trans {}
     foreach value [dict get $grid trans_ns] { lappend trans [number [expr {$value * 1e-9}]] }
     set loads {}
@@ -180,7 +181,9 @@ proc ::char::deck {cell corner info ports netlist} {
     set load_min [lindex $loads 0]
     set load_max [lindex $loads end]
     set fastest [lindex $trans 0]
-    set window [number [expr {$calibration_windows * [lindex $trans end]}]]
+    # The calibration runs at the fastest edge, so its window follows the shared grid: a cell whose own
+    # grid reaches milliseconds would otherwise be calibrated in steps longer than its delay.
+    set window [number [expr {$calibration_windows * [lindex [dict get $shared trans_ns] end] * 1e-9}]]
 
     # circuit
     set lines {}
@@ -261,7 +264,8 @@ proc ::char::deck {cell corner info ports netlist} {
             lappend lines "    let m_t1 = m_s / 10"
             lappend lines "    let m_t2 = m_t1 + \$tr * $length + $settle * m_s"
             lappend lines "    let m_t3 = m_t2 + \$tr * $length + $settle * m_s"
-            lappend lines "    let m_tmax = m_s / $steps"
+            # A slow input edge stretches the output edge with it, so the step grows with the edge.
+            lappend lines "    let m_tmax = (m_s + \$tr) / $steps"
             lappend lines "    alterparam cl=\$cl" "    alterparam tr=\$tr" "    alterparam t1=\$&m_t1" "    alterparam t2=\$&m_t2" "    reset"
             lappend lines "    let m_tstop = m_t3 + 2 * m_tmax"
             lappend lines "    tran \$&m_tmax \$&m_tstop 0 \$&m_tmax"
@@ -286,7 +290,22 @@ proc ::char::deck {cell corner info ports netlist} {
         }
     }
     lappend lines ".endc" ".end"
-    return [dict create deck [join $lines \n] plan $plan vdd $vdd trans $trans loads $loads crossing [edge_crossing]]
+    return [dict create deck [join $lines \n] plan $plan vdd $vdd trans $trans loads $loads crossing [edge_crossing] \
+        capacitance_points [shared_points $grid $shared]]
+}
+
+# Indices of the transitions that a grid shares with the corner's shared grid. Pin capacitance is
+# the mean over these alone, because the charge drawn before a slow edge's crossing grows with the
+# edge, and a cell's longer grid would otherwise move its capacitance.
+proc ::char::shared_points {grid shared} {
+    set result {}
+    set index 0
+    foreach value [dict get $grid trans_ns] {
+        if {$value in [dict get $shared trans_ns]} { lappend result $index }
+        incr index
+    }
+    if {![llength $result]} { error "char: the grid shares no transition with the corner's shared grid" }
+    return $result
 }
 
 # REDUCTION
@@ -401,8 +420,10 @@ proc ::char::reduce {cell corner info run out} {
                 # Capacitance is the pin charge up to the pin's 50% crossing, over half the swing. Charge drawn
                 # later flows through the coupling to the output (gate-drain overlap and wiring) while this cell's
                 # output swings, so it slows neither the driving cell's delay nor its transition.
-                lappend rise_caps [expr {-$charge1 / ($vdd / 2.0)}]
-                lappend fall_caps [expr {$charge2 / ($vdd / 2.0)}]
+                if {$it in [dict get $run capacitance_points]} {
+                    lappend rise_caps [expr {-$charge1 / ($vdd / 2.0)}]
+                    lappend fall_caps [expr {$charge2 / ($vdd / 2.0)}]
+                }
             }
         }
         lappend sides [dict create pin $pin out [dict get $entry out] state $state sense [dict get $entry sense] grid $grid \
@@ -435,7 +456,24 @@ proc ::char::reduce {cell corner info run out} {
     }
 
     return [dict create cell $cell corner $corner vdd $vdd inputs $inputs outputs [dict get $info outputs] \
-        functions [dict get $info functions] trans $trans loads $loads leakage $leakage caps $caps arcs $arcs]
+        functions [dict get $info functions] trans $trans loads $loads leakage $leakage caps $caps arcs $arcs \
+        limits [limits $inputs [dict get $info outputs] $trans $loads]]
+}
+
+# design rules: every input to the largest transition, every output to the largest load
+proc ::char::limits {inputs outputs trans loads} {
+    set result [dict create max_transition {} max_capacitance {}]
+    foreach pin $inputs { dict set result max_transition $pin [lindex $trans end] }
+    foreach pin $outputs { dict set result max_capacitance $pin [lindex $loads end] }
+    return $result
+}
+
+proc ::char::limit_lines {limits} {
+    set lines {}
+    foreach key {max_transition max_capacitance} {
+        dict for {pin value} [dict get $limits $key] { lappend lines "$key\t$pin\t[number $value]" }
+    }
+    return $lines
 }
 
 # RECORD
@@ -449,6 +487,7 @@ proc ::char::record_text {record seconds} {
     lappend lines "trans\t[join [dict get $record trans] { }]" "loads\t[join [dict get $record loads] { }]"
     dict for {when value} [dict get $record leakage] { lappend lines "leakage\t$when\t[number $value]" }
     dict for {pin cap} [dict get $record caps] { lappend lines "capacitance\t$pin\t[number [dict get $cap rise]]\t[number [dict get $cap fall]]" }
+    lappend lines {*}[limit_lines [dict get $record limits]]
     lappend lines "# arc\tpin\toutput\tsense\ttrans index\tload index\tedge\tdelay\ttransition\tinternal energy"
     foreach arc [dict get $record arcs] {
         dict for {it row} [dict get $arc grid] {
@@ -485,7 +524,7 @@ proc ::char::main {arguments} {
     set info [cells::cell $cell]
     set folder [file join $root build char $corner $cell]
     set ports [ports [file join $root $netlist] $cell]
-    set run [deck $cell $corner $info $ports [relative [file join $root $netlist] $folder]]
+    set run [deck $cell $corner $info $ports [relative [file join $root $netlist] $folder] [grid $corner $cell]]
 
     set start [clock milliseconds]
     set out [sim::run [dict get $run deck] $folder]

@@ -7,17 +7,34 @@ namespace eval ::char {
         tt {trans_ns {100 500 2500 12500} load_ff {5 15 35 80}}
         ss {trans_ns {320 1600 8000 40000} load_ff {5 15 35 80}}
     }
+
+    # The cells of the rings' tap path carry the shared transitions on in steps of 5 until they pass
+    # the slowest edge that a ring bench gives their inputs ("Cells of the first release", section
+    # "Design rules").
+    variable longer {
+        pts_inv_min {tt {62500 312500 1562500} ss {200000 1000000 5000000}}
+        pts_inv_std {tt {62500 312500} ss {200000 1000000}}
+        pts_tff {tt {62500} ss {200000}}
+    }
 }
 
-# each index a rising list of positive numbers
-proc ::char::grid {corner} {
+# The shared grid of a corner, or with CELL that cell's own. Each index is a rising list of
+# positive numbers.
+proc ::char::grid {corner {cell ""}} {
     variable grids
+    variable longer
     if {![dict exists $grids $corner]} { error "char: no index grid for corner $corner" }
     set grid [dict get $grids $corner]
+    if {$cell ne "" && [dict exists $longer $cell]} {
+        if {![dict exists $longer $cell $corner]} { error "char: $cell has longer transitions, but none at corner $corner" }
+        dict lappend grid trans_ns {*}[dict get $longer $cell $corner]
+    }
     foreach key {trans_ns load_ff} {
         set previous 0
         foreach value [dict get $grid $key] {
-            if {![string is double -strict $value] || $value <= $previous} { error "char: grid $corner $key is not a rising list of positive numbers" }
+            if {![string is double -strict $value] || $value <= $previous} {
+                error "char: grid $corner[expr {$cell eq "" ? "" : " of $cell"}] $key is not a rising list of positive numbers"
+            }
             set previous $value
         }
     }

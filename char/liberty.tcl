@@ -8,6 +8,10 @@ namespace eval ::liberty {
     # 500 ns transition, the grid value nearest the fall transition of pts_inv_std at fan-out 1
     # (0.54 us), and a 15 fF load, fan-out 3 of pts_inv_std. Neither index is at the edge of its table.
     variable verilog_point {1 1}
+    # A clock pin's max_transition lies at least this share below the slowest clock edge at which its
+    # flop still toggled once a cycle. That edge is found with the stated input edge on the nominal
+    # netlist, while a real driver's edge has its own shape and every device its own mismatch.
+    variable clock_guard 0.2
 }
 source [file join $::liberty::root sim sim.tcl]
 source [file join $::liberty::root sim cells.tcl]
@@ -74,13 +78,19 @@ proc ::liberty::common_field {record_name key fields where} {
             dict set record caps [lindex $fields 1] [dict create \
                 rise [number [lindex $fields 2] "$where: capacitance"] fall [number [lindex $fields 3] "$where: capacitance"]]
         }
+        max_transition - max_capacitance {
+            if {[llength $fields] != 3} { error "liberty: $where: garbled $key" }
+            set value [number [lindex $fields 2] "$where: $key"]
+            if {!($value > 0 && $value < Inf)} { error "liberty: $where: $key $value is not a positive number" }
+            dict set record limits $key [lindex $fields 1] $value
+        }
         default { return 0 }
     }
     return 1
 }
 
 proc ::liberty::read_record {path} {
-    set record [dict create arcs {} functions {} leakage {} caps {}]
+    set record [dict create arcs {} functions {} leakage {} caps {} limits {}]
     set seen {}
     foreach {where key fields} [record_lines $path] {
         switch -- $key {
@@ -103,7 +113,7 @@ proc ::liberty::read_record {path} {
         }
         lappend seen $key
     }
-    foreach key {cell corner vdd inputs outputs trans loads function leakage capacitance arc} {
+    foreach key {cell corner vdd inputs outputs trans loads function leakage capacitance max_transition max_capacitance arc} {
         if {$key ni $seen} { error "liberty: $path has no $key" }
     }
 
@@ -126,7 +136,54 @@ proc ::liberty::read_record {path} {
     set states [dict size [dict get $record leakage]]
     set want [expr {1 << [llength [dict get $record inputs]]}]
     if {$states != $want} { error "liberty: $path: $states leakage states, want $want" }
+    limit_pins $record $path
     return $record
+}
+
+# DESIGN RULES
+
+# every input with a max_transition and every output with a max_capacitance, and no other pin
+proc ::liberty::limit_pins {record path} {
+    foreach {key pins} [list max_transition [dict get $record inputs] max_capacitance [dict get $record outputs]] {
+        foreach pin $pins {
+            if {![dict exists $record limits $key $pin]} { error "liberty: $path: $pin has no $key" }
+        }
+        foreach pin [dict keys [dict get $record limits $key]] {
+            if {$pin ni $pins} { error "liberty: $path: $key of $pin, which is no [expr {$key eq "max_transition" ? "input" : "output"}]" }
+        }
+    }
+}
+
+# Every limit lies within its characterised range, and a clock's at least the guard below the slowest
+# edge at which its flop still worked.
+proc ::liberty::check_limits {record} {
+    variable clock_guard
+    set cell [dict get $record cell]
+    foreach {key index unit scale} [list max_transition trans ns 1e9 max_capacitance loads fF 1e15] {
+        set low [lindex [dict get $record $index] 0]
+        set high [lindex [dict get $record $index] end]
+        dict for {pin value} [dict get $record limits $key] {
+            if {$value < $low || $value > $high} {
+                error "liberty: $cell: $key of $pin, [format_value [expr {$value * $scale}]] $unit, lies outside the characterised [format_value [expr {$low * $scale}]] to [format_value [expr {$high * $scale}]] $unit"
+            }
+        }
+    }
+    if {[dict exists $record failure]} {
+        set clock [dict get $record failure pin]
+        set bound [expr {(1 - $clock_guard) * [dict get $record failure pass]}]
+        set value [dict get $record limits max_transition $clock]
+        if {$value > $bound * (1 + 1e-6)} {
+            error "liberty: $cell: max_transition of $clock, [format_value [expr {$value * 1e9}]] ns, exceeds [expr {round($clock_guard * 100)}]% below the slowest working clock edge, [format_value [expr {$bound * 1e9}]] ns"
+        }
+    }
+}
+
+proc ::liberty::max_transition {record pin} {
+    return "    max_transition : [format_value [expr {[dict get $record limits max_transition $pin] * 1e9}]];\n"
+}
+
+proc ::liberty::max_capacitance {record pin} {
+    return "    max_capacitance : [format_value [expr {[dict get $record limits max_capacitance $pin] * 1e15}]];\n"
 }
 
 # WRITER
@@ -163,6 +220,7 @@ proc ::liberty::cell_group {record} {
     variable delay_template
     variable energy_template
     set cell [dict get $record cell]
+    check_limits $record
     set text "cell ($cell) \{\n"
 
     # leakage in pW, the cell's the mean over equally likely states
@@ -180,14 +238,14 @@ proc ::liberty::cell_group {record} {
         set rise [expr {[dict get $record caps $pin rise] * 1e15}]
         set fall [expr {[dict get $record caps $pin fall] * 1e15}]
         append text "  pin ($pin) \{\n    direction : input;\n    related_power_pin : VDD;\n    related_ground_pin : VSS;\n"
-        append text "    capacitance : [format_value [expr {($rise + $fall) / 2}]];\n    rise_capacitance : [format_value $rise];\n    fall_capacitance : [format_value $fall];\n  \}\n"
+        append text "    capacitance : [format_value [expr {($rise + $fall) / 2}]];\n    rise_capacitance : [format_value $rise];\n    fall_capacitance : [format_value $fall];\n"
+        append text "[max_transition $record $pin]  \}\n"
     }
 
     # outputs: delays in ns, energies in fJ
-    set load_max [format_value [expr {[lindex [dict get $record loads] end] * 1e15}]]
     foreach output [dict get $record outputs] {
         append text "  pin ($output) \{\n    direction : output;\n    function : \"[dict get $record functions $output]\";\n"
-        append text "    related_power_pin : VDD;\n    related_ground_pin : VSS;\n    max_capacitance : $load_max;\n"
+        append text "    related_power_pin : VDD;\n    related_ground_pin : VSS;\n[max_capacitance $record $output]"
         set found 0
         dict for {key arc} [dict get $record arcs] {
             lassign $key pin out
@@ -215,7 +273,7 @@ proc ::liberty::cell_group {record} {
 
 # The record that char/seq.tcl writes for a flop with a clear.
 proc ::liberty::read_seq_record {path} {
-    set record [dict create arcs {} functions {} leakage {} caps {} constraints {}]
+    set record [dict create arcs {} functions {} leakage {} caps {} constraints {} limits {}]
     set seen {}
     foreach {where key fields} [record_lines $path] {
         switch -- $key {
@@ -247,6 +305,13 @@ proc ::liberty::read_seq_record {path} {
                 dict set record constraints $kind edge $edge
                 dict set record constraints $kind values $it $value
             }
+            failure {
+                if {[llength $fields] != 4} { error "liberty: $where: garbled failure" }
+                lassign $fields - pin pass fail
+                foreach x [list $pass $fail] { number $x "$where: failure edge" }
+                if {!(0 < $pass && $pass < $fail && $fail < Inf)} { error "liberty: $where: the working edge $pass s does not lie below the failing edge $fail s" }
+                dict set record failure [dict create pin $pin pass $pass fail $fail]
+            }
             seconds { }
             default {
                 if {![common_field record $key $fields $where]} { error "liberty: $where: unknown line '$key'" }
@@ -254,7 +319,7 @@ proc ::liberty::read_seq_record {path} {
         }
         lappend seen $key
     }
-    foreach key {cell corner vdd inputs outputs trans loads function flop leakage capacitance arc constraint} {
+    foreach key {cell corner vdd inputs outputs trans loads function flop leakage capacitance max_transition max_capacitance failure arc constraint} {
         if {$key ni $seen} { error "liberty: $path has no $key" }
     }
 
@@ -287,6 +352,10 @@ proc ::liberty::read_seq_record {path} {
         if {![dict exists $record leakage $when]} { error "liberty: $path: no leakage for state $when" }
     }
     if {[dict size [dict get $record leakage]] != 2} { error "liberty: $path: [dict size [dict get $record leakage]] leakage states, want 2" }
+    limit_pins $record $path
+    if {[dict get $record failure pin] ne [dict get $flop clocked_on]} {
+        error "liberty: $path: the failure edge is of [dict get $record failure pin], not of the clock [dict get $flop clocked_on]"
+    }
     return $record
 }
 
@@ -308,6 +377,7 @@ proc ::liberty::input_pin {record pin extra} {
     set fall [expr {[dict get $record caps $pin fall] * 1e15}]
     set text "  pin ($pin) \{\n    direction : input;\n$extra    related_power_pin : VDD;\n    related_ground_pin : VSS;\n"
     append text "    capacitance : [format_value [expr {($rise + $fall) / 2}]];\n    rise_capacitance : [format_value $rise];\n    fall_capacitance : [format_value $fall];\n"
+    append text [max_transition $record $pin]
     return $text
 }
 
@@ -327,6 +397,7 @@ proc ::liberty::seq_cell_group {record} {
     set clock [dict get $flop clocked_on]
     set clear [dict get $flop clear]
     set output [lindex [dict get $record outputs] 0]
+    check_limits $record
     set text "cell ($cell) \{\n"
     append text "  /* Constraints are bisected in ngspice on the smallest load, both pins at the index_1 transition,\n"
     append text "   * and taken between 50% crossings. Each value is the shortest trial that worked, and a trial that\n"
@@ -360,9 +431,8 @@ proc ::liberty::seq_cell_group {record} {
     append text "  \}\n"
 
     # output: delays in ns, energies in fJ
-    set load_max [format_value [expr {[lindex [dict get $record loads] end] * 1e15}]]
     append text "  pin ($output) \{\n    direction : output;\n    function : \"[dict get $record functions $output]\";\n"
-    append text "    related_power_pin : VDD;\n    related_ground_pin : VSS;\n    max_capacitance : $load_max;\n"
+    append text "    related_power_pin : VDD;\n    related_ground_pin : VSS;\n[max_capacitance $record $output]"
     set edge_arc [dict get $record arcs [list $clock $output rising_edge]]
     append text "    timing () \{\n      related_pin : \"$clock\";\n      timing_type : rising_edge;\n"
     append text [table 6 cell_rise $delay_template $record $edge_arc delay rise 1e9]
@@ -400,6 +470,7 @@ proc ::liberty::header {corner command {sequential 0}} {
     variable energy_template
     variable constraint_template
     variable verilog_point
+    variable clock_guard
     set conditions [sim::corner $corner]
     set vdd [dict get $conditions vdd]
     set temp [dict get $conditions temp]
@@ -417,6 +488,10 @@ proc ::liberty::header {corner command {sequential 0}} {
  * to rail in [format %.4g [char::edge_length]] transitions.
  * Internal energy (rise_power, fall_power, fJ): the energy that VDD gives over the edge, less leakage,
  * less the load's C x VDD^2 where VDD charges the load. Leakage with the configuration's gmin.
+ * Design rules: an input's max_transition is its largest characterised transition, and a flop clock's
+ * is also at least [expr {round($clock_guard * 100)}]% below the slowest clock edge at which the flop still toggled once a cycle.
+ * An output's max_capacitance is its largest characterised load. Tables whose index_1 runs past the
+ * templates' belong to the cells of the rings' tap path.
  * Verilog specify delays are the entries at index_1 number [expr {$row + 1}], index_2 number [expr {$column + 1}].[expr {$sequential ? "\n * Flops: build/char/$corner/CELL.lib written by tclsh char/seq.tcl CELL $corner." : ""}] */
 library (pts_$corner) \{
   technology (cmos);

@@ -8,6 +8,8 @@ namespace eval ::seq {
     variable settled 0.1            ;# an output within this share of the swing of its rail has settled
     variable glitch 0.3             ;# a held output that moves by this share of the swing has lost its value
     variable margin 0.3             ;# a constraint must fail this share of its value short of it
+    variable failure_span 8         ;# the failure search's bracket ends this many largest grid transitions up
+    variable failure_halvings 8     ;# halvings of that bracket
     variable power VDD
     variable ground VSS
     # clock edges, rise and fall in turn from low, and reset edges, fall and rise in turn from high
@@ -105,8 +107,9 @@ proc ::seq::timing {clocks resets far} {
     return $lines
 }
 
-# One session per cell and corner: a dict of the deck text and what the reducer needs.
-proc ::seq::deck {cell corner info ports netlist} {
+# One session per cell and corner: a dict of the deck text and what the reducer needs. GRID
+# defaults to the corner's shared grid.
+proc ::seq::deck {cell corner info ports netlist {grid ""}} {
     variable settle
     variable steps
     variable calibration_windows
@@ -120,7 +123,7 @@ proc ::seq::deck {cell corner info ports netlist} {
     set clear [dict get $pins clear]
     set output [dict get $pins output]
     set vdd [dict get [sim::corner $corner] vdd]
-    set grid [char::grid $corner]
+    if {$grid eq ""} { set grid [char::grid $corner] }
     set trans [lmap value [dict get $grid trans_ns] { char::number [expr {$value * 1e-9}] }]
     set loads [lmap value [dict get $grid load_ff] { char::number [expr {$value * 1e-15}] }]
 
@@ -333,7 +336,158 @@ proc ::seq::deck {cell corner info ports netlist} {
     }
     lappend lines ".endc" ".end"
     return [dict create deck [join $lines \n] vdd $vdd trans $trans loads $loads pins $pins kinds $kinds \
-        length $length crossing [char::edge_crossing]]
+        length $length crossing [char::edge_crossing] capacitance_points [char::shared_points $grid [char::grid $corner]]]
+}
+
+# CLEAR FROM CLOCK LOW
+
+# Control lines for the clear arc with CLK low, which the deck's arcs take with CLK high. At a slow
+# RESET edge the low clock is the slower side state, and the arcs check of signoff takes the slowest.
+# Per grid point: RESET released at once, one clock period on the fastest edge raises Q, and RESET
+# rises once CLK has fallen. Steps and the window after RESET rises are those of the deck's arcs.
+proc ::seq::clear_from_low {run} {
+    variable settle
+    variable steps
+    set vdd [dict get $run vdd]
+    set loads [dict get $run loads]
+    set clear [dict get $run pins clear]
+    set output [dict get $run pins output]
+    set half [char::number [expr {$vdd / 2.0}]]
+    set low [char::number [expr {0.2 * $vdd}]]
+    set high [char::number [expr {0.8 * $vdd}]]
+    set load_min [lindex $loads 0]
+    set load_max [lindex $loads end]
+    set length [dict get $run length]
+
+    set lines [list "* clear arc from CLK low" "let m_il = 0" "foreach cl $loads" "  let m_it = 0" "  foreach tr [dict get $run trans]"]
+    set fastest [lindex [dict get $run trans] 0]
+    lappend lines "    let m_s = \$cal * (\$cl + $load_min) / ($load_max + $load_min)" "    let m_h = \$tr * $length + $settle * m_s" \
+        "    let m_p = $fastest * $length + $settle * m_s" "    let m_o = \$tr * $length + \$cal" "    let m_tmax = m_s / $steps" \
+        "    alterparam cl=\$cl" "    alterparam trc=$fastest" "    alterparam trr=\$tr"
+    foreach line [timing {m_o+m_p m_o+2*m_p} {m_tmax m_o+3*m_p} m_o+3*m_p+2*m_h] { lappend lines "    $line" }
+    lappend lines "    reset" "    let m_a3 = m_o + 3 * m_p" "    let m_a4 = m_a3 + m_h" "    let m_tstop = m_a4 + 2 * m_tmax" \
+        "    tran \$&m_tmax \$&m_tstop 0 \$&m_tmax" \
+        "    meas tran m_d3 trig v($clear) val=$half rise=1 targ v($output) val=$half fall=1" \
+        "    meas tran m_s3 trig v($output) val=$high fall=1 targ v($output) val=$low fall=1" \
+        "    meas tran m_y3 find v($output) at=\$&m_a3" "    meas tran m_y4 find v($output) at=\$&m_a4" \
+        "    echo \"clear_low \$&m_it \$&m_il \$&m_d3 \$&m_s3 \$&m_y3 \$&m_y4\"" "    destroy all" \
+        "    let m_it = m_it + 1" "  end" "  let m_il = m_il + 1" "end"
+    return $lines
+}
+
+# The record's clear arcs, each point the slower of CLK high (the deck's) and CLK low (OUT's
+# clear_low lines), with its own transition.
+proc ::seq::slower_clear {record out} {
+    variable settled
+    set vdd [dict get $record vdd]
+    set found [dict create]
+    foreach line [split $out \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lindex $words 0] ne "clear_low"} continue
+        if {[llength $words] != 7} { error "seq: garbled line '$line'" }
+        foreach x [lrange $words 1 end] { char::check_number $x "a figure of '$line'" }
+        lassign [lrange $words 1 end] it il delay slew before after
+        set it [format %d $it]
+        set il [format %d $il]
+        if {$before < (1 - $settled) * $vdd || $after > $settled * $vdd} {
+            error "seq: clear from CLK low at point $it $il: Q is at [format %.4f $before] V before RESET rises and [format %.4f $after] V half a period after"
+        }
+        dict set found $it $il [list $delay $slew]
+    }
+    set arcs {}
+    foreach arc [dict get $record arcs] {
+        lassign $arc pin output type it il edge delay slew energy
+        if {$type eq "clear"} {
+            if {![dict exists $found $it $il]} { error "seq: no clear arc from CLK low at point $it $il" }
+            lassign [dict get $found $it $il] low_delay low_slew
+            if {$low_delay > $delay} { set arc [list $pin $output $type $it $il $edge $low_delay $low_slew $energy] }
+        }
+        lappend arcs $arc
+    }
+    dict set record arcs $arcs
+    return $record
+}
+
+# FAILURE EDGE
+
+# Control lines that bisect for the slowest clock edge at which the flop still toggles exactly once
+# a cycle, between the largest grid transition, which must pass, and FAILURE_SPAN times it, which
+# must fail. Each trial releases RESET at once on the fastest edge and runs three clock cycles from
+# Q low on the smallest load. Q must stand within the settled share of its rail at the start of
+# every later clock edge and at the end (high, high, low, low, high, high) and cross its midpoint
+# three times, so a flop that toggles on both edges, not at all, or glitches fails. The lines run in
+# the characterisation's session, after the constraints, and read its calibration.
+proc ::seq::failure_search {run} {
+    variable settle
+    variable steps
+    variable settled
+    variable failure_span
+    variable failure_halvings
+    set vdd [dict get $run vdd]
+    set trans [dict get $run trans]
+    set output [dict get $run pins output]
+    set half [char::number [expr {$vdd / 2.0}]]
+    set near_low [char::number [expr {$settled * $vdd}]]
+    set near_high [char::number [expr {(1 - $settled) * $vdd}]]
+    set length [dict get $run length]
+
+    set trial [list "alterparam cl=[lindex [dict get $run loads] 0]" "alterparam trc=\$&m_x" "alterparam trr=[lindex $trans 0]" \
+        "let m_edge = m_x * $length" "let m_h = m_edge + $settle * \$cal" "let m_tmax = (m_edge + \$cal) / $steps"]
+    lappend trial {*}[timing {m_h 2*m_h 3*m_h 4*m_h 5*m_h 6*m_h} {m_tmax} "8*m_h"]
+    lappend trial "reset" "let m_end = 7 * m_h + 2 * m_tmax" "tran \$&m_tmax \$&m_end 0 \$&m_tmax"
+    set checks {}
+    foreach count {2 3 4 5 6 7} level {high high low low high high} {
+        lappend trial "let m_at = $count * m_h" "meas tran m_y$count find v($output) at=\$&m_at"
+        lappend checks [expr {$level eq "high" ? "(m_y$count gt $near_high)" : "(m_y$count lt $near_low)"}]
+    }
+    lappend trial "let m_above = v($output) gt $half" "let m_n = length(time)" \
+        "let m_crossings = mean(abs(m_above\[1,m_n-1\] - m_above\[0,m_n-2\])) * (m_n - 1)" \
+        "let m_ok = [join $checks { and }] and (abs(m_crossings - 3) lt 0.5)" "let m_value = m_x"
+    # back to the const plot, carrying the verdict
+    lappend trial "set ok = \"\$&m_ok\"" "set value = \"\$&m_value\"" "destroy all" "let m_ok = \$ok" "let m_value = \$value"
+
+    set largest [lindex $trans end]
+    set lines [list "* failure edge: $failure_halvings halvings of the clock transition from [char::number $largest] s to $failure_span times it"]
+    lappend lines {*}[bisection "failure [dict get $run pins clock]" $largest [char::number [expr {$failure_span * $largest}]] $failure_halvings $trial]
+    return $lines
+}
+
+# the deck of a run with control lines added at the end of its control block
+proc ::seq::session {deck lines} {
+    set at [string last "\n.endc\n" $deck]
+    if {$at < 0} { error "seq: the deck has no .endc line" }
+    return "[string range $deck 0 $at][join $lines \n][string range $deck $at end]"
+}
+
+# The failure search's ends from the session's output: a dict pin pass fail, the slowest clock
+# transition that worked and the fastest that failed (s).
+proc ::seq::failure_edge {out clock} {
+    set found {}
+    foreach line [split $out \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[lrange $words 0 1] ne "bisect failure"} continue
+        if {[llength $words] != 7 || [lindex $words 2] ne $clock} { error "seq: garbled line '$line'" }
+        lappend found [lrange $words 3 end]
+    }
+    if {[llength $found] != 1} { error "seq: [llength $found] failure searches of $clock in the output, want 1" }
+    lassign [lindex $found 0] ok_low ok_high pass fail
+    foreach x [list $ok_low $ok_high $pass $fail] { char::check_number $x "a figure of the failure search" }
+    if {$ok_low != 0 && $ok_low != 1 || $ok_high != 0 && $ok_high != 1} { error "seq: the failure search's verdicts are $ok_low and $ok_high, not 0 or 1" }
+    if {!$ok_low} { error "seq: the flop fails at its largest grid transition, so the grid runs past its failure edge" }
+    if {$ok_high} { error "seq: the flop still works at the failure search's slowest edge, [char::number $pass] s" }
+    if {!(0 < $pass && $pass < $fail && $fail < Inf)} { error "seq: the failure search's working edge $pass s does not lie below its failing edge $fail s" }
+    return [dict create pin $clock pass $pass fail $fail]
+}
+
+# Design rules: every input to the largest transition, the clock also the guard below its failure
+# edge, the output to the largest load.
+proc ::seq::limits {record failure} {
+    set largest [lindex [dict get $record trans] end]
+    set clock [dict get $failure pin]
+    set guarded [expr {(1 - $liberty::clock_guard) * [dict get $failure pass]}]
+    set limits [char::limits [dict get $record inputs] [dict get $record outputs] [dict get $record trans] [dict get $record loads]]
+    dict set limits max_transition $clock [char::number [expr {min($largest, $guarded)}]]
+    return $limits
 }
 
 # REDUCTION
@@ -426,11 +580,13 @@ proc ::seq::reduce {cell corner info run out} {
             lappend arcs [list $clock $output rising_edge $it $il fall $d2 $s2 $energy_fall]
             lappend arcs [list $clear $output clear $it $il fall $d3 $s3 0]
 
-            # pin charge to its own 50% crossing, over half the swing
-            dict lappend clock_caps rise [expr {-$clock_charge1 / ($vdd / 2.0)}]
-            dict lappend clock_caps fall [expr {$clock_charge2 / ($vdd / 2.0)}]
-            dict lappend clear_caps fall [expr {$reset_charge1 / ($vdd / 2.0)}]
-            dict lappend clear_caps rise [expr {-$reset_charge2 / ($vdd / 2.0)}]
+            # pin charge to its own 50% crossing, over half the swing, on the shared transitions
+            if {$it in [dict get $run capacitance_points]} {
+                dict lappend clock_caps rise [expr {-$clock_charge1 / ($vdd / 2.0)}]
+                dict lappend clock_caps fall [expr {$clock_charge2 / ($vdd / 2.0)}]
+                dict lappend clear_caps fall [expr {$reset_charge1 / ($vdd / 2.0)}]
+                dict lappend clear_caps rise [expr {-$reset_charge2 / ($vdd / 2.0)}]
+            }
             foreach delay [list $d1 $d2] {
                 if {$least_delay eq "" || $delay < $least_delay} { set least_delay $delay }
             }
@@ -477,6 +633,10 @@ proc ::seq::record_text {record seconds} {
     lappend lines "trans\t[join [dict get $record trans] { }]" "loads\t[join [dict get $record loads] { }]"
     dict for {when value} [dict get $record leakage] { lappend lines "leakage\t$when\t[char::number $value]" }
     dict for {pin cap} [dict get $record caps] { lappend lines "capacitance\t$pin\t[char::number [dict get $cap rise]]\t[char::number [dict get $cap fall]]" }
+    set failure [dict get $record failure]
+    lappend lines "# failure\tclock\tslowest working edge\tfastest failing edge"
+    lappend lines "failure\t[dict get $failure pin]\t[char::number [dict get $failure pass]]\t[char::number [dict get $failure fail]]"
+    lappend lines {*}[char::limit_lines [dict get $record limits]]
     lappend lines "# arc\tpin\toutput\ttiming type\ttrans index\tload index\tedge\tdelay\ttransition\tinternal energy"
     foreach arc [dict get $record arcs] {
         lassign $arc pin output type it il edge delay slew energy
@@ -504,13 +664,15 @@ proc ::seq::main {arguments} {
     set path [file join $root $netlist]
     if {[file pathtype $netlist] eq "absolute"} { set path $netlist }
     set ports [char::ports $path $cell]
-    set run [deck $cell $corner $info $ports [char::relative $path $folder]]
+    set run [deck $cell $corner $info $ports [char::relative $path $folder] [char::grid $corner $cell]]
 
     set start [clock milliseconds]
-    set out [sim::run [dict get $run deck] $folder 7200]
+    set out [sim::run [session [dict get $run deck] [concat [clear_from_low $run] [failure_search $run]]] $folder 7200]
     set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
 
-    set record [reduce $cell $corner $info $run $out]
+    set record [slower_clear [reduce $cell $corner $info $run $out] $out]
+    dict set record failure [failure_edge $out [dict get $run pins clock]]
+    dict set record limits [limits $record [dict get $record failure]]
     set record_path [file join $root build char $corner $cell.tsv]
     liberty::write_file $record_path [record_text $record $seconds]
     liberty::write_file [file join $root build char $corner $cell.lib] [liberty::seq_cell_group [liberty::read_seq_record $record_path]]

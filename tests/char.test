@@ -75,9 +75,9 @@ test char-1.5 {one session: alterparam and reset in loops, one tran per grid poi
     list [regexp -all -line {^\s*tran } $deck] [regexp -all -line {^\s*reset$} $deck] [regexp -all -line {^\s*alterparam tr=\$tr$} $deck]
 } -result {2 4 1}
 
-test char-1.6 {each window follows the calibration, scaled by load: 3 times it past the input edge, steps of 1/200} -body {
+test char-1.6 {each window follows the calibration, scaled by load: 3 times it past the input edge, steps of 1/200 of it and the edge} -body {
     lines_of [dict get [inv_deck tt] deck] {let m_(?:s|t1|t2|t3|tmax|tstop) =}
-} -result {{let m_s = $cal1 * ($cl + 5e-15) / (8e-14 + 5e-15)} {let m_t1 = m_s / 10} {let m_t2 = m_t1 + $tr * 1.666666667 + 3 * m_s} {let m_t3 = m_t2 + $tr * 1.666666667 + 3 * m_s} {let m_tmax = m_s / 200} {let m_tstop = m_t3 + 2 * m_tmax}}
+} -result {{let m_s = $cal1 * ($cl + 5e-15) / (8e-14 + 5e-15)} {let m_t1 = m_s / 10} {let m_t2 = m_t1 + $tr * 1.666666667 + 3 * m_s} {let m_t3 = m_t2 + $tr * 1.666666667 + 3 * m_s} {let m_tmax = (m_s + $tr) / 200} {let m_tstop = m_t3 + 2 * m_tmax}}
 
 test char-1.7 {a straight ramp lasts the transition over 0.6 (20% to 80%)} -body {
     lines_of [dict get [inv_deck tt] deck] {\* tr:}
@@ -465,7 +465,7 @@ test char-5.12 {a falling output 1.1% of the supply above ground at its window's
 
 test char-5.13 {a falling output 0.9% of the supply above ground passes} -body {
     dict size [reduced $inv {y1 0.0027}]
-} -result 11
+} -result 12
 
 test char-5.14 {a rising output 1.1% of the supply below VDD at its window's end fails} -body {
     reduced $inv {y2 0.2967}
@@ -473,7 +473,7 @@ test char-5.14 {a rising output 1.1% of the supply below VDD at its window's end
 
 test char-5.15 {a rising output 0.9% of the supply below VDD passes} -body {
     dict size [reduced $inv {y2 0.2973}]
-} -result 11
+} -result 12
 
 test char-5.16 {XOR: the table takes the slower side state at each point (arc 2 slower)} -body {
     # arcs 1 and 2 are pin A under B=0 and B=1; delays grow with the arc's number

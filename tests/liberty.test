@@ -101,7 +101,7 @@ test liberty-1.6 {supplies: VDD and VSS as pg pins, the related pins of both pin
 } -result {{{VDD primary_power} {VSS primary_ground}} {{input VDD VSS} {output VDD VSS}} 80 VDD}
 
 test liberty-1.7 {an output without an arc fails} -body {
-    liberty::cell_group [liberty::read_record [record_with no_arc.tsv {^outputs\t.*$} "outputs\tY Z\nfunction\tZ\tA"]]
+    liberty::cell_group [liberty::read_record [record_with no_arc.tsv {^outputs\t.*$} "outputs\tY Z\nfunction\tZ\tA\nmax_capacitance\tZ\t8e-14"]]
 } -returnCodes error -match glob -result {*output Z has no arc}
 
 test liberty-1.8 {the cell group up to the output's first arc, as written} -body {
@@ -134,6 +134,7 @@ test liberty-1.8 {the cell group up to the output's first arc, as written} -body
     capacitance : 5.27;
     rise_capacitance : 5.29;
     fall_capacitance : 5.25;
+    max_transition : 12500;
   \}
   pin (Y) \{
     direction : output;
