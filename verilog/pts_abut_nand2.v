@@ -31,7 +31,7 @@ module pts_abut_nand2 (
     assign Y1_fn = ~(A1&EN1);
     buf    buf_Y1 (Y1, Y1_fn);
     specify
-        (A0 => Y0) = (2346.2, 1340.8);
+        (A0 => Y0) = (2346.2, 1340.7);
         (A1 => Y1) = (2388.3, 1919.9);
         (EN1 => Y1) = (5096.2, 2205);
     endspecify

@@ -22,7 +22,7 @@ module pts_inv_min (
     assign Y_fn = ~A;
     buf    buf_Y (Y, Y_fn);
     specify
-        (A => Y) = (3083.9, 9566.2);
+        (A => Y) = (3083.8, 9566.3);
     endspecify
 endmodule
 `endcelldefine

@@ -22,7 +22,7 @@ module pts_inv_opt (
     assign Y_fn = ~A;
     buf    buf_Y (Y, Y_fn);
     specify
-        (A => Y) = (1674.7, 1328.7);
+        (A => Y) = (1674.5, 1328.6);
     endspecify
 endmodule
 `endcelldefine

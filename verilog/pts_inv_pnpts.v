@@ -22,7 +22,7 @@ module pts_inv_pnpts (
     assign Y_fn = ~A;
     buf    buf_Y (Y, Y_fn);
     specify
-        (A => Y) = (1647.6, 1865.4);
+        (A => Y) = (1647.4, 1865.3);
     endspecify
 endmodule
 `endcelldefine

@@ -22,7 +22,7 @@ module pts_inv_std (
     assign Y_fn = ~A;
     buf    buf_Y (Y, Y_fn);
     specify
-        (A => Y) = (2342.9, 1339.2);
+        (A => Y) = (2342.8, 1339.2);
     endspecify
 endmodule
 `endcelldefine

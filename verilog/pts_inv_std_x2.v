@@ -29,7 +29,7 @@ module pts_inv_std_x2 (
     assign Y1_fn = ~A1;
     buf    buf_Y1 (Y1, Y1_fn);
     specify
-        (A0 => Y0) = (2346.2, 1340.7);
+        (A0 => Y0) = (2346.1, 1340.7);
         (A1 => Y1) = (2342.8, 1339.2);
     endspecify
 endmodule

@@ -25,7 +25,7 @@ module pts_nand2_en (
     buf    buf_Y (Y, Y_fn);
     specify
         (A => Y) = (2388.4, 1920);
-        (EN => Y) = (5095.6, 2204.8);
+        (EN => Y) = (5095.6, 2204.7);
     endspecify
 endmodule
 `endcelldefine

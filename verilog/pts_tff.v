@@ -26,12 +26,12 @@ module pts_tff (
         else IQ <= ~IQ;
     buf    buf_Q (Q, IQ);
     specify
-        (posedge CLK => (Q : 1'bx)) = (8892.6, 7704.2);
-        (posedge RESET => (Q : 1'b0)) = (7037.2, 7037.2);
-        $recrem(negedge RESET, posedge CLK, 7827.4, -7557.5);
-        $width(posedge CLK, 3201);
-        $width(negedge CLK, 4685);
-        $width(posedge RESET, 2256);
+        (posedge CLK => (Q : 1'bx)) = (8893.8, 7701.4);
+        (posedge RESET => (Q : 1'b0)) = (7044.2, 7044.2);
+        $recrem(negedge RESET, posedge CLK, 7650, -7247.3);
+        $width(posedge CLK, 3261);
+        $width(negedge CLK, 4670);
+        $width(posedge RESET, 2254);
     endspecify
 endmodule
 `endcelldefine
