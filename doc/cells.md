@@ -63,6 +63,25 @@ schematic (clock-to-Q 6.9 to 7.7 us at tt and 22.6 to 25.3 us at ss into 5 fF at
 clock), and it needs RESET released earlier before a rising CLK than the schematic did. The published
 recovery, removal and pulse widths are the characteriser's, on the extracted netlist.
 
+A slow enough clock edge makes the flop toggle on both edges. `char/seq.tcl` finds that edge in the
+flop's own characterisation session by 8 halvings between the largest grid transition, which must
+work, and 8 times it, which must fail. Each trial runs three clock cycles of the `[models]` waveform
+from Q low into 5 fF, and passes when Q stands within 10% of the expected rail before every later
+clock edge and at the end and crosses its midpoint exactly three times. The record keeps the slowest
+edge that worked and the fastest that failed, and the Liberty writer reads them from there.
+
+| corner | toggles once a cycle up to | toggles on both edges from | 80% of the working edge | CLK max_transition |
+|---|---|---|---|---|
+| tt | 248.8 us | 250.5 us | 199.0 us | 62.5 us |
+| ss | 861.7 us | 867.2 us | 689.4 us | 200 us |
+
+These come from `make -j2 lib` at commit ebfad4b (`tclsh char/seq.tcl pts_tff tt` and `ss`). The
+clock limit keeps a guard of 20% below the working edge, because that edge is found with one edge
+shape on the nominal netlist, while the clock buffer's real edge has its own shape and mismatch moves
+every device (finding M1). At both corners the grid's last transition is the lower bound, so it sets
+the limit. The clear arc is taken from both clock levels, the slower at each point, because CLK low
+is the slower side state at the longest RESET edges.
+
 ## The rings
 
 A ring is one slice, 6.90 um tall, whose parts are the library's slices placed side by side. Its ports
@@ -104,6 +123,46 @@ pfet_01v8_hvt pull-up, so this ring is about 90 times slower than `pts_ring_std`
 
 Stage 3 of `make test` judges the rings, although the plan lists them with the central cells of
 stage 1, because each ring holds the toggle flop of stage 2.
+
+## Design rules
+
+Every input in the Liberty carries `max_transition` and every output `max_capacitance`. An input's
+limit is its cell's largest characterised transition, and an output's is the largest load, 80 fF.
+The clock of `pts_tff` is held below its failure edge as well (above). `char/liberty.tcl` refuses a
+limit outside its cell's grid, a clock limit above the guarded failure edge, and a record whose
+limit is missing or garbled.
+
+A grid must reach the slowest edge that the library's own benches give the pin. We measured the
+20% to 80% edges of r18, clkb, clk and q1 to q3 on copies of the six ring benches of commit 9333f6e,
+with measures added a quarter of a ring period into each bench's window and run in ngspice through
+`sim/sim.tcl` (the copies are not committed). `pts_ring_hd` gives the slowest edge at every pin,
+because its kit inverters drive r18 slowly at 0.3 V and the tap path passes that edge on.
+
+| pin | net of `pts_ring_hd` | slowest edge, tt | slowest edge, ss | slowest edge in the other rings, tt / ss |
+|---|---|---|---|---|
+| `pts_inv_min` A | r18 | 503 us (rise) | 4055 us (rise) | 2.5 us / 15.3 us |
+| `pts_inv_std` A | clkb | 86.6 us (fall) | 658 us (fall) | 4.4 us / 39.3 us |
+| `pts_tff` CLK | clk | 27.7 us (rise) | 178 us (rise) | 3.5 us / 20.0 us |
+| `pts_tff` CLK | q1 to q3 | 13.3 us | 56.4 us | 2.4 us / 7.0 us |
+
+These three cells carry the shared transitions on in steps of 5 until they pass those edges
+(`char/grid.tcl`). Every other cell keeps the shared grid, and every cell keeps the loads of 5 to
+80 fF. Pin capacitance stays the mean over the shared transitions, because the charge drawn before a
+slow edge's crossing grows with the edge.
+
+| cell | transitions at tt (us) | transitions at ss (us) | max_transition, tt / ss |
+|---|---|---|---|
+| `pts_inv_min` | 0.1, 0.5, 2.5, 12.5, 62.5, 312.5, 1562.5 | 0.32, 1.6, 8, 40, 200, 1000, 5000 | 1562.5 us / 5000 us |
+| `pts_inv_std` | 0.1 to 12.5, 62.5, 312.5 | 0.32 to 40, 200, 1000 | 312.5 us / 1000 us |
+| `pts_tff` | 0.1 to 12.5, 62.5 | 0.32 to 40, 200 | CLK and RESET 62.5 us / 200 us |
+| every other cell | 0.1, 0.5, 2.5, 12.5 | 0.32, 1.6, 8, 40 | 12.5 us / 40 us |
+
+Until the reference ring's enable is the kit's nand2_1 (finding C1), its `pts_nand2_en` input A is
+r18 as well, far past that cell's 12.5 us and 40 us.
+
+Characterising every cell, one ngspice session per cell and corner, took 323 s at tt and 322 s at ss
+(the records' seconds, `make -j2 lib` at commit ebfad4b), of which `pts_tff` took 230 s at each
+corner. The build of commit 9333f6e took 253 s and 244 s.
 
 ## Rules for the unbuilt parts
 
