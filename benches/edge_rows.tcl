@@ -21,7 +21,7 @@ proc ::ring::edge_rows {libraries {list ""}} {
             if {$figure in $done} continue
             lappend done $figure
             dict for {corner library} $libraries {
-                set limit [expr {[liberty::max_transition $library $cell $pin] / 1000.0}]
+                set limit [expr {[liberty::pin_max_transition $library $cell $pin] / 1000.0}]
                 append text [join [list "" \
                     "\[\[spec\]\]" \
                     "name = \"ring_${variant}_[string range $figure 0 end-3]_$corner\"" \

@@ -661,7 +661,7 @@ proc ::liberty::values {table} {
 }
 
 # max_transition of a cell's input pin in a parsed library, in the library's time unit
-proc ::liberty::max_transition {library cell pin} {
+proc ::liberty::pin_max_transition {library cell pin} {
     set groups [children $library cell $cell]
     if {[llength $groups] != 1} { error "liberty: the library has [llength $groups] cells $cell" }
     set pins [children [lindex $groups 0] pin $pin]

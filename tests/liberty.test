@@ -165,7 +165,7 @@ test liberty-2.17 {a delay, vdd or capacitance of nan or inf fails, naming the f
         lappend results $message
     }
     set results
-} -match glob -result {{*nan_delay.tsv line 24: arc figure is not a number: 'nan'} {*inf_vdd.tsv line 4: vdd is not a number: 'inf'} {*nan_capacitance.tsv line 12: capacitance is not a number: 'NaN'}}
+} -match glob -result {{*nan_delay.tsv line 26: arc figure is not a number: 'nan'} {*inf_vdd.tsv line 4: vdd is not a number: 'inf'} {*nan_capacitance.tsv line 12: capacitance is not a number: 'NaN'}}
 
 test liberty-2.3 {a record without the capacitance fails} -body {
     liberty::read_record [record_with m3.tsv {^capacitance\t.*$} ""]

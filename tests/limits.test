@@ -3,6 +3,9 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root char seq.tcl]
+source [file join $root tests needs.tcl]
+needs drawn-seq build/extracted/pts_tff.spice
+needs char-seq build/char/tt/pts_tff.tsv {build/extracted/pts_tff.spice char/seq.tcl char/char.tcl char/waveform.tcl char/liberty.tcl sim/sim.tcl signoff/pts.toml}
 set scratch [file join $root build tests limits]
 file mkdir $scratch
 set cases [file join $root tests cases]
@@ -194,7 +197,7 @@ test limits-4.8 {a garbled failure line fails: a field too few, another pin, nan
         lappend messages $message
     }
     set messages
-} -result {{seq: garbled line 'bisect failure CLK 1 0 1e-4'} {seq: garbled line 'bisect failure RESET 1 0 1e-4 2e-4'} {seq: the failure search's working edge nan s does not lie below its failing edge 2e-4 s} {seq: the failure search's verdicts are 0.5 and 0, not 0 or 1}}
+} -result {{seq: garbled line 'bisect failure CLK 1 0 1e-4'} {seq: garbled line 'bisect failure RESET 1 0 1e-4 2e-4'} {char: a figure of the failure search is not a number: 'nan'} {seq: the failure search's verdicts are 0.5 and 0, not 0 or 1}}
 
 test limits-4.9 {a flop failing at its largest grid transition, or still working at the search's end, fails} -body {
     list [catch {seq::failure_edge "bisect failure CLK 0 0 0 6.3e-05" CLK} first] $first \
@@ -306,8 +309,8 @@ test limits-5.8 {a garbled limit fails: a word, nan, inf, zero, a negative, a fi
     }
     join $messages \n
 } -result {max_transition is not a number: 'wide'
-max_transition nan is not a positive number
-max_transition inf is not a positive number
+max_transition is not a number: 'nan'
+max_transition is not a number: 'inf'
 max_transition 0 is not a positive number
 max_transition -1e-05 is not a positive number
 garbled max_transition}
@@ -327,7 +330,7 @@ test limits-5.10 {a garbled failure line fails: the working edge at or past the 
     }
     join $messages \n
 } -result {the working edge 1.52e-05 s does not lie below the failing edge 1.52e-05 s
-the working edge 1.5e-05 s does not lie below the failing edge inf s
+failure edge is not a number: 'inf'
 garbled failure
 the failure edge is of RESET, not of the clock CLK}
 

@@ -447,7 +447,7 @@ proc ::rings::main {arguments} {
     foreach corner $corners {
         set library [liberty::parse [sim::read_text [string map [list \{corner\} $corner] $liberty]]]
         foreach {node cell pin periods} $::ring::tap_path {
-            dict set limits $corner $cell $pin [liberty::max_transition $library $cell $pin]
+            dict set limits $corner $cell $pin [liberty::pin_max_transition $library $cell $pin]
         }
     }
 
