@@ -142,3 +142,68 @@ Every finding of the plan's design review and of its later rounds is kept here w
      - medium
      - One stated input edge, ``[models] waveform``, taken from the standard inverter's output, for the characteriser and ``signoff`` alike.
      - Test ``waveform-5.2`` (``pts_inv_std`` driven by a real stage against its table at tt, rise +0.27% and fall -2.87%, where the ramp-made table read -7.16% and -15.87%, ``results/waveform.md``), ``waveform-2.3`` and ``char-1.27`` (the characteriser drives the stated edge, scaled as ``signoff`` scales it). The whole ``signoff run`` passes arcs on every cell with it. The rings' periods predicted by OpenSTA from the committed Liberty and the rings' extracted wiring are within 5% of the benches for all five library rings at tt and ss (−4.2% to −0.7%, ``results/rings.md``, run of commit cbeb2ce). At 5b87c9b, with the whole-edge pin charge over VDD as the Liberty's capacitance, the prediction read up to 11.9% slow, because about a fifth of that charge flows only after the pin has crossed 50%, through the load's gate-drain overlap. Pin capacitance is now the charge up to the pin's own 50% crossing over half the swing, and the prediction disables the NAND2's EN arc, from which OpenSTA took the output transition. ``pts_ring_hd`` has no prediction, since no 0.3 V Liberty of the kit's inv_1 is committed. Tests ``rings-1.8``, ``rings-1.13`` to ``rings-1.18``, ``rings-2.8``, ``rings-2.9``, ``char-5.20`` and ``seq-4.11``.
+   * - C1
+     - ``pts_ring_hd`` read 22.39 fJ a cycle from VDD at tt, of which the project's enable ``pts_nand2_en`` drew 15.23 fJ and the 18 kit inverters 7.15 fJ, so the report gave the OPT-PTS ring 0.87 of the kit's energy where a ring of the kit's cells alone reads 7.26 fJ at 5068 us.
+     - high
+     - The reference ring's enable is the kit's ``sky130_fd_sc_hd__nand2_1``, placed in the kit rows with their taps. Every device on VDD belongs to a kit cell, and the tap buffer's gate is the only other device on a ring net.
+     - Tests ``schematic-enable``, ``schematic-supply``, ``extracted-supply``, ``hd-instances``, ``hd-reach`` and ``rings-2.15``. Bench ``ring_hd`` in the run of RUN_COMMIT (``results/rings.md``): RING_HD_TT.
+   * - C2
+     - On a clean clone ``make`` built no schematic netlist or extraction of the six rings, so ``make`` then ``signoff run signoff/pts.toml`` ended SIGNOFF FAIL in seven checks.
+     - high
+     - ``make`` builds every listed cell's schematic netlist, layout, extraction and views, and the study under ``build/``.
+     - Run at a2e7bb2: a fresh clone, ``make -j2``, then ``signoff run signoff/pts.toml`` ended SIGNOFF OPEN, with only the chain and top rows open.
+   * - C3
+     - ``make`` and ``make test`` rewrote ``results/coc.md``, ``results/decisions.tsv`` and ``results/split.md``, and a fresh split run read 1.366 us where the committed report said 1.367 us.
+     - medium
+     - The study writes under ``build/study/``. Only ``make results`` and ``make rings-report`` write ``results/``, each from a run it names, and ``make results`` refuses a tree with uncommitted changes. A test compares the build's figures with the committed ones within 0.5%.
+     - Tests ``results-1.4`` to ``results-1.7``, ``results-2.1``, ``results-2.4``, ``results-3.4``, ``results-4.1`` and ``results-5.1``. ``.ci/run`` fails when ``git status`` is not clean after ``make test``.
+   * - C4
+     - ``pts_tff`` clocked by a 190 us edge at ss toggled on both edges, and the Liberty had no ``max_transition`` or ``max_capacitance`` to forbid it.
+     - high
+     - Every input has ``max_transition`` at its largest characterised transition, and a clock pin no more than 80% of the slowest edge at which the flop still toggles once a cycle, found by a bisection of 8 steps in the characterisation session. Every output has ``max_capacitance`` at its largest load. Each ring bench holds the slowest edge at every project input of its tap and clock path to that pin's ``max_transition`` (``signoff/ring_edges.toml``).
+     - Tests ``limits-3.1``, ``limits-3.3``, ``limits-5.4`` to ``limits-5.8``, ``limits-6.1`` (the extracted flop at tt toggles once a cycle at its published limit and not 1% past its failure edge), ``edges-1.1`` to ``edges-1.4``, ``edges-3.7`` and ``rings-2.17``. The edge rows of every whole ``signoff run``. The 190 us failure did not recur: the extracted flop toggled once a cycle up to 248.8 us at tt and 861.7 us at ss (``doc/cells.md``).
+   * - C5
+     - Four mutations survived: the split deck's trigger edge, the seq record's seconds rounded to whole, the delay band's least lower bound taken as the greatest, and the waveform interpolation reversed. Three ring-deck mutations were caught only by comparing the committed decks with their generator.
+     - medium
+     - A case for each, and ring-deck tests that read what each deck measures: the edge and count of each measure, the window and the step against the stage delay.
+     - Tests ``split-3.10``, ``seq-4.13``, ``delay-6.5``, ``waveform-3.12``, ``waveform-3.13``, ``benches-4.1`` to ``benches-4.4``, ``benches-3.12``, ``edges-2.1`` and ``edges-2.2``. Each of the four mutations, applied to a copy of be4724a, failed its case, and a ring-deck edge mutation with its decks regenerated failed ``benches-4.1``.
+   * - C6
+     - ``char::check_number`` accepted nan and inf, because Tcl's ``string is double`` does.
+     - low
+     - ``sim::is_number`` accepts plain finite decimals alone, and the number checks of ``sim/``, ``char/`` and ``study/`` use it and name the figure.
+     - Tests ``char-5.22``, ``char-5.23``, ``liberty-2.17`` and ``delay-3.9``.
+   * - C7
+     - A cell's facts lived in ``cells.tsv``, the stage cell lists, the Makefile's ring rules and the tests' sizing lists, helpers were written several times over, and ``char/`` and ``study/`` loaded each other.
+     - medium
+     - Not fixed yet: one record per cell, shared helpers and procedures chosen by kind come before the dual-edge flops.
+     - ``misses:review:one_record_per_cell``.
+   * - C8
+     - The own tests took 10.6 of 36.4 core-minutes against a line of 3, most of it ``seq-5.1`` characterising a stand-in flop whole.
+     - low
+     - Suites read what the build made, and ``seq-5.1`` holds the build's record against a second deck. The runner runs one suite a core, in the order it reports them.
+     - Tests ``seq-5.1`` and ``runner-1.9``. The own-tests line of ``results/ci_budget.md``.
+   * - U1
+     - At ss r18 of ``pts_ring_hd`` moved in about 900 us against the tap buffer's 40 us table, and the clock buffer gave ``pts_tff`` about 65 us against 40 us.
+     - high
+     - ``pts_inv_min``, ``pts_inv_std`` and ``pts_tff`` carry the shared transitions on in steps of 5 past the slowest edge a ring bench gives their inputs (1562.5, 312.5 and 62.5 us at tt, 5000, 1000 and 200 us at ss).
+     - Tests ``limits-1.1`` and ``limits-1.2``. The edge rows of every whole ``signoff run`` and the edge table of ``results/rings.md``.
+   * - U2
+     - Chain benches at a tenth of a stage delay a step, dual-edge characterisation and a constraint check on the whole grid left about 2 of 120 core-minutes.
+     - medium
+     - Chain flops are preset so that 40 edges suffice, at a fifth of a stage delay a step, the own check runs at one grid point per constraint arc, and the own tests are cut to 6 core-minutes.
+     - The own-tests line of ``results/ci_budget.md``. The chain and constraint-check lines when they land (``brief:cell:pts_chain_std``, ``brief:view:det_constraint_check``).
+   * - U3
+     - A setup published at -1.0 us, moved 30% toward -0.7 us, becomes safer, so a correct flop fails the constraint check.
+     - high
+     - The check runs short of each constraint by the larger of 30% of its magnitude and a tenth of the least clock-to-Q, always toward violation.
+     - The own constraint check's cases with a zero and a negative constraint (``brief:view:det_constraint_check``).
+   * - U4
+     - A new record builds its cell into the Liberty, but a committed stage cell list without it leaves the cell unjudged by ``signoff``.
+     - medium
+     - Not fixed yet: the lists are to be generated under ``build/`` from the records and compared by ``[[rebuilt]]``.
+     - ``misses:review:generated_cell_lists``.
+   * - U5
+     - A top model with two select bits swapped, or a chain model that shifts on rising edges only, passes when only benches judge them.
+     - medium
+     - Chain and top records carry a Verilog model that ``signoff``'s logic check runs through ``vectors`` with ``start`` states, beside their bench rows.
+     - The chains' and the top's logic check (``brief:cell:pts_chain_std``, ``brief:cell:pts_top``).
