@@ -30,7 +30,7 @@ A build never changes its own inputs. The cells are drawn from the committed `re
 
 The study's reports are regenerated with `make results` in a clean clone of the commit, after `make`. It refuses a work tree with uncommitted changes. It then runs the sweep, the rule and the split again under `build/study/`, checks that every report names that commit, and copies the five files into `results/`, where they are committed together. The split reads the committed decisions, so when the decisions change, the cells are redrawn to follow them and `make results` is run once more.
 
-The rings' Verilog models take their period from the committed `results/rings.tsv`, so it comes from an earlier run and is never rewritten by the run that judges them. `make test` writes its ring report under `build/rings/`. After a change that moves the rings, run `signoff run signoff/pts.toml` (or `--only spec,goals`) on a clean clone of the commit, then `make rings-report`, `make verilog views`, and commit the three results.
+The rings' Verilog models take their period from the committed `results/rings.tsv`, so it comes from an earlier run and is never rewritten by the run that judges them. `make test` writes its ring report under `build/rings/`. After a change that moves the rings, run `signoff run signoff/pts.toml` (or `--only spec,goals`) on a clean clone of the commit, then `make rings-report`, `make verilog views`, and commit the three results. After `make views` changes the Liberty, run `tclsh benches/edge_rows.tcl` and commit `signoff/ring_edges.toml` with it.
 
 ## Sign-off
 
@@ -63,11 +63,11 @@ The rings' Verilog models take their period from the committed `results/rings.ts
 | `sim/cells.tcl` | the one reader of `cells.tsv`, for the Makefile, the netlister and the characteriser |
 | `study/coc/`, `study/rule/`, `study/split/` | the COC sweep, delay check and device choice; Logical Effort, the split-or-keep rule and its decisions; split against unsplit |
 | `study/rings/` | the rings' periods predicted by OpenSTA from the committed Liberty, and the ring report |
-| `benches/` | the ring benches that `signoff` runs (`signoff/benches.toml`), written by `tclsh benches/ring.tcl` |
+| `benches/` | the ring benches that `signoff` runs (`signoff/benches.toml`), written by `tclsh benches/ring.tcl`, and the rows that hold each bench's slowest tap-path edge to its pin's `max_transition` (`signoff/ring_edges.toml`), written by `tclsh benches/edge_rows.tcl` from the committed Liberty |
 | `checks/` | the own finger check of extracted netlists, which reads the kit's standard cells where a schematic calls them |
 | `char/` | the characterisers (`char.tcl` for combinational cells, `seq.tcl` for the toggle flop), the stated input edge (`waveform.tcl`), and the Liberty and Verilog writers |
 | `liberty/`, `lef/`, `verilog/` | generated views, committed, each naming its generator. `pts_tt.lib` and `pts_ss.lib` hold every cell; `pts_core_*.lib` and `pts_seq_*.lib` hold one stage's cells for that stage's sign-off run, because signoff judges every cell of the libraries it reads |
-| `signoff/` | `pts.toml`, the locked `pts.limits.toml`, the per-stage cell lists, the benches, `pending` |
+| `signoff/` | `pts.toml`, the locked `pts.limits.toml`, the per-stage cell lists, the benches and their edge rows, `pending` |
 | `results/` | short reports, in which every figure names the run that made it, written only by `make results` and `make rings-report` |
 | `doc/` | the slice conventions (`slice.md`), the cells and their rules (`cells.md`) and the review table (`design_review.rst`) |
 | `tests/` | tcltest suites (`tclsh tests/all.tcl` runs them side by side, one per core), with their inputs under `tests/cases/` and planted faults under `tests/faults/`. A suite that reads the build stops at once on a fresh tree and names the make target it needs |
