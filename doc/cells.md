@@ -175,8 +175,11 @@ slow edge's crossing grows with the edge.
 | `pts_tff` | 0.1 to 12.5, 62.5 | 0.32 to 40, 200 | CLK and RESET 62.5 us / 200 us |
 | every other cell | 0.1, 0.5, 2.5, 12.5 | 0.32, 1.6, 8, 40 | 12.5 us / 40 us |
 
-Until the reference ring's enable is the kit's nand2_1 (finding C1), its `pts_nand2_en` input A is
-r18 as well, far past that cell's 12.5 us and 40 us.
+Every ring bench now measures the slowest 20% to 80% edge, rising or falling, at each of these pins
+over its window, and `signoff/ring_edges.toml` holds it to the pin's `max_transition` at each corner,
+so a bench edge past its limit fails the whole `signoff run`. The figures of the last run are in
+`results/rings.md`. With the kit's nand2_1 as the reference ring's enable, r18 carries a lighter load
+than in the copies above and moves faster.
 
 Characterising every cell, one ngspice session per cell and corner, took 323 s at tt and 322 s at ss
 (the records' seconds, `make -j2 lib` at commit ebfad4b), of which `pts_tff` took 230 s at each
