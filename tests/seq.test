@@ -233,8 +233,19 @@ test seq-4.9 {a failing trial more than 30% short of the value fails} -body {
 # seq::main with its ngspice session replaced by the canned output after 700 ms, writing under a
 # scratch root instead of the work tree.
 test seq-4.13 {the record gives the session's wall time in tenths of a second} -setup {
+    # The canned session is the stand-in's on the shared grid, so the flop's longer transitions are
+    # left out, and the clear from CLK low and the failure search answer beside it.
+    set saved_longer $char::longer
+    set char::longer {}
     rename ::sim::run ::sim::saved_run
-    proc ::sim::run {deck folder args} { after 700; canned_text }
+    proc ::sim::run {deck folder args} {
+        after 700
+        set text [canned_text]
+        for {set it 0} {$it < 4} {incr it} {
+            for {set il 0} {$il < 4} {incr il} { append text "\nclear_low $it $il 1e-09 3e-06 0.2999 6e-05" }
+        }
+        return "$text\nbisect failure CLK 1 0 0.000248779 0.000250488\n"
+    }
     set saved_root $seq::root
     set seq::root [file join $scratch main]
     file delete -force $seq::root
@@ -248,6 +259,7 @@ test seq-4.13 {the record gives the session's wall time in tenths of a second} -
     rename ::sim::run {}
     rename ::sim::saved_run ::sim::run
     set seq::root $saved_root
+    set char::longer $saved_longer
 } -match glob -output {seq: pts_tff tt: * s in one ngspice session*} -result {1 1 1}
 
 # THE BUILD'S RECORD
