@@ -10,13 +10,7 @@ source [file join $::results::root sim sim.tcl]
 source [file join $::results::here coc choice.tcl]
 source [file join $::results::here split split.tcl]
 
-# a path relative to the work tree where it lies inside it
-proc ::results::shown {path} {
-    variable root
-    set path [file normalize $path]
-    if {[string first $root/ $path] == 0} { return [string range $path [string length $root/] end] }
-    return $path
-}
+proc ::results::shown {path} { split::shown $path }
 
 # LINES AND FIGURES
 

@@ -3,6 +3,8 @@ namespace import ::tcltest::*
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source study/results.tcl
+source tests/needs.tcl
+needs "study build/study/split.md" {build/study/coc.md build/study/coc_tt.csv build/study/coc_ss.csv build/study/decisions.tsv build/study/split.md}
 set cases tests/cases/results
 set scratch build/tests/results
 file delete -force $scratch
