@@ -146,12 +146,12 @@ Every finding of the plan's design review and of its later rounds is kept here w
      - ``pts_ring_hd`` read 22.39 fJ a cycle from VDD at tt, of which the project's enable ``pts_nand2_en`` drew 15.23 fJ and the 18 kit inverters 7.15 fJ, so the report gave the OPT-PTS ring 0.87 of the kit's energy where a ring of the kit's cells alone reads 7.26 fJ at 5068 us.
      - high
      - The reference ring's enable is the kit's ``sky130_fd_sc_hd__nand2_1``, placed in the kit rows with their taps. Every device on VDD belongs to a kit cell, and the tap buffer's gate is the only other device on a ring net.
-     - Tests ``schematic-enable``, ``schematic-supply``, ``extracted-supply``, ``hd-instances``, ``hd-reach`` and ``rings-2.15``. Bench ``ring_hd`` in the run of RUN_COMMIT (``results/rings.md``): RING_HD_TT.
+     - Tests ``schematic-enable``, ``schematic-supply``, ``extracted-supply``, ``hd-instances``, ``hd-reach`` and ``rings-2.15``. Bench ``ring_hd`` in the whole ``signoff run`` of a clean clone of 88ee5e6 (``results/rings.md``): 7.254 fJ a cycle at a period of 5066 us at tt, where the review's ring of the kit's cells alone read 7.26 fJ at 5068 us. The library rings now read 2.48 to 2.88 times its energy a cycle.
    * - C2
      - On a clean clone ``make`` built no schematic netlist or extraction of the six rings, so ``make`` then ``signoff run signoff/pts.toml`` ended SIGNOFF FAIL in seven checks.
      - high
      - ``make`` builds every listed cell's schematic netlist, layout, extraction and views, and the study under ``build/``.
-     - Run at a2e7bb2: a fresh clone, ``make -j2``, then ``signoff run signoff/pts.toml`` ended SIGNOFF OPEN, with only the chain and top rows open.
+     - Runs at a2e7bb2 and 88ee5e6: a clean clone, ``make``, then ``signoff run signoff/pts.toml`` ended SIGNOFF OPEN, with only the chain and top rows open.
    * - C3
      - ``make`` and ``make test`` rewrote ``results/coc.md``, ``results/decisions.tsv`` and ``results/split.md``, and a fresh split run read 1.366 us where the committed report said 1.367 us.
      - medium
