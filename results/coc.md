@@ -1,6 +1,6 @@
 # COC sweep and device choice
 
-Made by `tclsh study/coc/sweep.tcl` at commit 53dfbb1 (ngspice session 31.6 s, whole script 43.5 s, one core). Tables: `results/coc_tt.csv`, `results/coc_ss.csv` (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
+Made by `tclsh study/coc/sweep.tcl` at commit 94d0f8f (ngspice session 28.4 s, whole script 39.3 s, one core). Tables: `coc_tt.csv` and `coc_ss.csv` beside this report (columns device, w_um, l_um, ion_a, ioff_a, c_f, coc_per_s). Deck and output: `build/coc/`.
 
 ## Method
 
