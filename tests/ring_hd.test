@@ -3,6 +3,8 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root magic lib kitrow.tcl]
+source [file join $root tests needs.tcl]
+needs "build/schematic/pts_ring_hd.spice build/extracted/pts_ring_hd.spice" {build/schematic/pts_ring_hd.spice build/extracted/pts_ring_hd.spice}
 source [file join $root checks fingers.tcl]
 set cases [file join $root tests cases ring_hd]
 

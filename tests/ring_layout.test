@@ -3,6 +3,8 @@ namespace import ::tcltest::*
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root magic lib kitrow.tcl]
+source [file join $root tests needs.tcl]
+needs build/mag/pts_ring_hd.mag build/mag/pts_ring_hd.mag
 
 # The stand-in LEFs are written under build, never in the tree.
 # tcltest skips the command line once a suite sets an option itself, so the arguments (-verbose
