@@ -5,40 +5,42 @@ CI must finish `.ci/run` on a clean clone, with an empty HOME, under `taskset -c
 used one or both.
 
 Run: `d=$(mktemp -d) && git clone -q . $d/main && ln -s <shared> $d/shared && cd $d/main && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`
-at commit af01bbd, on an 8-core machine with 2 cores given to the run. It exited 0 after 16.6 minutes with 871
-own tests passed and 0 failed. The whole `signoff run signoff/pts.toml` ended SIGNOFF OPEN, with only the locked
-chain and top rows open; the 18 ring rows and the two energy goals passed, and the three faults were caught.
-The run of commit 940d837 under the same command took 16.5 minutes (33.1 core-min).
+at commit 81f48bd, on an 8-core machine with 2 cores given to the run. It exited 0 after 13.8 minutes (27.6 core-minutes)
+with 1015 own tests passed, 0 failed and 5 listed misses, and `git status` was clean after `make test`. The whole
+`signoff run signoff/pts.toml` ended SIGNOFF OPEN, with only the locked chain and top rows open. The ring rows, the 36
+tap-path edge rows and the two energy goals passed, and the three faults were caught. The commit after it changed
+only the fresh-tree messages of two suites.
 
 | step of `make test` | plan's line (core-min) | measured wall (min) | measured core-min |
 |---|---:|---:|---:|
-| install and tool check | 2 | 0.0 | 0.0 |
-| stage 1: netlists, layouts, LEF, extraction (nine core cells) | 6 | 0.2 | 0.3 |
-| stage 1: characterisation at tt and ss (one ngspice session per cell and corner) | 15 | 1.5 | 2.9 |
-| stage 1: `signoff run -D stage=core` on lock, drc, lvs, lef, original, logic, liberty and arcs | part of 20 and 12 | 0.2 | 0.5 |
-| stage 1: own finger check | part of 12 | 0.0 | 0.0 |
-| stage 2: netlist, layout, LEF, extraction of `pts_tff` | 6 | 0.0 | 0.1 |
-| stage 2: characterisation of `pts_tff` at tt and ss | 15 | 2.8 | 5.7 |
-| stage 2: `signoff run -D stage=seq`, the same checks | part of 20 and 12 | 0.2 | 0.4 |
-| stage 2: own finger check | part of 12 | 0.0 | 0.0 |
-| stage 3: netlists, layouts, LEF, extraction of the six rings | 6 | 0.2 | 0.3 |
-| stage 3: `signoff run -D stage=more` on lock, drc, lvs, lef and original | part of 12 | 0.2 | 0.3 |
-| stage 3: own finger check of the rings | part of 12 | 0.1 | 0.1 |
-| study: COC sweep, delay check, rule decisions, plots | 12 | 0.7 | 1.3 |
-| study: split against unsplit | part of 12 | 0.4 | 0.8 |
-| stage 4: whole `signoff run`, with the ring benches, the goals and the three faults | part of 20, 12 and 29 | 4.7 | 9.4 |
-| ring report under `build/rings` (OpenSTA prediction and tables) | part of 12 | 0.1 | 0.3 |
-| own tests (tcltest, 871 cases) | 3 | 5.4 | 10.8 |
-| benches: chains, top | 29 less the rings | not built | – |
-| total | 99 | 16.6 | 33.3 |
+| install and tool check | 0.5 | 0.0 | 0.0 |
+| stage 1: netlists, layouts, LEF, extraction (nine core cells) | 2 | 0.1 | 0.3 |
+| stage 1: characterisation at tt and ss (one ngspice session per cell and corner) | part of 30 | 1.5 | 3.0 |
+| stage 1: `signoff run -D stage=core` on lock, drc, lvs, lef, original, logic, liberty and arcs | part of 6 | 0.3 | 0.6 |
+| stage 1: own finger check | part of 6 | 0.0 | 0.0 |
+| stage 2: netlist, layout, LEF, extraction of `pts_tff` | part of 2 | 0.0 | 0.1 |
+| stage 2: characterisation of `pts_tff` at tt and ss, with its longer grid and failure edge | part of 30 | 3.8 | 7.6 |
+| stage 2: `signoff run -D stage=seq`, the same checks | part of 6 | 0.2 | 0.4 |
+| stage 2: own finger check | part of 6 | 0.0 | 0.0 |
+| stage 3: netlists, layouts, LEF, extraction of the six rings | part of 2 | 0.2 | 0.3 |
+| stage 3: `signoff run -D stage=more` on lock, drc, lvs, lef and original | part of 6 | 0.2 | 0.4 |
+| stage 3: own finger check of the rings | part of 6 | 0.1 | 0.1 |
+| study: COC sweep, delay check, rule decisions, plots, under `build/study/` | part of 5 | 0.7 | 1.3 |
+| study: split against unsplit | part of 5 | 0.3 | 0.7 |
+| stage 4: whole `signoff run`, with the ring benches, the goals and the three faults | 6 and part of 24 | 4.9 | 9.8 |
+| ring report under `build/rings` (OpenSTA prediction and tables) | 0.5 | 0.1 | 0.2 |
+| own tests (tcltest, 1015 cases, one suite a core) | 6 | 1.4 | 2.7 |
+| benches: chains, top; dual-edge characterisation and own constraint check | rest of 24, 30 and 3 | not built | – |
+| total | 83 | 13.8 | 27.6 |
 
 Notes:
 
-- The own tests are over the plan's line of 3 core-minutes. `tests/seq.test` alone takes about 2.4 minutes, most of
-  it in one whole characterisation of the stand-in flop that is held against a second deck (seq-5.1).
-- The characterisation lines come to 8.6 core-minutes of the plan's 15, of which the toggle flop takes 5.7.
-- The whole sign-off runs the seven ring benches at two corners in its spec check, which took 229 s of its
-  4.7 minutes on 2 cores, beside logic and arcs.
+- The own tests came down from 10.8 core-minutes (run of af01bbd) to 2.7. `seq-5.1` now holds the build's `pts_tff`
+  record against a second deck instead of characterising a stand-in flop, and `tests/all.tcl` runs one suite a core.
+- The characterisation of `pts_tff` grew from 5.7 to 7.6 core-minutes. Its grid reaches 62.5 us at tt and 200 us at ss,
+  and its session bisects the clock edge at which it fails and takes the clear arc from both clock levels.
+- The whole sign-off runs the seven ring benches at two corners in its spec check, which took 241 s of its
+  4.9 minutes on 2 cores, beside logic and arcs.
 
 ## The ring benches one at a time
 
