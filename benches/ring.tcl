@@ -101,6 +101,16 @@ proc ::ring::edge_figure {cell pin} {
     return "edge_${short}_[string tolower $pin]_us"
 }
 
+# the tap path's distinct cell pins, in path order
+proc ::ring::edge_pins {} {
+    variable tap_path
+    set pins {}
+    foreach {node cell pin periods} $tap_path {
+        if {[list $cell $pin] ni $pins} { lappend pins [list $cell $pin] }
+    }
+    return $pins
+}
+
 # The slowest 20% to 80% edge, rising or falling, of each tap-path node over the window, and the
 # slowest at each pin. Counting starts a quarter of the node's period after its first crossing in the
 # window, between two of its edges, so that the 20% and 80% crossings of one count pair up.

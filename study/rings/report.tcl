@@ -271,10 +271,7 @@ proc ::rings::report_text {measures predictions rings run state sta_path limits}
     lappend lines "Each bench measures the slowest 20% to 80% edge, rising or falling, over its window at every project\
         input on the tap and clock path, and holds it to that pin's `max_transition` in the committed Liberty (the rows\
         of `signoff/ring_edges.toml`). The flop clock figure is the slowest over the four `pts_tff` CLK pins." ""
-    set pins {}
-    foreach {node cell pin periods} $::ring::tap_path {
-        if {[list $cell $pin] ni $pins} { lappend pins [list $cell $pin] }
-    }
+    set pins [::ring::edge_pins]
     set header [list ring corner]
     foreach entry $pins { lappend header "[join $entry { }] (us)" "limit (us)" }
     lappend header within
@@ -433,11 +430,7 @@ proc ::rings::main {arguments} {
 
     set rings [dict keys [ringsta::rings]]
     set benches [dict create]
-    set edges {}
-    foreach {node cell pin periods} $::ring::tap_path {
-        set name [::ring::edge_figure $cell $pin]
-        if {$name ni $edges} { lappend edges $name }
-    }
+    set edges [lmap entry [::ring::edge_pins] { ::ring::edge_figure {*}$entry }]
     foreach ring $rings { dict set benches [bench_of $ring] [concat $ring_figures $edges] }
     dict set benches $alone $alone_figures
     set run [read_run $report]
@@ -446,8 +439,8 @@ proc ::rings::main {arguments} {
     set limits [dict create]
     foreach corner $corners {
         set library [liberty::parse [sim::read_text [string map [list \{corner\} $corner] $liberty]]]
-        foreach {node cell pin periods} $::ring::tap_path {
-            dict set limits $corner $cell $pin [liberty::pin_max_transition $library $cell $pin]
+        foreach entry [::ring::edge_pins] {
+            dict set limits $corner {*}$entry [liberty::pin_max_transition $library {*}$entry]
         }
     }
 
