@@ -156,8 +156,11 @@ proc ::ring::indent {text} {
 # The edge search doubles a short run until r18 has fallen once, half a ring period after the
 # start, and the tap has risen once. A run of a fixed count of stage delays then measures the period,
 # which sets the step and stop time of the one long run. tap is the tap node, or "" for the stages
-# alone (no tap, no enable fall, no stop test).
-proc ::ring::control {label prefix tap} {
+# alone (no tap, no enable fall, no stop test). In mode divide the enable stays high and the long run
+# gives the divide ratio alone, and a tap that stops is reported as a finding rather than an error.
+# setup holds control lines that run before the first transient, and nothing resets the circuit
+# after them in that mode.
+proc ::ring::control {label prefix tap {mode full} {setup ""}} {
     variable stages
     variable window
     variable steps
@@ -185,6 +188,7 @@ proc ::ring::control {label prefix tap} {
     if {$tap ne ""} { lappend saved i(VDD_DIV) }
     set persistent {tries found half n high ring_falls tap_rises guess delay step begin enable_fall stop}
 
+    if {$mode ni {full divide} || ($mode eq "divide" && $tap eq "")} { error "ring: no control mode '$mode' for tap '$tap'" }
     set found "ring_falls ge 1"
     set search [count ring_falls $r18 fall]
     set searching "found = 0 and tries < $doublings"
@@ -193,6 +197,7 @@ proc ::ring::control {label prefix tap} {
         append search \n[count tap_rises $tap rise]
         append searching " and ring_falls le $divide"
     }
+    if {$setup ne ""} { set setup "\n$setup" }
 
     set text [subst {.control
 set num_threads=1
@@ -200,7 +205,7 @@ save [join $saved " "]
 
 * EDGE SEARCH
 * Vectors made before the first run belong to the const plot, so they outlive 'destroy all'.
-[join [lmap name $persistent { string cat "let $name = 0" }] \n]
+[join [lmap name $persistent { string cat "let $name = 0" }] \n]$setup
 let span = $first_span
 while $searching
   let tries = tries + 1
@@ -220,8 +225,9 @@ if ring_falls = 0
 end
 }]
     if {$tap ne ""} {
+        set verdict [expr {$mode eq "divide" ? "" : "Error: "}]
         append text [subst {if ring_falls > 0 and found = 0
-  echo "Error: $label: the tap did not rise while r18 fell \$&ring_falls times"
+  echo "$verdict$label: the tap did not rise while r18 fell \$&ring_falls times"
 end
 }]
     }
@@ -252,6 +258,32 @@ if third_fall > begin
 end}]
 
     # long run
+    if {$mode eq "divide"} {
+        append plan [subst {
+let stop = begin + [expr {$window + $margin}]*guess
+destroy all
+tran \$&step \$&stop 0 \$&step
+let half = v(VDD)\[0\]/2
+
+* DIVIDE RATIO OVER $window RING PERIODS
+meas tran ring_start when v($r18)=\$&half fall=$start_fall
+meas tran ring_end when v($r18)=\$&half fall=[expr {$start_fall + $window}]
+let period = (ring_end - ring_start)/$window
+let period_us = 1e6*period
+let n = length(time)
+[count tap_rises $tap rise]
+if tap_rises ge 3
+  meas tran tap_start when v($tap)=\$&half rise=1
+  meas tran tap_end when v($tap)=\$&half rise=3
+  let tap_period_us = 1e6*(tap_end - tap_start)/2
+  let divide_ratio = (tap_end - tap_start)/2/period
+  print divide_ratio period_us tap_period_us
+else
+  echo "$label: the tap rose \$&tap_rises times in the long run"
+end}]
+        append text [indent $plan]\nend\n.endc
+        return $text
+    }
     if {$tap ne ""} {
         append plan [subst {
 let enable_fall = begin + [expr {$window + $margin}]*guess

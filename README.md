@@ -63,7 +63,7 @@ The rings' Verilog models take their period from the committed `results/rings.ts
 | `sim/cells.tcl` | the one reader of `cells.tsv`, for the Makefile, the netlister and the characteriser |
 | `study/coc/`, `study/rule/`, `study/split/` | the COC sweep, delay check and device choice; Logical Effort, the split-or-keep rule and its decisions; split against unsplit |
 | `study/rings/` | the rings' periods predicted by OpenSTA from the committed Liberty, and the ring report |
-| `benches/` | the ring benches that `signoff` runs (`signoff/benches.toml`), written by `tclsh benches/ring.tcl`, and the rows that hold each bench's slowest tap-path edge to its pin's `max_transition` (`signoff/ring_edges.toml`), written by `tclsh benches/edge_rows.tcl` from the committed Liberty |
+| `benches/` | the ring benches that `signoff` runs (`signoff/benches.toml`), written by `tclsh benches/ring.tcl`, the mismatch benches' command `benches/mismatch.tcl`, which runs a ring with its tap and clock buffers moved by 3 sigma of the kit's mismatch toward a late clk edge, and the rows that hold each bench's slowest tap-path edge to its pin's `max_transition` (`signoff/ring_edges.toml`), written by `tclsh benches/edge_rows.tcl` from the committed Liberty |
 | `checks/` | the own finger check of extracted netlists, which reads the kit's standard cells where a schematic calls them |
 | `char/` | the characterisers (`char.tcl` for combinational cells, `seq.tcl` for the toggle flop), the stated input edge (`waveform.tcl`), and the Liberty and Verilog writers |
 | `liberty/`, `lef/`, `verilog/` | generated views, committed, each naming its generator. `pts_tt.lib` and `pts_ss.lib` hold every cell; `pts_core_*.lib` and `pts_seq_*.lib` hold one stage's cells for that stage's sign-off run, because signoff judges every cell of the libraries it reads |
