@@ -60,12 +60,12 @@ build/gds/pts_abut_nand2.gds build/mag/pts_abut_nand2.mag build/lef/pts_abut_nan
 build/schematic/pts_abut_nand2.spice: xschem/pts_inv_std.sch xschem/pts_inv_std.sym xschem/pts_nand2_en.sch xschem/pts_nand2_en.sym
 
 # rings: the enable NAND2, 18 inverters of one sizing, and the divider (two buffers and four toggle flops)
-RING_SLICES := pts_nand2_en pts_inv_std pts_inv_min pts_tff
+RING_SLICES := pts_nand2_en pts_inv_tap pts_inv_clk pts_tff
 define ring_rules
 build/gds/pts_ring_$(1).gds build/mag/pts_ring_$(1).mag build/lef/pts_ring_$(1).lef: $(foreach slice,$(RING_SLICES) $(2),build/mag/$(slice).mag build/lef/$(slice).lef)
 build/schematic/pts_ring_$(1).spice: $(foreach slice,$(RING_SLICES) $(2),xschem/$(slice).sch xschem/$(slice).sym)
 endef
-$(eval $(call ring_rules,std,))
+$(eval $(call ring_rules,std,pts_inv_std))
 $(eval $(call ring_rules,ppts,pts_inv_ppts))
 $(eval $(call ring_rules,npts,pts_inv_npts))
 $(eval $(call ring_rules,pnpts,pts_inv_pnpts))

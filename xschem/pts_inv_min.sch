@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {pts_inv_min: the least inverter slice, both devices one gate of 0.42 um, the least width outside areaid.standardc (doc/slice.md). It buffers the rings' tap.} 160 -480 0 0 0.3 0.3 {}
+T {pts_inv_min: the least inverter slice, both devices one gate of 0.42 um, the least width outside areaid.standardc (doc/slice.md).} 160 -480 0 0 0.3 0.3 {}
 N 420 -400 420 -380 {lab=VDD}
 N 420 -380 420 -350 {lab=VDD}
 N 420 -380 460 -380 {lab=VDD}

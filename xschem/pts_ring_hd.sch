@@ -7,7 +7,7 @@ E {}
 T {pts_ring_hd: the reference ring, every stage one of the kit's cells on VDD. The kit's sky130_fd_sc_hd__nand2_1 x0
 (A = r18, B = EN, Y = r0) and 18 of the kit's sky130_fd_sc_hd__inv_1 close a 19-stage ring (r0 to r18), each kit cell
 with VPWR = VPB = VDD and VGND = VNB = VSS.
-xb1, the least inverter, takes r18 onto clkb and xb2 buffers that onto clk. Four pts_tff (RESET tied low) divide clk by 16 onto TAP, all on VDD_DIV.
+xb1, the tap buffer pts_inv_tap, takes r18 onto clkb and xb2, the clock buffer pts_inv_clk, drives clk from it. Four pts_tff (RESET tied low) divide clk by 16 onto TAP, all on VDD_DIV.
 The layout (magic/cells/pts_ring_hd.tcl) puts x0 at the left end of a lower kit row, runs x1 to x9 along an upper row and x10 to x18 back along the lower one.
 The kit's tap cells hold no device, so they have no instance here. Our slices' symbols are named from the project root.} 0 -800 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -560 0 0 {name=p1 lab=EN}
@@ -73,12 +73,12 @@ C {devices/lab_pin.sym} 1640 -160 2 0 {name=l39 sig_type=std_logic lab=r17}
 C {sky130_stdcells/inv_1.sym} 1800 -160 0 0 {name=x18 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {devices/lab_pin.sym} 1760 -160 0 0 {name=l40 sig_type=std_logic lab=r17}
 C {devices/lab_pin.sym} 1840 -160 2 0 {name=l41 sig_type=std_logic lab=r18}
-C {xschem/pts_inv_min.sym} -200 160 0 0 {name=xb1}
+C {xschem/pts_inv_tap.sym} -200 160 0 0 {name=xb1}
 C {devices/lab_pin.sym} -240 160 0 0 {name=l66 sig_type=std_logic lab=r18}
 C {devices/lab_pin.sym} -160 160 2 0 {name=l67 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -200 120 3 0 {name=l68 sig_type=std_logic lab=VDD_DIV}
 C {devices/lab_pin.sym} -200 200 1 0 {name=l69 sig_type=std_logic lab=VSS}
-C {xschem/pts_inv_std.sym} 0 160 0 0 {name=xb2}
+C {xschem/pts_inv_clk.sym} 0 160 0 0 {name=xb2}
 C {devices/lab_pin.sym} -40 160 0 0 {name=l42 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 40 160 2 0 {name=l43 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 0 120 3 0 {name=l44 sig_type=std_logic lab=VDD_DIV}

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {pts_ring_opt: the enable NAND2 x0 and 18 pts_inv_opt stages close a 19-stage ring (r0 to r18, r18 back to x0's A).
-xb1, the least inverter, takes r18 onto clkb and xb2 buffers that onto clk. Four pts_tff (RESET tied low) divide clk by 16 onto TAP, all on VDD_DIV.
+xb1, the tap buffer pts_inv_tap, takes r18 onto clkb and xb2, the clock buffer pts_inv_clk, drives clk from it. Four pts_tff (RESET tied low) divide clk by 16 onto TAP, all on VDD_DIV.
 The layout (magic/cells/pts_ring_opt.tcl) places the slices in this order, with a gap between VDD's and VDD_DIV's nwells.
 The slices' symbols are named from the project root, where xschem/netlist.sh runs xschem.} 0 -760 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -200 -560 0 0 {name=p1 lab=EN}
@@ -109,12 +109,12 @@ C {devices/lab_pin.sym} 1560 -160 0 0 {name=l74 sig_type=std_logic lab=r17}
 C {devices/lab_pin.sym} 1640 -160 2 0 {name=l75 sig_type=std_logic lab=r18}
 C {devices/lab_pin.sym} 1600 -200 3 0 {name=l76 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1600 -120 1 0 {name=l77 sig_type=std_logic lab=VSS}
-C {xschem/pts_inv_min.sym} -200 160 0 0 {name=xb1}
+C {xschem/pts_inv_tap.sym} -200 160 0 0 {name=xb1}
 C {devices/lab_pin.sym} -240 160 0 0 {name=l102 sig_type=std_logic lab=r18}
 C {devices/lab_pin.sym} -160 160 2 0 {name=l103 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} -200 120 3 0 {name=l104 sig_type=std_logic lab=VDD_DIV}
 C {devices/lab_pin.sym} -200 200 1 0 {name=l105 sig_type=std_logic lab=VSS}
-C {xschem/pts_inv_std.sym} 0 160 0 0 {name=xb2}
+C {xschem/pts_inv_clk.sym} 0 160 0 0 {name=xb2}
 C {devices/lab_pin.sym} -40 160 0 0 {name=l78 sig_type=std_logic lab=clkb}
 C {devices/lab_pin.sym} 40 160 2 0 {name=l79 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 0 120 3 0 {name=l80 sig_type=std_logic lab=VDD_DIV}

@@ -9,10 +9,10 @@ namespace eval ::pts::ring {
     variable stages 18
     variable flops  4
     variable enable pts_nand2_en
-    # The tap buffer is the least inverter because r18 sees its gate. The clock buffer behind it
-    # drives the first flop's CLK.
-    variable tap_buffer pts_inv_min
-    variable clock_buffer pts_inv_std
+    # The divider's buffers are sized to keep it dividing under 3-sigma device mismatch. The tap
+    # buffer is the only divider gate on r18, and the clock buffer drives the first flop's CLK.
+    variable tap_buffer pts_inv_tap
+    variable clock_buffer pts_inv_clk
     variable flop   pts_tff
     variable magic_types {met1 metal1 met2 metal2 via1 via1}
 }
