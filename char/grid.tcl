@@ -12,8 +12,8 @@ namespace eval ::char {
     # the slowest edge that a ring bench gives their inputs ("Cells of the first release", section
     # "Design rules").
     variable longer {
-        pts_inv_min {tt {62500 312500 1562500} ss {200000 1000000 5000000}}
-        pts_inv_std {tt {62500 312500} ss {200000 1000000}}
+        pts_inv_tap {tt {62500 312500 1562500} ss {200000 1000000 5000000}}
+        pts_inv_clk {tt {62500 312500} ss {200000 1000000}}
         pts_tff {tt {62500} ss {200000}}
     }
 }
