@@ -26,8 +26,8 @@ namespace eval ::ring {
     # Each project input on the path: its node, the cell and pin it drives, and the node's period in
     # ring periods. The bench reports the slowest 20% to 80% edge at each pin against its max_transition.
     variable tap_path {
-        r18  pts_inv_min A   1
-        clkb pts_inv_std A   1
+        r18  pts_inv_tap A   1
+        clkb pts_inv_clk A   1
         clk  pts_tff     CLK 1
         q1   pts_tff     CLK 2
         q2   pts_tff     CLK 4

@@ -116,7 +116,7 @@ if found = 1
   * EDGES ON THE TAP AND CLOCK PATH
   let low = 0.2*supply
   let high = 0.8*supply
-  let edge_inv_min_a_us = 0
+  let edge_inv_tap_a_us = 0
   meas tran edge_mid when v(xdut.r18)=$&half cross=1 td=$&ring_start
   let edge_from = edge_mid + 0.25*period
   let edge_count = 1
@@ -124,18 +124,18 @@ if found = 1
     meas tran edge_low when v(xdut.r18)=$&low rise=$&edge_count td=$&edge_from
     meas tran edge_high when v(xdut.r18)=$&high rise=$&edge_count td=$&edge_from
     let edge = 1e6*(edge_high - edge_low)
-    if edge > edge_inv_min_a_us
-      let edge_inv_min_a_us = edge
+    if edge > edge_inv_tap_a_us
+      let edge_inv_tap_a_us = edge
     end
     meas tran edge_high when v(xdut.r18)=$&high fall=$&edge_count td=$&edge_from
     meas tran edge_low when v(xdut.r18)=$&low fall=$&edge_count td=$&edge_from
     let edge = 1e6*(edge_low - edge_high)
-    if edge > edge_inv_min_a_us
-      let edge_inv_min_a_us = edge
+    if edge > edge_inv_tap_a_us
+      let edge_inv_tap_a_us = edge
     end
     let edge_count = edge_count + 1
   end
-  let edge_inv_std_a_us = 0
+  let edge_inv_clk_a_us = 0
   meas tran edge_mid when v(xdut.clkb)=$&half cross=1 td=$&ring_start
   let edge_from = edge_mid + 0.25*period
   let edge_count = 1
@@ -143,14 +143,14 @@ if found = 1
     meas tran edge_low when v(xdut.clkb)=$&low rise=$&edge_count td=$&edge_from
     meas tran edge_high when v(xdut.clkb)=$&high rise=$&edge_count td=$&edge_from
     let edge = 1e6*(edge_high - edge_low)
-    if edge > edge_inv_std_a_us
-      let edge_inv_std_a_us = edge
+    if edge > edge_inv_clk_a_us
+      let edge_inv_clk_a_us = edge
     end
     meas tran edge_high when v(xdut.clkb)=$&high fall=$&edge_count td=$&edge_from
     meas tran edge_low when v(xdut.clkb)=$&low fall=$&edge_count td=$&edge_from
     let edge = 1e6*(edge_low - edge_high)
-    if edge > edge_inv_std_a_us
-      let edge_inv_std_a_us = edge
+    if edge > edge_inv_clk_a_us
+      let edge_inv_clk_a_us = edge
     end
     let edge_count = edge_count + 1
   end
@@ -241,7 +241,7 @@ if found = 1
   if ring_end > enable_fall or tap_end > enable_fall
     echo "Error: ring_hd: the window ran past the enable's fall"
   end
-  print divide_ratio tap_swing_pct stopped_swing_mv period_us frequency_khz tap_period_us ring_energy_fj divider_energy_fj edge_inv_min_a_us edge_inv_std_a_us edge_tff_clk_us
+  print divide_ratio tap_swing_pct stopped_swing_mv period_us frequency_khz tap_period_us ring_energy_fj divider_energy_fj edge_inv_tap_a_us edge_inv_clk_a_us edge_tff_clk_us
 end
 .endc
 .end
