@@ -199,8 +199,8 @@ proc ::rings::report_text {measures predictions rings run state sta_path limits}
         measured every figure below $netlist_text, and from the Liberty prediction `[shown $sta_path]`\
         (commit [ringsta::table_commit $sta_path]).\
         Bench logs: `[shown [file join [dict get $run folder] spec]]/BENCH/CORNER/run.log`." ""
-    lappend lines "Each ring has 19 stages and a divide-by-16 tap of four `pts_tff` behind a tap buffer `pts_inv_min`\
-        and a clock buffer `pts_inv_std`. A library ring's stages are the enable NAND2 `pts_nand2_en` and 18\
+    lappend lines "Each ring has 19 stages and a divide-by-16 tap of four `pts_tff` behind a tap buffer `pts_inv_tap`\
+        and a clock buffer `pts_inv_clk`. A library ring's stages are the enable NAND2 `pts_nand2_en` and 18\
         inverters of one sizing. The divider has its own supply (VDD_DIV),\
         so the ring's energy per cycle is read from VDD alone, with the divider's beside it. `$kit` is the\
         reference ring, whose stages are the kit's cells alone: `sky130_fd_sc_hd__nand2_1` as its enable and 18\
@@ -331,7 +331,7 @@ proc ::rings::report_text {measures predictions rings run state sta_path limits}
     lappend lines "`study/rings/sta.tcl` times the 19 stages in OpenSTA from the committed Liberty. The loop is\
         opened at the NAND2's A and driven from a port, with EN held high. The NAND2's arc from EN is disabled as\
         well, because OpenSTA would otherwise take the output transition from it. r18 is loaded as in the ring, by a\
-        second `pts_nand2_en` A and the tap buffer `pts_inv_min`. Each pass drives the port with r18's own transitions\
+        second `pts_nand2_en` A and the tap buffer `pts_inv_tap`. Each pass drives the port with r18's own transitions\
         of the pass before. One pass around the loop is half a period, so the predicted half period is the mean of the\
         loop delays from a rising and a falling input." ""
     lappend lines "The wiring between the slices is added to each net r0 to r18 as a load. It is the net's capacitance in\

@@ -5,7 +5,7 @@ namespace eval ::ringsta {
     variable corners {tt ss}
     variable stages 18            ;# inverters after the enable NAND2
     variable kit_inverter sky130_fd_sc_hd__inv_1
-    variable tap_buffer pts_inv_min   ;# the divider's only gate on r18
+    variable tap_buffer pts_inv_tap   ;# the divider's only gate on r18
     variable enable_nand pts_nand2_en
 
     # OpenSTA breaks combinational loops, so the loop is opened at the NAND2's A and timed from an
