@@ -286,7 +286,7 @@ test benches-3.1 {a stand-in of period 10 us dividing by 16 gives its own figure
 test benches-3.17 {the stand-in's edges on the tap path are 0.6 of its twentieth of a stage delay, within 1%} -body {
     set values [run_standin edges]
     set expected [expr {0.6 * 10.0 / 38 / 20}]
-    lmap name {edge_inv_min_a_us edge_inv_std_a_us edge_tff_clk_us} { expr {abs([dict get $values $name] / $expected - 1) < 0.01} }
+    lmap name {edge_inv_tap_a_us edge_inv_clk_a_us edge_tff_clk_us} { expr {abs([dict get $values $name] / $expected - 1) < 0.01} }
 } -result {1 1 1}
 
 test benches-3.2 {a divider that divides by 8 gives 8} -body {

@@ -52,8 +52,8 @@ proc edges_of {name slow} {
     set deck [edge_deck $slow]
     set deck [string map [list ".control" ".option [sim::spice_options]\n.control"] $deck]
     set output [sim::run $deck [file join $::scratch $name] 120]
-    set values [sim::measures $output {edge_inv_min_a_us edge_inv_std_a_us edge_tff_clk_us}]
-    return [lmap key {edge_inv_min_a_us edge_inv_std_a_us edge_tff_clk_us} { format %.4f [dict get $values $key] }]
+    set values [sim::measures $output {edge_inv_tap_a_us edge_inv_clk_a_us edge_tff_clk_us}]
+    return [lmap key {edge_inv_tap_a_us edge_inv_clk_a_us edge_tff_clk_us} { format %.4f [dict get $values $key] }]
 }
 
 test edges-1.1 {the slowest edge is found, late in the window, rising or falling, at each pin} -body {
@@ -89,7 +89,7 @@ test edges-2.1 {every ring deck saves each tap-path node and pairs a low and a h
             }
         }
         if {![regexp {let low = 0\.2\*supply\s+let high = 0\.8\*supply} $text]} { lappend problems "$name: levels are not 20% and 80%" }
-        if {![regexp {print divide_ratio [^\n]* edge_inv_min_a_us edge_inv_std_a_us edge_tff_clk_us\n} $text]} { lappend problems "$name does not print the three edge figures" }
+        if {![regexp {print divide_ratio [^\n]* edge_inv_tap_a_us edge_inv_clk_a_us edge_tff_clk_us\n} $text]} { lappend problems "$name does not print the three edge figures" }
     }
     set problems
 } -result {}
@@ -117,7 +117,7 @@ test edges-3.1 {each ring has one row per pin and corner, its max the pin's max_
         if {[string match ring_std_* $name]} { lappend rows $name $figure $max $corner }
     }
     set rows
-} -result {ring_std_edge_inv_min_a_tt ring_std.edge_inv_min_a_us 700 tt ring_std_edge_inv_min_a_ss ring_std.edge_inv_min_a_us 5000 ss ring_std_edge_inv_std_a_tt ring_std.edge_inv_std_a_us 62.5 tt ring_std_edge_inv_std_a_ss ring_std.edge_inv_std_a_us 800 ss ring_std_edge_tff_clk_tt ring_std.edge_tff_clk_us 40 tt ring_std_edge_tff_clk_ss ring_std.edge_tff_clk_us 150 ss}
+} -result {ring_std_edge_inv_tap_a_tt ring_std.edge_inv_tap_a_us 700 tt ring_std_edge_inv_tap_a_ss ring_std.edge_inv_tap_a_us 5000 ss ring_std_edge_inv_clk_a_tt ring_std.edge_inv_clk_a_us 62.5 tt ring_std_edge_inv_clk_a_ss ring_std.edge_inv_clk_a_us 800 ss ring_std_edge_tff_clk_tt ring_std.edge_tff_clk_us 40 tt ring_std_edge_tff_clk_ss ring_std.edge_tff_clk_us 150 ss}
 
 test edges-3.2 {every ring of the cell list gets its six rows} -body {
     set text [::ring::edge_rows [libraries limits_tt.lib limits_ss.lib]]
@@ -126,15 +126,15 @@ test edges-3.2 {every ring of the cell list gets its six rows} -body {
 
 test edges-3.3 {a pin without max_transition fails} -body {
     ::ring::edge_rows [libraries no_limit.lib limits_ss.lib]
-} -returnCodes error -result {liberty: pts_inv_std pin A has no max_transition}
+} -returnCodes error -result {liberty: pts_inv_clk pin A has no max_transition}
 
 test edges-3.4 {a garbled max_transition fails} -body {
     ::ring::edge_rows [libraries limits_tt.lib garbled_limit.lib]
-} -returnCodes error -match glob -result {liberty: max_transition of pts_inv_std A is not a number: 'fast'}
+} -returnCodes error -match glob -result {liberty: max_transition of pts_inv_clk A is not a number: 'fast'}
 
 test edges-3.5 {a max_transition below zero fails} -body {
     ::ring::edge_rows [libraries negative_limit.lib limits_ss.lib]
-} -returnCodes error -result {liberty: max_transition of pts_inv_std A is -62500}
+} -returnCodes error -result {liberty: max_transition of pts_inv_clk A is -62500}
 
 test edges-3.6 {a library without the flop fails} -body {
     ::ring::edge_rows [libraries limits_tt.lib no_flop.lib]

@@ -37,10 +37,10 @@ proc parsed {text} { lindex [liberty::children [liberty::parse "library (x) \{\n
 # GRIDS
 
 # The slowest 20% to 80% edge of any ring bench at each pin ("Cells of the first release", section
-# "Design rules"): pts_inv_min A is r18, pts_inv_std A is clkb and pts_tff CLK is clk, all of pts_ring_hd.
+# "Design rules"): pts_inv_tap A is r18, pts_inv_clk A is clkb and pts_tff CLK is clk, all of pts_ring_hd.
 set bench_edges_ns {
-    pts_inv_min {tt 503000 ss 4055000}
-    pts_inv_std {tt 86600 ss 658000}
+    pts_inv_tap {tt 503000 ss 4055000}
+    pts_inv_clk {tt 86600 ss 658000}
     pts_tff {tt 27700 ss 178000}
 }
 
@@ -59,11 +59,11 @@ test limits-1.1 {each tap-path cell carries the shared transitions on in steps o
         }
     }
     set result
-} -result {pts_inv_min tt 1 5.0 1 1 pts_inv_min ss 1 5.0 1 1 pts_inv_std tt 1 5.0 1 1 pts_inv_std ss 1 5.0 1 1 pts_tff tt 1 5.0 1 1 pts_tff ss 1 5.0 1 1}
+} -result {pts_inv_tap tt 1 5.0 1 1 pts_inv_tap ss 1 5.0 1 1 pts_inv_clk tt 1 5.0 1 1 pts_inv_clk ss 1 5.0 1 1 pts_tff tt 1 5.0 1 1 pts_tff ss 1 5.0 1 1}
 
 test limits-1.2 {every other cell and the loads keep the shared grid} -body {
     set different {}
-    foreach cell {pts_inv_ppts pts_inv_npts pts_inv_pnpts pts_inv_opt pts_inv_std_x2 pts_nand2_en pts_abut_nand2} {
+    foreach cell {pts_inv_std pts_inv_min pts_inv_ppts pts_inv_npts pts_inv_pnpts pts_inv_opt pts_inv_std_x2 pts_nand2_en pts_abut_nand2} {
         foreach corner {tt ss} {
             if {[char::grid $corner $cell] ne [char::grid $corner]} { lappend different $cell/$corner }
         }
@@ -95,7 +95,7 @@ test limits-1.4 {longer transitions that do not rise past the shared ones fail} 
 # DECKS
 
 set inv [dict create stage core inputs A outputs Y functions {Y !A}]
-proc inverter_deck {corner {cell pts_inv_min}} {
+proc inverter_deck {corner {cell pts_inv_tap}} {
     char::deck $cell $corner $::inv {A Y VDD VSS} x.spice [char::grid $corner $cell]
 }
 
@@ -113,7 +113,7 @@ test limits-2.3 {a grid that shares no transition with the corner's fails} -body
     char::shared_points {trans_ns {200 1000} load_ff {5}} [char::grid tt]
 } -returnCodes error -result {char: the grid shares no transition with the corner's shared grid}
 
-# A made-up output of the pts_inv_min deck at tt: pin charge of 0.15 fC (1 fF) on the shared
+# A made-up output of the pts_inv_tap deck at tt: pin charge of 0.15 fC (1 fF) on the shared
 # transitions and 1.5 fC (10 fF) on the longer ones.
 proc inverter_out {run} {
     set lines [list "leak 0 1e-12" "leak 1 2e-12"]
@@ -128,7 +128,7 @@ proc inverter_out {run} {
 
 test limits-2.4 {the longer transitions' pin charge leaves the capacitance as it is} -body {
     set run [inverter_deck tt]
-    set caps [dict get [char::reduce pts_inv_min tt $inv $run [inverter_out $run]] caps A]
+    set caps [dict get [char::reduce pts_inv_tap tt $inv $run [inverter_out $run]] caps A]
     lmap edge {rise fall} { format %.6g [dict get $caps $edge] }
 } -result {1e-15 1e-15}
 

@@ -138,12 +138,12 @@ test schematic-supply "every device on VDD is a kit cell's, 20 pfets, and r18 re
     schematic_supply [file join $root build schematic pts_ring_hd.spice] pts_ring_hd
 } -result {20 {} {{xb1/XM1 nfet_01v8_lvt gate r18} {xb1/XM2 pfet_01v8 gate r18}}}
 
-test extracted-supply "in the extraction every device on VDD has a kit model, and r18 reaches one gate pair of the library's" -body {
+test extracted-supply "in the extraction every device on VDD has a kit model, and r18 reaches the tap buffer's five nfet and two pfet gates" -body {
     set subckts [::fingers::read_netlist [file join $root build extracted pts_ring_hd.spice]]
     lassign [::fingers::flatten $subckts pts_ring_hd] devices
     lassign [supply_users $devices of_kit_model] kit_on_vdd others_on_vdd others_on_ring
     list $kit_on_vdd $others_on_vdd [lsort [lmap entry $others_on_ring { lrange $entry 1 end }]]
-} -result {20 {} {{nfet_01v8_lvt gate r18} {pfet_01v8 gate r18}}}
+} -result {20 {} {{nfet_01v8_lvt gate r18} {nfet_01v8_lvt gate r18} {nfet_01v8_lvt gate r18} {nfet_01v8_lvt gate r18} {nfet_01v8_lvt gate r18} {pfet_01v8 gate r18} {pfet_01v8 gate r18}}}
 
 # KIT CELLS
 

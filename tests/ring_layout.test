@@ -55,12 +55,15 @@ proc stand_ins {} {
     set nand [dict merge [supplies 2.76] [dict create \
         EN {met1 {{0.345 3.615 0.575 4.995}}} Y {met1 {{1.265 3.615 1.495 4.995}}} A {met1 {{2.185 3.615 2.415 4.995}}} \
         OBS {met1 {{0.315 0.62 1.525 0.85}}}]]
-    set inverter [dict merge [supplies 1.38] [dict create A [list met1 [list [pin_at 0.46]]] Y [list met1 [list [pin_at 0.92]]]]]
+    set pins [dict create A [list met1 [list [pin_at 0.46]]] Y [list met1 [list [pin_at 0.92]]]]
+    set inverter [dict merge [supplies 1.38] $pins]
+    set tap [dict merge [supplies 3.22] $pins]
+    set clock [dict merge [supplies 1.84] $pins]
     set flop [dict merge [supplies 15.18] [dict create \
         CLK [list met1 [list [pin_at 5.52] {5.36 4.175 5.68 4.435}]] RESET [list met1 [list [pin_at 12.42]]] Q [list met1 [list [pin_at 13.34]]] \
         OBS {met1 {{12.72 1.65 13.04 1.91} {4.90 3.25 5.22 3.51}} met2 {{3.06 1.71 13.04 1.85}}}]]
     return [dict create pts_nand2_en [view nand 2.76 $nand] pts_inv_std [view inverter 1.38 $inverter] \
-                pts_inv_min [view least 1.38 $inverter] pts_tff [view flop 15.18 $flop]]
+                pts_inv_tap [view tap 3.22 $tap] pts_inv_clk [view clock 1.84 $clock] pts_tff [view flop 15.18 $flop]]
 }
 
 proc routes_of {plan net} {
@@ -208,7 +211,7 @@ test hop-blocked "a hop blocked on met1 and met2 is an error" -body {
 test plan-std "widths, gap and divider of the standard ring" -body {
     set plan [::pts::ring::plan pts_inv_std [stand_ins]]
     lmap key {width ring_right gap divider_left} { dict get $plan $key }
-} -result {92.46 27.6 1.38 28.98}
+} -result {94.76 27.6 1.38 28.98}
 
 test plan-order "instances from left to right, x0 to xd4" -body {
     set plan [::pts::ring::plan pts_inv_std [stand_ins]]
@@ -216,23 +219,23 @@ test plan-order "instances from left to right, x0 to xd4" -body {
     list [llength $names] [lindex $names 0] [lindex $names 18] [lrange $names 19 end]
 } -result {25 x0 x18 {xb1 xb2 xd1 xd2 xd3 xd4}}
 
-test plan-buffers "the least inverter takes r18 onto clkb, the standard one clkb onto clk" -body {
+test plan-buffers "the tap buffer takes r18 onto clkb, the clock buffer clkb onto clk" -body {
     set plan [::pts::ring::plan pts_inv_std [stand_ins]]
     lmap instance [lrange [dict get $plan instances] 19 20] {
         list [dict get $instance name] [dict get $instance slice] [dict get $instance x] [dict get $instance pins A] [dict get $instance pins Y]
     }
-} -result {{xb1 pts_inv_min 28.98 r18 clkb} {xb2 pts_inv_std 30.36 clkb clk}}
+} -result {{xb1 pts_inv_tap 28.98 r18 clkb} {xb2 pts_inv_clk 32.2 clkb clk}}
 
 test plan-gap-tap-buffer "the gap is set by the tap buffer's nwell, not the clock buffer's" -body {
     set info [stand_ins]
-    dict set info pts_inv_min shapes VDD nwell {{0.5 4.445 1.38 6.9}}
+    dict set info pts_inv_tap shapes VDD nwell {{0.5 4.445 3.22 6.9}}
     set plan [::pts::ring::plan pts_inv_std $info]
     list [dict get $plan gap] [dict get $plan divider_left]
 } -result {0.92 28.52}
 
 test plan-clkb "clkb is a met1 bar on the contact row from xb1's Y to xb2's A" -body {
     routes_of [::pts::ring::plan pts_inv_std [stand_ins]] clkb
-} -result {{clkb met1 29.9 4.235 30.82 4.375}}
+} -result {{clkb met1 29.9 4.235 32.66 4.375}}
 
 test plan-r0 "r0 jumps over the NAND2's A in met2 to x1's A at 3.22 um" -body {
     set plan [::pts::ring::plan pts_inv_std [stand_ins]]
@@ -247,7 +250,7 @@ test plan-r18 "r18 runs in met1 to the tap buffer and back in met2 to the NAND2'
 test plan-chain "q1 runs from xd1's Q down to the chain slot and over to xd2's CLK" -body {
     set plan [::pts::ring::plan pts_inv_std [stand_ins]]
     lsearch -inline -index 1 [routes_of $plan q1] met2
-} -result {q1 met2 44.92 0.62 45.24 0.88}
+} -result {q1 met2 47.22 0.62 47.54 0.88}
 
 test plan-reset "every RESET strip reaches the VSS strap" -body {
     set plan [::pts::ring::plan pts_inv_std [stand_ins]]
@@ -257,7 +260,7 @@ test plan-reset "every RESET strip reaches the VSS strap" -body {
 test plan-labels "ports in the ring's order of names, VDD and VDD_DIV apart" -body {
     set plan [::pts::ring::plan pts_inv_std [stand_ins]]
     lmap label [dict get $plan labels] { list [lindex $label 0] {*}[lindex $label 3] }
-} -result {{EN 0.345 3.615 0.575 4.995} {TAP 90.505 3.615 90.735 4.995} {VDD_DIV 28.98 6.42 92.46 6.90} {VDD 0 6.42 27.6 6.90} {VSS 0 0 92.46 0.48}}
+} -result {{EN 0.345 3.615 0.575 4.995} {TAP 92.805 3.615 93.035 4.995} {VDD_DIV 28.98 6.42 94.76 6.90} {VDD 0 6.42 27.6 6.90} {VSS 0 0 94.76 0.48}}
 
 test plan-clash "flop metal on the chain slot stops the plan" -body {
     set info [stand_ins]
@@ -265,7 +268,7 @@ test plan-clash "flop metal on the chain slot stops the plan" -body {
     dict set shapes OBS met2 [list {14.0 0.6 14.5 0.9}]
     dict set info pts_tff shapes $shapes
     ::pts::ring::plan pts_inv_std $info
-} -returnCodes error -match glob -result "pts::ring: q1 met2 * is too close to xd1/OBS met2 45.74 0.6 46.24 0.9"
+} -returnCodes error -match glob -result "pts::ring: q1 met2 * is too close to xd1/OBS met2 48.04 0.6 48.54 0.9"
 
 test plan-missing-pin "a slice pin with no net in the ring is an error" -body {
     set info [stand_ins]
@@ -311,7 +314,7 @@ test hd-instances "the reference ring's layout holds the kit's nand2_1 as x0, 18
     set counts [dict create]
     foreach {- name} [regexp -all -inline -line {^use (\S+) } $text] { dict incr counts $name }
     list [regexp -inline -line {^use \S+ +x0\M} $text] [lsort -stride 2 $counts]
-} -result {{{use sky130_fd_sc_hd__nand2_1  x0}} {pts_inv_min 1 pts_inv_std 1 pts_tff 4 sky130_fd_sc_hd__inv_1 18 sky130_fd_sc_hd__nand2_1 1 sky130_fd_sc_hd__tapvpwrvgnd_1 4}}
+} -result {{{use sky130_fd_sc_hd__nand2_1  x0}} {pts_inv_clk 1 pts_inv_tap 1 pts_tff 4 sky130_fd_sc_hd__inv_1 18 sky130_fd_sc_hd__nand2_1 1 sky130_fd_sc_hd__tapvpwrvgnd_1 4}}
 
 test hd-placed "x0 sits at the left end of the lower row, x18 beside it mirrored" -body {
     set cells [placed_kit_cells [file join $root build mag pts_ring_hd.mag] [built_kit]]
@@ -330,9 +333,9 @@ test hd-reach-no-taps "the built layout's kit cells without their taps fail" -bo
     ::pts::kitrow::tap_distance [dict create cells $cells kit $kit]
 } -returnCodes error -result "pts::kitrow: the row of x0 has no tap"
 
-test hd-lef "the committed LEF: 80.96 um wide, EN a met1 strip over x0's B" -body {
+test hd-lef "the committed LEF: 83.26 um wide, EN a met1 strip over x0's B" -body {
     set view [::pts::read_lef [file join $root lef pts_ring_hd.lef]]
     list [dict get $view width] [lsort [dict keys [dict get $view shapes]]] [dict get $view shapes EN met1]
-} -result {80.96 {EN OBS TAP VDD VDD_DIV VSS} {{1.490 0.620 1.720 2.580}}}
+} -result {83.26 {EN OBS TAP VDD VDD_DIV VSS} {{1.490 0.620 1.720 2.580}}}
 
 cleanupTests

@@ -127,7 +127,7 @@ test rings-1.2 {the opened loop: the NAND2 from the port, 18 inverters in a chai
     list [llength [regexp -all -inline -line {^    pts_inv_npts x\d+ } $text]] \
         [regexp -all -inline -line {^    pts_nand2_en .*$} $text] \
         [regexp -all -inline -line {^    pts_inv_\w+ x(?:1|18|b\d) .*$} $text]
-} -result {18 {{    pts_nand2_en x0 (.A(start), .EN(EN), .Y(r0));} {    pts_nand2_en x0_load (.A(r18), .EN(EN), .Y(load_y));}} {{    pts_inv_npts x1 (.A(r0), .Y(r1));} {    pts_inv_npts x18 (.A(r17), .Y(r18));} {    pts_inv_min xb1 (.A(r18), .Y(clkb));}}}
+} -result {18 {{    pts_nand2_en x0 (.A(start), .EN(EN), .Y(r0));} {    pts_nand2_en x0_load (.A(r18), .EN(EN), .Y(load_y));}} {{    pts_inv_npts x1 (.A(r0), .Y(r1));} {    pts_inv_npts x18 (.A(r17), .Y(r18));} {    pts_inv_tap xb1 (.A(r18), .Y(clkb));}}}
 
 set good_log "pass 1 100.0 110.0 1500.0 900.0\npass 2 120.0 130.0 1400.0 800.0\npass 3 121.0 131.0 1400.0 800.0\ndone\n"
 
@@ -305,7 +305,7 @@ test rings-1.16 {an unparsed card, a missing net or subcircuit and a missing net
         catch {ringsta::wiring pts_ring_std pts_inv_std [ring_with $name $map]} message
         lappend results $message
     }
-    foreach cell {pts_ring_std pts_inv_min} {
+    foreach cell {pts_ring_std pts_inv_tap} {
         catch {ringsta::wiring pts_ring_std pts_inv_std [extracted_with gone_$cell $cell ""]} message
         lappend results $message
     }
@@ -318,7 +318,7 @@ sta: build/tests/rings/negative/pts_ring_std.spice line 12: cannot read 'Cw7 r7 
 sta: build/tests/rings/net/pts_ring_std.spice has no capacitance on r7
 sta: build/tests/rings/subcircuit/pts_ring_std.spice has no .subckt pts_ring_std
 sta: cannot read build/tests/rings/gone_pts_ring_std/pts_ring_std.spice
-sta: cannot read build/tests/rings/gone_pts_inv_min/pts_inv_min.spice}
+sta: cannot read build/tests/rings/gone_pts_inv_tap/pts_inv_tap.spice}
 
 test rings-1.19 {a capacitor of nan or inf fails} -body {
     set results {}
@@ -446,12 +446,12 @@ test rings-2.16 {edges on the tap path against each pin's max_transition, all wi
 
 test rings-2.17 {an edge at its limit is within, one just past it is named, at either pin} -body {
     set results {}
-    foreach {figure corner value} {edge_tff_clk_us ss 150.0 edge_tff_clk_us ss 150.2 edge_inv_std_a_us tt 62.6} {
+    foreach {figure corner value} {edge_tff_clk_us ss 150.0 edge_tff_clk_us ss 150.2 edge_inv_clk_a_us tt 62.6} {
         set md [report [make_run edge [list [list ring_hd $corner $figure $value]]] edge]
         lappend results [lindex [regexp -inline -line {^(Every edge|Past the limit).*$} $md] 0]
     }
     set results
-} -result {{Every edge is within its limit.} {Past the limit: pts_ring_hd at ss (pts_tff CLK, 150.2 us against 150.0 us).} {Past the limit: pts_ring_hd at tt (pts_inv_std A, 62.60 us against 62.50 us).}}
+} -result {{Every edge is within its limit.} {Past the limit: pts_ring_hd at ss (pts_tff CLK, 150.2 us against 150.0 us).} {Past the limit: pts_ring_hd at tt (pts_inv_clk A, 62.60 us against 62.50 us).}}
 
 # FAILURES
 
@@ -507,7 +507,7 @@ test rings-3.9 {a run that left out spec fails} -body {
 } -match glob -result {1 1 0 {report: the run of build/tests/rings/not_run/report.json did not run the check spec}}
 
 test rings-3.10 {an input changed since the run fails} -body {
-    fails [make_run changed {} {} {218f1e2e 318f1e2e}]
+    fails [make_run changed {} {} {531c8796 631c8796}]
 } -result {1 1 0 {report: tests/cases/rings/figures.tsv changed since the run of build/tests/rings/changed/report.json}}
 
 test rings-3.11 {an input gone since the run fails} -body {
@@ -539,7 +539,7 @@ test rings-3.16 {a library whose tap-path pin has no max_transition fails} -body
 } -setup {
     file copy -force [file join $cases .. edges no_limit.lib] [file join $work no_tt.lib]
     file copy -force [file join $cases .. edges limits_ss.lib] [file join $work no_ss.lib]
-} -result {1 0 {liberty: pts_inv_std pin A has no max_transition}}
+} -result {1 0 {liberty: pts_inv_clk pin A has no max_transition}}
 
 test rings-3.15 {a rings.tsv with a garbled figure, a short row or no file fails} -body {
     set table [sim::read_text $good_tsv]

@@ -1,8 +1,8 @@
 library (edges_tt) {
-  cell (pts_inv_min) {
+  cell (pts_inv_tap) {
     pin (A) { direction : input; max_transition : 700000; }
   }
-  cell (pts_inv_std) {
+  cell (pts_inv_clk) {
     pin (A) { direction : input; max_transition : fast; }
   }
   cell (pts_tff) {

@@ -1,8 +1,8 @@
 library (edges_ss) {
-  cell (pts_inv_min) {
+  cell (pts_inv_tap) {
     pin (A) { direction : input; max_transition : 5e6; }
   }
-  cell (pts_inv_std) {
+  cell (pts_inv_clk) {
     pin (A) { direction : input; max_transition : 800000; }
   }
   cell (pts_tff) {
