@@ -39,9 +39,9 @@ proc parsed {text} { lindex [liberty::children [liberty::parse "library (x) \{\n
 # The slowest 20% to 80% edge of any ring bench at each pin ("Cells of the first release", section
 # "Design rules"): pts_inv_tap A is r18, pts_inv_clk A is clkb and pts_tff CLK is clk, all of pts_ring_hd.
 set bench_edges_ns {
-    pts_inv_tap {tt 503000 ss 4055000}
-    pts_inv_clk {tt 86600 ss 658000}
-    pts_tff {tt 27700 ss 178000}
+    pts_inv_tap {tt 433000 ss 3664000}
+    pts_inv_clk {tt 80790 ss 669000}
+    pts_tff {tt 25700 ss 180000}
 }
 
 test limits-1.1 {each tap-path cell carries the shared transitions on in steps of 5, and its last passes its bench edge} -body {
