@@ -125,8 +125,8 @@ Every finding of the plan's design review and of its later rounds is kept here w
    * - T3
      - A stand-in ring read 12.9 fJ a cycle alone and 21.3 fJ with four toggle flops on its tap, so a 20% ring gain would read as 12%.
      - medium
-     - The divider has its own supply pin (VDD_DIV), and ring and divider energy are reported apart. The ring reaches the divider through the least inverter, ``pts_inv_min``, so r18 carries little more than a stage's load.
-     - Bench ``ring_std_alone`` and the goals ``ring_energy_ratio_tt`` and ``ring_energy_ratio_ss`` (0.95 to 1.05), judged by every whole ``signoff run``. In the run of commit cbeb2ce (``results/rings.md``) the ratio was 1.035 at tt and at ss. With a ``pts_inv_std`` as the tap buffer it had been 1.055, which is why the tap buffer is ``pts_inv_min``. Tests ``rings-2.7`` and ``rings-2.10``.
+     - The divider has its own supply pin (VDD_DIV), and ring and divider energy are reported apart. The divider's only gate on r18 is the tap buffer ``pts_inv_tap`` (3.15 fF at tt), so r18 carries little more than a stage's load.
+     - Bench ``ring_std_alone`` and the goals ``ring_energy_ratio_tt`` and ``ring_energy_ratio_ss`` (0.95 to 1.05), judged by every whole ``signoff run``. In the whole ``signoff run`` of a clean clone of 49a55e7 (``results/rings.md``) the ratio was 1.049 at tt and 1.048 at ss. It was 1.035 with ``pts_inv_min`` as the tap buffer and 1.055 with ``pts_inv_std``. The mismatch corners of finding M1 set the tap buffer's size. Tests ``rings-2.7`` and ``rings-2.10``.
    * - T4
      - A falling-edge clock-to-Q table 20% low passes logic and OpenSTA in stage 2, so the later cells are built and judged on that flop before stage 4 fails.
      - low
@@ -146,7 +146,7 @@ Every finding of the plan's design review and of its later rounds is kept here w
      - ``pts_ring_hd`` read 22.39 fJ a cycle from VDD at tt, of which the project's enable ``pts_nand2_en`` drew 15.23 fJ and the 18 kit inverters 7.15 fJ, so the report gave the OPT-PTS ring 0.87 of the kit's energy where a ring of the kit's cells alone reads 7.26 fJ at 5068 us.
      - high
      - The reference ring's enable is the kit's ``sky130_fd_sc_hd__nand2_1``, placed in the kit rows with their taps. Every device on VDD belongs to a kit cell, and the tap buffer's gate is the only other device on a ring net.
-     - Tests ``schematic-enable``, ``schematic-supply``, ``extracted-supply``, ``hd-instances``, ``hd-reach`` and ``rings-2.15``. Bench ``ring_hd`` in the whole ``signoff run`` of a clean clone of 88ee5e6 (``results/rings.md``): 7.254 fJ a cycle at a period of 5066 us at tt, where the review's ring of the kit's cells alone read 7.26 fJ at 5068 us. The library rings now read 2.48 to 2.88 times its energy a cycle.
+     - Tests ``schematic-enable``, ``schematic-supply``, ``extracted-supply``, ``hd-instances``, ``hd-reach`` and ``rings-2.15``. Bench ``ring_hd`` in the whole ``signoff run`` of a clean clone of 88ee5e6: 7.254 fJ a cycle at a period of 5066 us at tt, where the review's ring of the kit's cells alone read 7.26 fJ at 5068 us. With the larger tap buffer of finding M1 it reads 7.501 fJ at 5229 us (run of 49a55e7, ``results/rings.md``), and the library rings read 2.44 to 2.82 times its energy a cycle.
    * - C2
      - On a clean clone ``make`` built no schematic netlist or extraction of the six rings, so ``make`` then ``signoff run signoff/pts.toml`` ended SIGNOFF FAIL in seven checks.
      - high
@@ -185,7 +185,7 @@ Every finding of the plan's design review and of its later rounds is kept here w
    * - U1
      - At ss r18 of ``pts_ring_hd`` moved in about 900 us against the tap buffer's 40 us table, and the clock buffer gave ``pts_tff`` about 65 us against 40 us.
      - high
-     - ``pts_inv_min``, ``pts_inv_std`` and ``pts_tff`` carry the shared transitions on in steps of 5 past the slowest edge a ring bench gives their inputs (1562.5, 312.5 and 62.5 us at tt, 5000, 1000 and 200 us at ss).
+     - The tap buffer ``pts_inv_tap``, the clock buffer ``pts_inv_clk`` and ``pts_tff`` carry the shared transitions on in steps of 5 past the slowest edge a ring bench gives their inputs (1562.5, 312.5 and 62.5 us at tt, 5000, 1000 and 200 us at ss).
      - Tests ``limits-1.1`` and ``limits-1.2``. The edge rows of every whole ``signoff run`` and the edge table of ``results/rings.md``.
    * - U2
      - Chain benches at a tenth of a stage delay a step, dual-edge characterisation and a constraint check on the whole grid left about 2 of 120 core-minutes.
@@ -207,3 +207,8 @@ Every finding of the plan's design review and of its later rounds is kept here w
      - medium
      - Chain and top records carry a Verilog model that ``signoff``'s logic check runs through ``vectors`` with ``start`` states, beside their bench rows.
      - The chains' and the top's logic check (``brief:cell:pts_chain_std``, ``brief:cell:pts_top``).
+   * - M1
+     - One 0.42 um tap-buffer nfet stopped the divider under ordinary mismatch.
+     - high
+     - Tap buffer ``pts_inv_tap`` (5 + 2 fingers), clock buffer ``pts_inv_clk`` (two 1.04 um pfets).
+     - Rows ``ring_*_mismatch`` at tt and ss; tests ``mismatch-1.7``, ``mismatch-3.3``, ``mismatch-5.1``.

@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 source [file join $root benches ring.tcl]
 source [file join $root sim sim.tcl]
+source [file join $root char liberty.tcl]
 set scratch [file join $root build tests benches]
 file delete -force $scratch
 file mkdir $scratch
@@ -313,5 +314,41 @@ test benches-3.9 {the stages alone, as ideal gates, give a period of 38 R C ln 2
         [format %.4g [expr {[dict get $values ring_energy_fj] / (0.09 / 1e6 * $period * 1e-6 * 1e15)}]] \
         [format %.4g [expr {[dict get $values frequency_khz] * $period}]]
 } -result {1 1 1000}
+
+# STEP AGAINST THE DIVIDER
+# The long run's largest step is a tenth of a stage delay, which follows the ring and not the
+# divider. A step longer than a tenth of the flop's least clock-to-Q leaves the flop's internal
+# edges unresolved, and under the kit's mismatch models a flop of pts_ring_hd at ss then settled
+# into its other state between two time points, which a step four times finer did not do.
+proc least_clock_to_q {corner} {
+    set library [liberty::parse [sim::read_text [file join liberty pts_$corner.lib]]]
+    set cells [liberty::children $library cell pts_tff]
+    if {[llength $cells] != 1} { error "pts_tff is not in pts_$corner.lib once" }
+    set least {}
+    foreach pin [liberty::children [lindex $cells 0] pin Q] {
+        foreach timing [liberty::children $pin timing] {
+            if {[liberty::attr $timing related_pin] ne "CLK"} continue
+            foreach name {cell_rise cell_fall} {
+                foreach row [liberty::values [lindex [liberty::children $timing $name] 0]] {
+                    foreach value $row { if {$least eq "" || $value < $least} { set least $value } }
+                }
+            }
+        }
+    }
+    if {$least eq ""} { error "pts_tff has no clock-to-Q in pts_$corner.lib" }
+    return [expr {$least * 1e-3}]
+}
+
+test benches-5.1 {each ring bench's largest step is at most a tenth of the divider flop's least clock-to-Q} -body {
+    set coarse {}
+    set lines [lrange [split [string trim [sim::read_text results/rings.tsv]] \n] 2 end]
+    if {![llength $lines]} { error "results/rings.tsv has no rows" }
+    foreach line $lines {
+        lassign [split $line \t] ring corner period
+        set step [expr {$period / (2 * $ring::stages) / $ring::steps}]
+        if {$step > [least_clock_to_q $corner] / 10} { lappend coarse "$ring $corner [format %.3g $step] us" }
+    }
+    set coarse
+} -result {}
 
 cleanupTests

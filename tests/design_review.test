@@ -8,7 +8,7 @@ namespace eval ::review {
     variable python /usr/bin/python3   ;# Debian's, with python3-docutils; the python on PATH may lack it
     variable columns {Finding {Failing case} Severity {Fix or reason for none} {Covered by}}
     variable severities {high medium low}
-    variable findings {O1 O2 O3 O4 O5 L1 L2 L3 L4 L5 B1 B2 B3 B4 B5 R1 R2 R3 R4 R5 T1 T2 T3 T4 T5 K1 C1 C2 C3 C4 C5 C6 C7 C8 U1 U2 U3 U4 U5}
+    variable findings {O1 O2 O3 O4 O5 L1 L2 L3 L4 L5 B1 B2 B3 B4 B5 R1 R2 R3 R4 R5 T1 T2 T3 T4 T5 K1 C1 C2 C3 C4 C5 C6 C7 C8 U1 U2 U3 U4 U5 M1}
 }
 
 # PARSER
@@ -190,7 +190,7 @@ set fixture_pending [file join $cases pending]
 
 test design_review-2.1 {the good case passes} -body {
     llength [::review::check [file join $cases good.rst] $fixture_tests $fixture_pending]
-} -result 39
+} -result 40
 
 test design_review-2.2 {a table docutils cannot parse fails} -body {
     ::review::check [file join $cases garbled.rst] $fixture_tests $fixture_pending

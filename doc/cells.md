@@ -12,12 +12,14 @@ A cell that is not built yet has a `brief:cell:` row in `signoff/pending`. A rul
 | `pts_inv_npts` | the nfet as 8 fingers of 0.42 um, 4.60 um wide | as above | built |
 | `pts_inv_pnpts` | both split (8 x 0.42 um and 2 x 0.52 um), 4.60 um wide | as above | built |
 | `pts_inv_opt` | as `results/decisions.tsv` decides: the nfet kept at 3.36 um (nfet_01v8_lvt has no W_INWE), the pfet split into 2 x 0.52 um. It is the same circuit and layout as `pts_inv_ppts`, built as its own cell all the same | as above | built |
-| `pts_inv_min` | the least inverter (0.42 um nfet_01v8_lvt and pfet_01v8), the rings' tap buffer | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | built |
+| `pts_inv_min` | the least inverter (0.42 um nfet_01v8_lvt and pfet_01v8), 1.38 um wide | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt | built |
+| `pts_inv_tap` | the rings' tap buffer (below): the nfet as 5 fingers of 0.42 um, the pfet as 2 fingers of 0.42 um, 3.22 um wide | as `pts_inv_std`, and the own finger check | built |
+| `pts_inv_clk` | the rings' clock buffer (below): the nfet one gate of 3.36 um, the pfet as 2 fingers of 1.04 um, 1.84 um wide | as above | built |
 | `pts_nand2_en` | ring enable Y = !(A & EN), its two inputs sized unequally (below), 2.76 um wide | drc, lvs, pex, lef, original, logic, liberty, arcs, rebuilt, the own finger check | built |
 | `pts_abut_nand2` | abutment array of `pts_inv_std` and `pts_nand2_en`, 4.14 um wide, ports A0 A1 EN1 Y0 Y1 VDD VSS | as above, with drc of the shared edge | built |
 | `pts_tff` | toggle flop with asynchronous reset, the divider's stage (below), 15.18 um wide | drc, lvs, pex, lef, original, logic, liberty (clock-to-Q, clear, recovery, removal, pulse widths), arcs, rebuilt, the own finger check | built |
-| `pts_ring_std`, `_ppts`, `_npts`, `_pnpts`, `_opt` | 19 stages (`pts_nand2_en` and 18 inverters of one sizing) and a divide-by-16 tap of four `pts_tff` behind two buffers on its own supply pin VDD_DIV (below); 92.46, 100.74, 150.42, 150.42 and 100.74 um wide | drc, lvs, pex, lef, original, the own finger check, bench `ring_V` (divide ratio, tap swing, stopped swing), rebuilt | built |
-| `pts_ring_hd` | the reference: sky130_fd_sc_hd__nand2_1 as the enable and 18 × sky130_fd_sc_hd__inv_1, instanced from the kit with its tap cells so that every device on VDD is the kit's, and the same divider, 80.96 um wide | as above | built |
+| `pts_ring_std`, `_ppts`, `_npts`, `_pnpts`, `_opt` | 19 stages (`pts_nand2_en` and 18 inverters of one sizing) and a divide-by-16 tap of four `pts_tff` behind two buffers on its own supply pin VDD_DIV (below); 94.76, 103.04, 152.72, 152.72 and 103.04 um wide | drc, lvs, pex, lef, original, the own finger check, bench `ring_V` (divide ratio, tap swing, stopped swing), bench `ring_V_mismatch` (divide ratio with the buffers at 3 sigma), rebuilt | built |
+| `pts_ring_hd` | the reference: sky130_fd_sc_hd__nand2_1 as the enable and 18 × sky130_fd_sc_hd__inv_1, instanced from the kit with its tap cells so that every device on VDD is the kit's, and the same divider, 83.26 um wide | as above | built |
 | `pts_dff_det_std`, `pts_dff_det_opt`, `pts_dff_det2` | transmission-gate dual-edge flops, the 2-bit one sharing its clock inverters | logic, arcs, own constraint check | not built |
 | `pts_mux4_tg` | 4:1 transmission-gate output-select mux, buffered output | logic, arcs | not built |
 | `pts_tie` | tie-high and tie-low | logic | not built |
@@ -91,17 +93,14 @@ are EN, TAP, VDD, VDD_DIV and VSS.
 |---|---|---|---|
 | x0 | `pts_nand2_en` (the kit's sky130_fd_sc_hd__nand2_1 in `pts_ring_hd`, with B = EN) | A = r18, EN, Y = r0 | VDD |
 | x1 … x18 | the sizing's inverter (the kit's sky130_fd_sc_hd__inv_1 in `pts_ring_hd`) | A = r(i−1), Y = ri | VDD |
-| xb1 | `pts_inv_min`, the tap buffer | A = r18, Y = clkb | VDD_DIV |
-| xb2 | `pts_inv_std`, the clock buffer | A = clkb, Y = clk | VDD_DIV |
+| xb1 | `pts_inv_tap`, the tap buffer | A = r18, Y = clkb | VDD_DIV |
+| xb2 | `pts_inv_clk`, the clock buffer | A = clkb, Y = clk | VDD_DIV |
 | xd1 … xd4 | `pts_tff`, RESET tied to VSS | CLK = clk, q1, q2, q3; Q = q1, q2, q3, TAP | VDD_DIV |
 
 The loop has 19 inversions, so it oscillates while EN is high. A 20th stage would make it latch. The
-divider sits on VDD_DIV, so the ring's energy per cycle is read from VDD alone. The tap buffer is the
-least inverter, so r18 carries about a fifth of a stage's input more than the other nodes. With a
-`pts_inv_std` there, the standard ring drew 5.5% (tt) and 5.4% (ss) more energy per period from VDD
-than its 19 stages alone, over the 5% that finding T3 allows. Those figures come from the `ring_std`
-and `ring_std_alone` benches on the first build of the rings, which was never committed. The clock buffer behind it drives the flops, whose CLK pin has
-about twice the gate area of an inverter's input. RESET is tied low, since any start state divides by 16. The schematics name the nets
+divider sits on VDD_DIV, so the ring's energy per cycle is read from VDD alone, and r18 carries the
+tap buffer's input (3.15 fF at tt) beside the NAND2's A. The clock buffer drives the first flop's CLK
+(10.1 fF). RESET is tied low, since any start state divides by 16. The schematics name the nets
 r0 … r18, clkb, clk and q1 … q3 as above, and the extraction keeps those names, so benches can probe and set
 them (`v(xdut.r5)`).
 
@@ -131,13 +130,49 @@ inside the kit's tap distance of 13 um. The divider's nwell is 4 P from the kit'
 nwell reaches 0.19 um past its row. `magic/lib/kitrow.tcl` holds the kit rows. The kit's inv_1 has a
 pfet_01v8_hvt pull-up, so this ring is about 90 times slower than `pts_ring_std` at 0.3 V.
 
-We ran bench `ring_hd` on the extracted netlist at commit b6bbf8e (`signoff sim signoff/pts.toml ring_hd
---corner tt`, and `--corner ss`):
+The ring report, `results/rings.md`, gives the periods, energies and divide ratios of every ring at tt
+and ss.
 
-| corner | period (us) | divide ratio | ring energy (fJ/cycle) | divider energy (fJ/cycle) |
-|---|---:|---:|---:|---:|
-| tt | 5066 | 16.00 | 7.254 | 217.4 |
-| ss | 36100 | 16.00 | 7.703 | 271.4 |
+### The tap path
+
+The tap buffer and the clock buffer must carry r18's edge onto the first flop's CLK within half a ring
+period on every die, not only with nominal devices. Below threshold a shift of one sigma in a device's
+threshold changes its current by a factor of about 1.8 (21.7 mV on a 0.42 um nfet_01v8_lvt), so each
+buffer is sized against fixed mismatch corners rather than at nominal.
+
+| buffer | cell | nfet_01v8_lvt | pfet_01v8 | 3 sigma, nfet / pfet | input at tt |
+|---|---|---|---|---|---|
+| xb1, tap buffer | `pts_inv_tap` | 5 × 0.42 um | 2 × 0.42 um | 29.2 mV / 49.5 mV | 3.15 fF |
+| xb2, clock buffer | `pts_inv_clk` | 1 × 3.36 um | 2 × 1.04 um | 23.1 mV / 31.5 mV | 5.02 fF |
+
+Sigma is the kit's own expression for the threshold's mismatch, A / sqrt(W L mult), with a side's
+fingers taken as one device of their summed width, as a schematic's mult = K gives them. Bench
+`ring_V_mismatch` (`benches/mismatch.tcl`) runs each ring with every finger of both buffers moved by
+3 sigma toward a late clk edge and EN held high, and its rows hold the divide ratio to 15.9 to 16.1 at
+tt and ss. For a late clk rise the tap buffer is moved toward a slow fall (nfet threshold up, pfet
+threshold magnitude down) and the clock buffer toward a slow rise. For a late clk fall both are moved
+the other way.
+
+With `pts_inv_tap` and `pts_inv_clk` every ring divides by 16.000 in both corners at tt and ss, and
+`pts_ring_hd` by 15.998 at ss (`signoff sim` of the six mismatch benches on a build of d4b2300). The
+sizes come from scratch runs of the extracted rings with the buffers drawn at schematic level and both
+corners moved by 3 and by 4 sigma. A tap buffer of 3 or 4 nfet fingers or of one pfet failed at 3 to
+4 sigma in the OPT-PTS ring at ss, and so did this tap buffer with `pts_inv_std` as the clock buffer,
+while this pair divided by 16 at 4 sigma in every ring at tt and ss.
+
+We also ran the kit's mismatch models at ss, 30 samples a ring, with every device of the ring drawn,
+the stages as well as the tap path (`signoff sim signoff/pts.toml ring_std ring_ppts ring_npts
+ring_pnpts ring_opt ring_hd --samples 30 --corner ss` on a build of d4b2300, seeds 1 to 30). All 150
+samples of the five library rings divided by 16 (15.9998 to 16.0003). In `pts_ring_hd` 20 of the 30
+samples miscounted or stopped. In the two of them that we examined, a flop of the divider jumped to its
+other state between two time points. The bench's largest step is a tenth of a stage delay, which in
+this ring is 97.8 us at ss against the flop's clock-to-Q of about 22 us. Copies of all 30 runs with a
+step four times finer divided by 16 in every sample (15.9997 to 16.0004). The step is listed as
+`misses:benches:benches-5.1` in `signoff/pending`.
+
+The tap buffer's input (3.15 fF at tt, against 1.06 fF for `pts_inv_min`) puts the standard ring's
+energy per cycle from VDD at 1.049 (tt) and 1.048 (ss) times that of its 19 stages alone, within the
+5% of finding T3 with little to spare (the whole `signoff run` of commit 49a55e7, `results/rings.md`).
 
 Stage 3 of `make test` judges the rings, although the plan lists them with the central cells of
 stage 1, because each ring holds the toggle flop of stage 2.
@@ -150,18 +185,18 @@ The clock of `pts_tff` is held below its failure edge as well (above). `char/lib
 limit outside its cell's grid, a clock limit above the guarded failure edge, and a record whose
 limit is missing or garbled.
 
-A grid must reach the slowest edge that the library's own benches give the pin. We measured the
-20% to 80% edges of r18, clkb, clk and q1 to q3 on copies of the six ring benches of commit 9333f6e,
-with measures added a quarter of a ring period into each bench's window and run in ngspice through
-`sim/sim.tcl` (the copies are not committed). `pts_ring_hd` gives the slowest edge at every pin,
-because its kit inverters drive r18 slowly at 0.3 V and the tap path passes that edge on.
+A grid must reach the slowest edge that the library's own benches give the pin. Every ring bench
+measures the slowest 20% to 80% edge, rising or falling, at each project input of its tap and clock
+path over its window, and `signoff/ring_edges.toml` holds it to the pin's `max_transition` at each
+corner, so a bench edge past its limit fails the whole `signoff run`. `pts_ring_hd` gives the slowest
+edge at every pin, because its kit inverters drive r18 slowly at 0.3 V and the tap path passes that
+edge on. The figures below are those of the whole `signoff run` of commit 49a55e7 (`results/rings.md`).
 
 | pin | net of `pts_ring_hd` | slowest edge, tt | slowest edge, ss | slowest edge in the other rings, tt / ss |
 |---|---|---|---|---|
-| `pts_inv_min` A | r18 | 503 us (rise) | 4055 us (rise) | 2.5 us / 15.3 us |
-| `pts_inv_std` A | clkb | 86.6 us (fall) | 658 us (fall) | 4.4 us / 39.3 us |
-| `pts_tff` CLK | clk | 27.7 us (rise) | 178 us (rise) | 3.5 us / 20.0 us |
-| `pts_tff` CLK | q1 to q3 | 13.3 us | 56.4 us | 2.4 us / 7.0 us |
+| `pts_inv_tap` A | r18 | 433.0 us | 3664 us | 2.8 us / 17.3 us |
+| `pts_inv_clk` A | clkb | 80.8 us | 669 us | 1.8 us / 11.3 us |
+| `pts_tff` CLK | clk, q1 to q3 | 25.7 us | 180 us | 2.4 us / 7.0 us |
 
 These three cells carry the shared transitions on in steps of 5 until they pass those edges
 (`char/grid.tcl`). Every other cell keeps the shared grid, and every cell keeps the loads of 5 to
@@ -170,16 +205,10 @@ slow edge's crossing grows with the edge.
 
 | cell | transitions at tt (us) | transitions at ss (us) | max_transition, tt / ss |
 |---|---|---|---|
-| `pts_inv_min` | 0.1, 0.5, 2.5, 12.5, 62.5, 312.5, 1562.5 | 0.32, 1.6, 8, 40, 200, 1000, 5000 | 1562.5 us / 5000 us |
-| `pts_inv_std` | 0.1 to 12.5, 62.5, 312.5 | 0.32 to 40, 200, 1000 | 312.5 us / 1000 us |
+| `pts_inv_tap` | 0.1, 0.5, 2.5, 12.5, 62.5, 312.5, 1562.5 | 0.32, 1.6, 8, 40, 200, 1000, 5000 | 1562.5 us / 5000 us |
+| `pts_inv_clk` | 0.1 to 12.5, 62.5, 312.5 | 0.32 to 40, 200, 1000 | 312.5 us / 1000 us |
 | `pts_tff` | 0.1 to 12.5, 62.5 | 0.32 to 40, 200 | CLK and RESET 62.5 us / 200 us |
 | every other cell | 0.1, 0.5, 2.5, 12.5 | 0.32, 1.6, 8, 40 | 12.5 us / 40 us |
-
-Every ring bench now measures the slowest 20% to 80% edge, rising or falling, at each of these pins
-over its window, and `signoff/ring_edges.toml` holds it to the pin's `max_transition` at each corner,
-so a bench edge past its limit fails the whole `signoff run`. The figures of the last run are in
-`results/rings.md`. With the kit's nand2_1 as the reference ring's enable, r18 carries a lighter load
-than in the copies above and moves faster.
 
 Characterising every cell, one ngspice session per cell and corner, took 323 s at tt and 322 s at ss
 (the records' seconds, `make -j2 lib` at commit ebfad4b), of which `pts_tff` took 230 s at each
