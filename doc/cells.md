@@ -104,6 +104,15 @@ tap buffer's input (3.15 fF at tt) beside the NAND2's A. The clock buffer drives
 r0 … r18, clkb, clk and q1 … q3 as above, and the extraction keeps those names, so benches can probe and set
 them (`v(xdut.r5)`).
 
+EN must stay low for at least one ring period at the corner in use before it is raised again. The
+periods are in `results/rings.md`, and the reference ring's is the longest. A shorter low pulse can
+restart the ring in its third harmonic, with three edges running round the loop, where TAP does not
+divide the ring by 16, so the ring looks wrong or stopped from outside. In a scratch run of the
+extracted `pts_ring_std` of a build of d4b2300 at ss (not committed), EN low for a quarter of a period did
+so at one of eight phases of the ring. r18 then ran 29 and 30 cycles in the next two 10-period
+windows while TAP rose once, and the ring was back at its own period after about 25 periods. EN low
+for a whole period restarted it at its own period.
+
 In the five library rings the inverters abut the NAND2 and each other, and each stage's Y reaches the
 next A on a met1 bar in the poly contact row (r0 on met2, because the NAND2's own A pin is in the way).
 r18 returns to the NAND2 on a met2 track at y = 4.765 um and crosses to the buffer. VDD and VDD_DIV
