@@ -5,42 +5,43 @@ CI must finish `.ci/run` on a clean clone, with an empty HOME, under `taskset -c
 used one or both.
 
 Run: `d=$(mktemp -d) && git clone -q . $d/main && ln -s <shared> $d/shared && cd $d/main && HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run`
-at commit 81f48bd, on an 8-core machine with 2 cores given to the run. It exited 0 after 13.8 minutes (27.6 core-minutes)
-with 1015 own tests passed, 0 failed and 5 listed misses, and `git status` was clean after `make test`. The whole
-`signoff run signoff/pts.toml` ended SIGNOFF OPEN, with only the locked chain and top rows open. The ring rows, the 36
-tap-path edge rows and the two energy goals passed, and the three faults were caught. The commit after it changed
-only the fresh-tree messages of two suites.
+at commit 9806f1c, on an 8-core machine with 2 cores given to the run. It exited 0 after 34.0 minutes (68.0 core-minutes)
+with 1039 own tests passed, 0 failed and 6 listed misses, and `git status` was clean after `make test`. The whole
+`signoff run signoff/pts.toml` ended SIGNOFF OPEN, with only the locked chain and top rows open. The ring rows, the
+twelve mismatch rows, the 36 tap-path edge rows and the two energy goals passed, and the three faults were caught.
 
 | step of `make test` | plan's line (core-min) | measured wall (min) | measured core-min |
 |---|---:|---:|---:|
-| install and tool check | 0.5 | 0.0 | 0.0 |
-| stage 1: netlists, layouts, LEF, extraction (nine core cells) | 2 | 0.1 | 0.3 |
-| stage 1: characterisation at tt and ss (one ngspice session per cell and corner) | part of 30 | 1.5 | 3.0 |
-| stage 1: `signoff run -D stage=core` on lock, drc, lvs, lef, original, logic, liberty and arcs | part of 6 | 0.3 | 0.6 |
+| install and tool check | 0.5 | 0.2 | 0.4 |
+| stage 1: netlists, layouts, LEF, extraction (eleven core cells) | 2 | 0.2 | 0.5 |
+| stage 1: characterisation at tt and ss (one ngspice session per cell and corner) | part of 30 | 2.1 | 4.3 |
+| stage 1: `signoff run -D stage=core` on lock, drc, lvs, lef, original, logic, liberty and arcs | part of 6 | 0.5 | 1.0 |
 | stage 1: own finger check | part of 6 | 0.0 | 0.0 |
 | stage 2: netlist, layout, LEF, extraction of `pts_tff` | part of 2 | 0.0 | 0.1 |
-| stage 2: characterisation of `pts_tff` at tt and ss, with its longer grid and failure edge | part of 30 | 3.8 | 7.6 |
-| stage 2: `signoff run -D stage=seq`, the same checks | part of 6 | 0.2 | 0.4 |
+| stage 2: characterisation of `pts_tff` at tt and ss, with its longer grid and failure edge | part of 30 | 4.8 | 9.5 |
+| stage 2: `signoff run -D stage=seq`, the same checks | part of 6 | 0.2 | 0.5 |
 | stage 2: own finger check | part of 6 | 0.0 | 0.0 |
-| stage 3: netlists, layouts, LEF, extraction of the six rings | part of 2 | 0.2 | 0.3 |
-| stage 3: `signoff run -D stage=more` on lock, drc, lvs, lef and original | part of 6 | 0.2 | 0.4 |
-| stage 3: own finger check of the rings | part of 6 | 0.1 | 0.1 |
-| study: COC sweep, delay check, rule decisions, plots, under `build/study/` | part of 5 | 0.7 | 1.3 |
-| study: split against unsplit | part of 5 | 0.3 | 0.7 |
-| stage 4: whole `signoff run`, with the ring benches, the goals and the three faults | 6 and part of 24 | 4.9 | 9.8 |
-| ring report under `build/rings` (OpenSTA prediction and tables) | 0.5 | 0.1 | 0.2 |
-| own tests (tcltest, 1015 cases, one suite a core) | 6 | 1.4 | 2.7 |
+| stage 3: netlists, layouts, LEF, extraction of the six rings | part of 2 | 0.2 | 0.4 |
+| stage 3: `signoff run -D stage=more` on lock, drc, lvs, lef and original | part of 6 | 0.3 | 0.6 |
+| stage 3: own finger check of the rings | part of 6 | 0.1 | 0.2 |
+| study: COC sweep, delay check, rule decisions, plots, under `build/study/` | part of 5 | 1.1 | 2.3 |
+| study: split against unsplit | part of 5 | 0.6 | 1.3 |
+| stage 4: whole `signoff run`, with the ring and mismatch benches, the goals and the three faults | 6 and part of 24 | 21.1 | 42.1 |
+| ring report under `build/rings` (OpenSTA prediction and tables) | 0.5 | 0.1 | 0.3 |
+| own tests (tcltest, 1039 cases, one suite a core) | 6 | 2.3 | 4.6 |
 | benches: chains, top; dual-edge characterisation and own constraint check | rest of 24, 30 and 3 | not built | – |
-| total | 83 | 13.8 | 27.6 |
+| total | 83 | 34.0 | 68.0 |
 
 Notes:
 
-- The own tests came down from 10.8 core-minutes (run of af01bbd) to 2.7. `seq-5.1` now holds the build's `pts_tff`
-  record against a second deck instead of characterising a stand-in flop, and `tests/all.tcl` runs one suite a core.
-- The characterisation of `pts_tff` grew from 5.7 to 7.6 core-minutes. Its grid reaches 62.5 us at tt and 200 us at ss,
-  and its session bisects the clock edge at which it fails and takes the clear arc from both clock levels.
-- The whole sign-off runs the seven ring benches at two corners in its spec check, which took 241 s of its
-  4.9 minutes on 2 cores, beside logic and arcs.
+- The whole sign-off grew from 9.8 core-minutes (run of 81f48bd) to 42.1. Its spec check now runs the six mismatch
+  benches at two corners beside the seven ring benches, each mismatch run holding two long ring runs, one for each
+  corner of the tap path. The spec check took 1200 s of the 21.1 minutes, and arcs, which runs beside it on the same
+  2 cores, 1189 s. The plan's line for this step and the ring benches, 6 and about 12 of the 24, is now exceeded, and
+  the parts not built yet (the dual-edge flops and their check, the chains, the top) have 52 core-minutes of
+  the 120 left.
+- Characterisation at stage 1 grew from 3.0 to 4.3 core-minutes with the two new buffer cells. That of `pts_tff`,
+  which did not change, took 9.5 core-minutes against 7.6 in the run of 81f48bd.
 
 ## The ring benches one at a time
 
@@ -62,6 +63,25 @@ one `signoff sim`, model loading included, on the one core.
 The benches total 8.0 core-minutes for both corners, against the plan's 12 for the six rings. Every ring and corner
 runs the same count of points, so ss costs no more than tt. The N-PTS and PN-PTS rings take about twice as long
 as the others, because their split nfets triple the device count.
+
+## The mismatch benches one at a time
+
+Run: `taskset -c 0 signoff sim signoff/pts.toml BENCH --corner CORNER` for each mismatch bench and corner in
+turn, on the clean clone of commit 9806f1c after its `.ci/run` above, with nothing else running. Each line is
+the wall time of one `signoff sim`, which holds two long ring runs, one for each corner of the tap path.
+
+| bench | tt (min) | ss (min) |
+|---|---:|---:|
+| ring_std_mismatch | 1.15 | 1.18 |
+| ring_ppts_mismatch | 1.29 | 1.36 |
+| ring_npts_mismatch | 2.87 | 3.28 |
+| ring_pnpts_mismatch | 4.00 | 4.04 |
+| ring_opt_mismatch | 2.12 | 1.43 |
+| ring_hd_mismatch | 1.78 | 2.15 |
+| total | 13.21 | 13.44 |
+
+The twelve runs total 26.7 core-minutes. `ring_opt_mismatch` is the same circuit as `ring_ppts_mismatch`, and
+its 2.12 minutes at tt against 1.29 was not repeated. Each bench's time-out is 20 minutes a run.
 
 ## A flop table that is wrong stops stage 2
 
